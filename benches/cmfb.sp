@@ -1,0 +1,67 @@
+gm cell common-mode loop gain
+
+* supplies
+vcell vdd 0 {vdd}
+vbias vddb 0 {vdd}
+ven en 0 {vdd}
+
+* reference current source with a pmos output
+vref refsup 0 {vdd}
+iref refd 0 5u
+xrefd refd refd refsup refsup sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xbias vddb 0 en iref vbn vbc vcm bias
+
+* estimated wire loads
+cwvbn vbn 0 50f
+cwvbc vbc 0 50f
+cwvcm vcm 0 50f
+
+* inputs through 1 kOhm per leg
+vin src 0 0.3
+rinp1 src inp1 1k
+rinn1 src inn1 1k
+rinp2 src inp2 1k
+rinn2 src inn2 1k
+
+* closed loop
+xclosed vdd 0 en inp1 inn1 outp1 outn1 vbn vbc vcm gm_cell
+xloadp1 outp1 0 cap_cmim w=41.63u l=41.63u
+xloadn1 outn1 0 cap_cmim w=41.63u l=41.63u
+
+* loop opened between the sensing amplifier and the core
+xcore vdd 0 en inp2 inn2 outp2 outn2 vbn control gm_core
+xsense vdd 0 en outp2 outn2 vbn vbc vcm sensed gm_cmfb
+lbreak sensed control 1g
+cinject drive control 1
+vinject drive 0 dc 0 ac 1
+xloadp2 outp2 0 cap_cmim w=41.63u l=41.63u
+xloadn2 outn2 0 cap_cmim w=41.63u l=41.63u
+
+.control
+set num_threads=1
+save all
+
+op
+let cm_closed = (v(outp1) + v(outn1)) / 2
+let cm_open = (v(outp2) + v(outn2)) / 2
+echo "cm_closed = $&cm_closed"
+echo "cm_open = $&cm_open"
+
+ac dec 40 1k 1g
+let loop = -v(sensed) / v(control)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac dc_gain_db find loop_db at=1k
+meas ac ugf when loop_db=0 fall=1
+if ugf gt 0
+  meas ac loop_deg_ugf find loop_deg at=ugf
+  let ugf_mhz = ugf / 1e6
+  let pm_deg = 180 + loop_deg_ugf
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
+end
+.endc
+
+.end

@@ -1,0 +1,38 @@
+* whole-filter harness: supplies, kit-buffered controls, mixer impedance, SAR load
+* the deck defines en_src, srcip, srcin, srcqp, srcqn and the params code0..code4
+
+.include spice/nif_top.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+iref vdd iref 5u
+
+* clock, enable and trim through kit buffers
+vclk clk_src 0 pulse(0 {vdd} 0.35n 50p 50p 7.7625n 15.625n)
+xclk clk clk_src vbench 0 sg13g2_buf_2
+xen en en_src vbench 0 sg13g2_buf_1
+vcode0 code0 0 {code0*vdd}
+vcode1 code1 0 {code1*vdd}
+vcode2 code2 0 {code2*vdd}
+vcode3 code3 0 {code3*vdd}
+vcode4 code4 0 {code4*vdd}
+xtrim0 trim0 code0 vbench 0 sg13g2_buf_1
+xtrim1 trim1 code1 vbench 0 sg13g2_buf_1
+xtrim2 trim2 code2 vbench 0 sg13g2_buf_1
+xtrim3 trim3 code3 vbench 0 sg13g2_buf_1
+xtrim4 trim4 code4 vbench 0 sg13g2_buf_1
+
+* mixer source impedance
+rip srcip inip 1k
+rin srcin inin 1k
+rqp srcqp inqp 1k
+rqn srcqn inqn 1k
+
+xdut vdd 0 clk en iref inip inin inqp inqn outip outin outqp outqn trim0 trim1 trim2 trim3 trim4 nif_top
+
+* SAR sampling capacitors
+xsar_ip outip 0 cap_cmim w=8.12u l=8.12u
+xsar_in outin 0 cap_cmim w=8.12u l=8.12u
+xsar_qp outqp 0 cap_cmim w=8.12u l=8.12u
+xsar_qn outqn 0 cap_cmim w=8.12u l=8.12u

@@ -1,0 +1,27 @@
+* settle: whole filter, enable rising at 1 us with the clock running
+
+.param code0=0 code1=0 code2=0 code3=0 code4=1
+.param incm = {vdd/2}
+
+.include benches/harness.inc
+
+ven en_src 0 pwl(0 0 1u 0 1.05u {vdd})
+vip srcip 0 {incm}
+vin srcin 0 {incm}
+vqp srcqp 0 {incm}
+vqn srcqn 0 {incm}
+
+.control
+set num_threads=1
+save en xdut.vcm xdut.ip1 xdut.in1 xdut.qp1 xdut.qn1 outip outin outqp outqn
+tran 0.2n 8u
+let vcm = v(xdut.vcm)
+let cm_i1 = (v(xdut.ip1) + v(xdut.in1))/2
+let cm_q1 = (v(xdut.qp1) + v(xdut.qn1))/2
+let cm_i2 = (v(outip) + v(outin))/2
+let cm_q2 = (v(outqp) + v(outqn))/2
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat en vcm cm_i1 cm_q1 cm_i2 cm_q2
+.endc
+.end

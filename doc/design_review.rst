@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
+finding below is a failing case that they worked through by hand or with a per-phase charge model. The fix
+is part of the plan, and the last column names the test or run that covers the finding in this project, or
+the later part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Phases made as the state AND the clock leave the Gm charging CH alone for half a clock, so every
+       sample carries an unshared term and a per-clock model reads 0.5 to 1.0 dB below the transistors.
+     - blocks model agreement
+     - break-before-make phases in sw_driver with a self-timed gap of 0.2 to 1.5 ns; the model steps per
+       phase
+     - gap bench (gap_min_ns, gap_max_ns) at tt; the model's test on an ideal pole and the trim bench's
+       model_error_db come with the model
+   * - 2
+     - A Gm sized for the lossless pole gives 12.7 to 14.9 dB of cascade gain at ss_cold.
+     - blocks the gain row
+     - 125 uS per side at tt, measured from the input pin through the coupling capacitors
+     - gm bench (gm_us) at tt; gain at ss_cold comes with the trim bench
+   * - 3
+     - A plain one-hot ring keeps an illegal state forever when EN is high at power-up or in an operating
+       point.
+     - blocks the function
+     - self-correcting ring whose first flop takes NOR(S1, S2, S3)
+     - ring bench from an operating point with EN high; tone bench from an operating point with EN high;
+       the rotator's Icarus bench forcing all 16 states comes with the logic's bench
+   * - 4
+     - A VCM of 0.40 V made as IREF times rppd leaves 0.10 V of switch overdrive at ss_cold.
+     - costs margin
+     - VCM of 0.30 V that tracks Vth,n and VDD
+     - gm bench (vcm_out) and share bench (ron_kohm) at ss_cold
+   * - 5
+     - Back-to-back tone windows read the old tone's decay.
+     - costs margin
+     - 0.5 us discarded after each tone change
+     - measurement test test_switched_tone_needs_the_discard
+   * - 6
+     - An all-pole fit without a delay biases fc by a third of the margin.
+     - costs margin
+     - fit with a free complex gain and delay
+     - measurement tests test_ideal_pole_with_delay
+   * - 7
+     - A start-up time counted from the start of a supply ramp fails, and one counted from its end is
+       negative.
+     - costs time
+     - t_start_us counted from the later of the EN edge and VDD at 95%
+     - startup bench, ramp case
+   * - 8
+     - Twenty-one 9 us whole-circuit transients may exceed the CI limit.
+     - costs time
+     - tone runs start from an operating point with EN high; settling has its own bench
+     - the tt tone run's CPU seconds per clock in the README; the timed whole run in CI
+   * - 9
+     - The charge-loss budget leaves out the gap and the next Gm's coupling network.
+     - costs margin
+     - loss of 3% or less per clock at every corner, rout 200 kOhm or more per side at ff_hot
+     - gm bench (rout_kohm, loss_pct); tone irr_db at ff_hot
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A bias or history common mode that never comes up passes its timing row, because the usual
+       measurement takes the last value of the run as the final one.
+     - hides a dead circuit
+     - the bias is timed to 90% of its known running current, and every history pair's common mode to a
+       band of 25 mV about VCM, with VCM itself within 60 mV of 0.30 V; each must hold for the last
+       microsecond of the run, or the bench prints no figure
+     - measurement tests test_bias_that_never_starts_fails and test_common_mode_on_the_wrong_level_fails;
+       settle and startup benches

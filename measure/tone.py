@@ -1,0 +1,195 @@
+"""Gain, image rejection and centre frequency from the tone bench's waveforms.
+
+Usage: python3 measure/tone.py [TABLE]
+
+Under signoff the table is $SIGNOFF_DIR/tone.dat, and $SIGNOFF_DIR/run.log must show an operating
+point found without ngspice's transient fallback.
+"""
+
+import cmath
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveform import WaveformError, db, read_table, rising_crossings, sample  # noqa: E402
+
+COLUMNS = ["clk", "outip", "outin", "outqp", "outqn", "srcip", "srcin", "srcqp", "srcqn"]
+
+
+@dataclass(frozen=True)
+class TonePlan:
+    fs: float = 64e6
+    window_clocks: int = 64
+    first_window: float = 0.5e-6
+    switch_time: float = 1.5e-6
+    discard: float = 0.5e-6
+    wanted: tuple = (2e6, 3e6, 4e6)
+    image: float = -3e6
+    centre: float = 3e6
+    sample_lead: float = 0.1e-9
+
+    @property
+    def second_window(self):
+        return self.switch_time + self.discard
+
+
+@dataclass
+class ToneResult:
+    gain_db: float
+    image_db: float
+    irr_db: float
+    fc_mhz: float
+    fc_error_pct: float
+    pole_mag: float
+
+    def lines(self):
+        return [
+            f"gain_db = {self.gain_db:.4f}",
+            f"image_db = {self.image_db:.4f}",
+            f"irr_db = {self.irr_db:.4f}",
+            f"fc_mhz = {self.fc_mhz:.5f}",
+            f"fc_error_pct = {self.fc_error_pct:.4f}",
+            f"pole_mag = {self.pole_mag:.5f}",
+        ]
+
+
+def window_samples(instants, start, plan):
+    period = 1 / plan.fs
+    # half a period of slack on each side, so an edge a few ps early still counts
+    chosen = (instants >= start - period / 2) & (instants < start + (plan.window_clocks - 0.5) * period)
+    if np.count_nonzero(chosen) != plan.window_clocks:
+        raise WaveformError(
+            f"{np.count_nonzero(chosen)} clock edges in the window at {start * 1e6:.3f} us, "
+            f"expected {plan.window_clocks}"
+        )
+    return chosen
+
+
+def phasor(values, instants, frequency):
+    return np.sum(values * np.exp(-2j * math.pi * frequency * instants)) / len(values)
+
+
+def complex_gains(table, plan):
+    """Complex gain of the filter at each wanted tone and at the image, from sampled outputs."""
+    clock = table["clk"]
+    level = 0.5 * (clock.max() + clock.min())
+    if clock.max() - clock.min() < 0.2:
+        raise WaveformError("no clock swing in the record")
+    edges = rising_crossings(table["time"], clock, level)
+    instants = edges - plan.sample_lead
+    instants = instants[instants > table["time"][0]]
+
+    output = (table["outip"] - table["outin"]) + 1j * (table["outqp"] - table["outqn"])
+    source = (table["srcip"] - table["srcin"]) + 1j * (table["srcqp"] - table["srcqn"])
+
+    gains = {}
+    for start, frequencies in ((plan.first_window, plan.wanted), (plan.second_window, (plan.image,))):
+        chosen = window_samples(instants, start, plan)
+        times = instants[chosen]
+        sampled_out = sample(table["time"], output.real, times) + 1j * sample(table["time"], output.imag, times)
+        sampled_in = sample(table["time"], source.real, times) + 1j * sample(table["time"], source.imag, times)
+        for frequency in frequencies:
+            stimulus = phasor(sampled_in, times, frequency)
+            if abs(stimulus) < 1e-9:
+                raise WaveformError(f"no stimulus at {frequency / 1e6:+.1f} MHz")
+            gains[frequency] = phasor(sampled_out, times, frequency) / stimulus
+    return gains
+
+
+def _pole_residual(pole, frequencies, gains, fs):
+    omega = 2 * math.pi * np.asarray(frequencies)
+    remainder = np.asarray(gains) * (1 - pole * np.exp(-1j * omega / fs)) ** 2
+    magnitude = np.log(np.abs(remainder))
+    phase = np.unwrap(np.angle(remainder))
+    design = np.column_stack([np.ones_like(omega), omega])
+    coefficients, *_ = np.linalg.lstsq(design, phase, rcond=None)
+    return np.concatenate([magnitude - magnitude.mean(), phase - design @ coefficients])
+
+
+def fit_pole(frequencies, gains, fs):
+    """Per-stage pole p of K exp(-jw tau) / (1 - p exp(-jw/fs))^2 fitted to complex gains.
+
+    K (complex) and tau are free, so a pure delay does not bias the pole angle.
+    """
+    best = None
+    for magnitude in np.linspace(0.55, 0.97, 22):
+        for angle in np.linspace(2 * math.pi * 0.5e6 / fs, 2 * math.pi * 8e6 / fs, 32):
+            pole = cmath.rect(magnitude, angle)
+            cost = np.sum(_pole_residual(pole, frequencies, gains, fs) ** 2)
+            if best is None or cost < best[0]:
+                best = (cost, pole)
+
+    pole = best[1]
+    step = 1e-7
+    for _ in range(100):
+        residual = _pole_residual(pole, frequencies, gains, fs)
+        jacobian = np.column_stack([
+            (_pole_residual(pole + step, frequencies, gains, fs) - residual) / step,
+            (_pole_residual(pole + 1j * step, frequencies, gains, fs) - residual) / step,
+        ])
+        delta, *_ = np.linalg.lstsq(jacobian, -residual, rcond=None)
+        pole += complex(delta[0], delta[1])
+        if abs(complex(delta[0], delta[1])) < 1e-12:
+            break
+    else:
+        raise WaveformError("pole fit did not converge")
+    if not 0 < abs(pole) < 1:
+        raise WaveformError(f"fitted pole {pole:.4f} is not a stable pole")
+    return pole
+
+
+def measure(table, plan=TonePlan()):
+    gains = complex_gains(table, plan)
+    gain_db = db(gains[plan.centre])
+    image_db = db(gains[plan.image])
+    pole = fit_pole(plan.wanted, [gains[f] for f in plan.wanted], plan.fs)
+    fc = cmath.phase(pole) * plan.fs / (2 * math.pi)
+    return ToneResult(
+        gain_db=gain_db,
+        image_db=image_db,
+        irr_db=gain_db - image_db,
+        fc_mhz=fc / 1e6,
+        fc_error_pct=100 * (fc / plan.centre - 1),
+        pole_mag=abs(pole),
+    )
+
+
+def check_operating_point(log_path):
+    """A transient fallback leaves latches wherever they settle, so such a run is refused."""
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise WaveformError(f"{log_path}: simulator log is missing")
+    text = log_path.read_text(errors="replace")
+    if "Transient op started" in text:
+        raise WaveformError("the operating point fell back to a transient")
+    if "No. of Data Rows" not in text:
+        raise WaveformError(f"{log_path}: no analysis finished")
+
+
+def main(argv):
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    if len(argv) > 1:
+        path = argv[1]
+    elif run_folder:
+        path = os.path.join(run_folder, "tone.dat")
+    else:
+        print("tone: error: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        if run_folder and len(argv) == 1:
+            check_operating_point(os.path.join(run_folder, "run.log"))
+        result = measure(read_table(path, COLUMNS))
+    except WaveformError as error:
+        print(f"tone: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(result.lines()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

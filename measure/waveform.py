@@ -1,0 +1,106 @@
+"""Reading of the ngspice waveform tables that the benches write with wrdata."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read a wrdata table (single time scale, vector names on the first line).
+
+    Returns a dict of numpy arrays keyed by the requested column names, with 'time' always present.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: waveform file is missing")
+
+    with path.open() as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise WaveformError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise WaveformError(f"{path}:{number}: unreadable number in {line.strip()!r}") from None
+
+    if not header:
+        raise WaveformError(f"{path}: empty file")
+    names = [name.lower() for name in header]
+    if names[0] != "time":
+        raise WaveformError(f"{path}: first column is {header[0]!r}, not time")
+    missing = [name for name in columns if name.lower() not in names]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)}")
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: fewer than two time points")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: non-finite value in the table")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time is not monotonic")
+
+    result = {"time": time}
+    for name in columns:
+        result[name] = table[:, names.index(name.lower())]
+    return result
+
+
+def rising_crossings(time, value, level):
+    """Times at which value rises through level, linearly interpolated."""
+    below = value < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, instants):
+    """Linear interpolation of value at the given instants, which must lie inside the record."""
+    instants = np.asarray(instants)
+    if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise WaveformError("sampling instant outside the waveform record")
+    return np.interp(instants, time, value)
+
+
+def db(ratio):
+    magnitude = abs(ratio)
+    if magnitude == 0 or not math.isfinite(magnitude):
+        raise WaveformError(f"gain of {magnitude} has no value in dB")
+    return 20 * math.log10(magnitude)
+
+
+def first_rise(time, value, level, what):
+    crossings = rising_crossings(time, value, level)
+    if crossings.size == 0:
+        raise WaveformError(f"{what} never rises through {level:.3g}")
+    return crossings[0]
+
+
+def entry_time(time, inside, start, hold, what):
+    """Time from which a condition holds to the end of the record, counted from start.
+
+    The condition must hold on the last point and for at least hold seconds before it, otherwise the
+    quantity has not settled within the record, which is an error and never a small figure.
+    """
+    after = time >= start
+    if not np.any(after):
+        raise WaveformError(f"{what}: the record ends before {start * 1e6:.3f} us")
+    if not inside[-1]:
+        raise WaveformError(f"{what} is out of its band at the end of the record")
+    outside = np.nonzero(after & ~inside)[0]
+    entered = start if outside.size == 0 else time[outside[-1] + 1]
+    if time[-1] - entered < hold:
+        raise WaveformError(f"{what} holds its band for only {(time[-1] - entered) * 1e6:.3f} us at the end")
+    return entered - start

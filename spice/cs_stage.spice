@@ -1,0 +1,115 @@
+.subckt cs_stage VSS IP QP IN QN PH1 PH2 PH3 PH4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+* history capacitors
+* 1.745 pF of MIM per node leaves about 0.25 pF of the 2.00 pF history capacitance for the Gm output and sensing gates,
+* the next stage's coupling input, the 100 fF SAR sampling cap, the switch junctions and the wiring
+xhold_ip1 IP VSS cap_cmim w=17u l=17u
+xhold_ip2 IP VSS cap_cmim w=17u l=17u
+xhold_ip3 IP VSS cap_cmim w=17u l=17u
+xhold_ip4 IP VSS cap_cmim w=17u l=17u
+xhold_qp1 QP VSS cap_cmim w=17u l=17u
+xhold_qp2 QP VSS cap_cmim w=17u l=17u
+xhold_qp3 QP VSS cap_cmim w=17u l=17u
+xhold_qp4 QP VSS cap_cmim w=17u l=17u
+xhold_in1 IN VSS cap_cmim w=17u l=17u
+xhold_in2 IN VSS cap_cmim w=17u l=17u
+xhold_in3 IN VSS cap_cmim w=17u l=17u
+xhold_in4 IN VSS cap_cmim w=17u l=17u
+xhold_qn1 QN VSS cap_cmim w=17u l=17u
+xhold_qn2 QN VSS cap_cmim w=17u l=17u
+xhold_qn3 QN VSS cap_cmim w=17u l=17u
+xhold_qn4 QN VSS cap_cmim w=17u l=17u
+
+* rotating banks
+xbank0 R0 VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cs_stage_bank
+xbank1 R1 VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cs_stage_bank
+xbank2 R2 VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cs_stage_bank
+xbank3 R3 VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cs_stage_bank
+
+* rotation switches, bank m on node (m + k) mod 4 in phase k
+xrot1_0 QP PH1 R0 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot1_1 IN PH1 R1 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot1_2 QN PH1 R2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot1_3 IP PH1 R3 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xrot2_0 IN PH2 R0 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot2_1 QN PH2 R1 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot2_2 IP PH2 R2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot2_3 QP PH2 R3 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xrot3_0 QN PH3 R0 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot3_1 IP PH3 R1 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot3_2 QP PH3 R2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot3_3 IN PH3 R3 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xrot4_0 IP PH4 R0 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot4_1 QP PH4 R1 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot4_2 IN PH4 R2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrot4_3 QN PH4 R3 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* estimated wire loads
+cwire_ip IP VSS 15f
+cwire_qp QP VSS 15f
+cwire_in IN VSS 15f
+cwire_qn QN VSS 15f
+cwire_ph1 PH1 VSS 10f
+cwire_ph2 PH2 VSS 10f
+cwire_ph3 PH3 VSS 10f
+cwire_ph4 PH4 VSS 10f
+.ends
+
+.subckt cs_stage_bank TOP VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+* fixed part, four squares of about 20 units
+* the fixed MIM is 79 units rather than 84 because the rotation and trim switch junctions and the top plate wire add about 5 units
+xfixed1 TOP VSS cap_cmim w=8.89u l=8.89u
+xfixed2 TOP VSS cap_cmim w=8.89u l=8.89u
+xfixed3 TOP VSS cap_cmim w=8.89u l=8.89u
+xfixed4 TOP VSS cap_cmim w=8.89u l=8.89u
+
+* binary trim units
+* unselected units float, so a deck needs a DC shunt such as rshunt for its operating point to converge
+xtrim0 TOP TRIM0 BIT0 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xunit0_1 BIT0 VSS cap_cmim w=1.96u l=1.96u
+
+xtrim1 TOP TRIM1 BIT1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xunit1_1 BIT1 VSS cap_cmim w=1.96u l=1.96u
+xunit1_2 BIT1 VSS cap_cmim w=1.96u l=1.96u
+
+xtrim2 TOP TRIM2 BIT2 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xunit2_1 BIT2 VSS cap_cmim w=1.96u l=1.96u
+xunit2_2 BIT2 VSS cap_cmim w=1.96u l=1.96u
+xunit2_3 BIT2 VSS cap_cmim w=1.96u l=1.96u
+xunit2_4 BIT2 VSS cap_cmim w=1.96u l=1.96u
+
+xtrim3 TOP TRIM3 BIT3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xunit3_1 BIT3 VSS cap_cmim w=1.96u l=1.96u
+xunit3_2 BIT3 VSS cap_cmim w=1.96u l=1.96u
+xunit3_3 BIT3 VSS cap_cmim w=1.96u l=1.96u
+xunit3_4 BIT3 VSS cap_cmim w=1.96u l=1.96u
+xunit3_5 BIT3 VSS cap_cmim w=1.96u l=1.96u
+xunit3_6 BIT3 VSS cap_cmim w=1.96u l=1.96u
+xunit3_7 BIT3 VSS cap_cmim w=1.96u l=1.96u
+xunit3_8 BIT3 VSS cap_cmim w=1.96u l=1.96u
+
+xtrim4 TOP TRIM4 BIT4 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_1 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_2 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_3 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_4 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_5 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_6 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_7 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_8 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_9 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_10 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_11 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_12 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_13 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_14 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_15 BIT4 VSS cap_cmim w=1.96u l=1.96u
+xunit4_16 BIT4 VSS cap_cmim w=1.96u l=1.96u
+
+* estimated wire load
+cwire_top TOP VSS 6f
+.ends

@@ -1,0 +1,107 @@
+.subckt gm_core VDD VSS EN INP INN OUTP OUTN VBN CMC
+
+* enable and settle pulse
+* the gate resistors are bypassed for about 2 us after enable, because the gate networks
+* would otherwise charge through them with time constants near 4 us
+xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenbn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdly EN delayed VSS rppd w=0.5u l=2920u
+xcdly delayed VSS cap_cmim w=36.5u l=36.5u
+* long gates keep the crowbar current small on the slow edge
+xdlyp late delayed VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdlyn late delayed VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnandpa settleb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnandpb settleb late VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnandna settleb EN stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnandnb stack late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsetp settle settleb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsetn settle settleb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* local gate bias, so that each cell charges its own gate networks at enable
+xnb0 pbias VBN VSS VSS sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnb1 pbias VBN VSS VSS sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpd0 pbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpd1 pbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpd2 pbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpd3 pbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpc0 nbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpc1 nbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpc2 nbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpc3 nbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xnd nbias nbias VSS VSS sg13_lv_nmos w=6.1u l=3u as=2.07p ad=2.07p ps=12.9u pd=12.9u
+xclp pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcln nbias enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* positive half
+xccnp INP gnp cap_cmim w=31u l=31u
+xccpp INP gpp cap_cmim w=27u l=27u
+xrnp gnp nbias VSS rppd w=0.5u l=5250u
+xrpp gpp pbias VSS rppd w=0.5u l=5250u
+xsnp gnp settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xspp gpp settleb pbias VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmnp OUTP gnp VSS VSS sg13_lv_nmos w=7u l=3u as=2.38p ad=2.38p ps=14.7u pd=14.7u
+xmpp OUTP gpp VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
+xmcmp OUTP CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* cross-coupled caps cancel the overlap feedback, which would load the driving node
+xnenp OUTN gnp cap_cmim w=1.4u l=1.4u
+xnepp OUTN gpp cap_cmim w=2.4u l=2.4u
+
+* negative half
+xccnn INN gnn cap_cmim w=31u l=31u
+xccpn INN gpn cap_cmim w=27u l=27u
+xrnn gnn nbias VSS rppd w=0.5u l=5250u
+xrpn gpn pbias VSS rppd w=0.5u l=5250u
+xsnn gnn settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xspn gpn settleb pbias VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmnn OUTN gnn VSS VSS sg13_lv_nmos w=7u l=3u as=2.38p ad=2.38p ps=14.7u pd=14.7u
+xmpn OUTN gpn VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
+xmcmn OUTN CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* overlap neutralization
+xnenn OUTP gnn cap_cmim w=1.4u l=1.4u
+xnepn OUTP gpn cap_cmim w=2.4u l=2.4u
+
+* estimated wire load
+cwcmc CMC VSS 10f
+
+.ends gm_core
+
+.subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC
+
+* tail bias
+xnt0 tail VBC VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnt1 tail VBC VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xptd tail tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* sensing pairs
+xt1 s1 tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xt2 s2 tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xsp sense OUTP s1 s1 sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrp reference VCM s1 s1 sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsn sense OUTN s2 s2 sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrn reference VCM s2 s2 sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output mirrors, twice the sensed current less the reference current
+xda sense sense VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xna0 CMC sense VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xna1 CMC sense VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdr reference reference VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnr return reference VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr return return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xpm CMC return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xdp CMC CMC VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* balance point, set by a copy of the core current rather than by the tail current
+xtc CMC tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xnx CMC VBN VSS VSS sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* disable clamps
+xclt tail EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclr return EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclc CMC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends gm_cmfb
+
+.subckt gm_cell VDD VSS EN INP INN OUTP OUTN VBN VBC VCM
+xcore VDD VSS EN INP INN OUTP OUTN VBN cmc gm_core
+xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc gm_cmfb
+.ends gm_cell

@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import settle  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+TIME = np.linspace(0, 8e-6, 8001)
+ENABLE_AT = 1e-6
+
+
+def settling(tau, final=0.30, delay=0.0):
+    """Zero until EN (plus delay), then an exponential approach to final."""
+    start = ENABLE_AT + delay
+    return np.where(TIME < start, 0.0, final * (1 - np.exp(-(TIME - start) / tau)))
+
+
+def table(**pairs):
+    result = {
+        "time": TIME,
+        "en": np.where(TIME < ENABLE_AT, 0.0, 1.2),
+        "vcm": settling(0.1e-6),
+    }
+    for pair in settle.PAIRS:
+        result[pair] = pairs.get(pair, settling(0.3e-6))
+    return result
+
+
+def expected(tau, delay=0.0, final=0.30):
+    # the band is CM_BAND about a reference that is itself still settling; both are exponentials
+    time = TIME[TIME >= ENABLE_AT]
+    reference = final * (1 - np.exp(-(time - ENABLE_AT) / 0.1e-6))
+    value = np.where(time < ENABLE_AT + delay, 0.0, final * (1 - np.exp(-(time - ENABLE_AT - delay) / tau)))
+    outside = np.nonzero(np.abs(value - reference) > settle.CM_BAND)[0]
+    return (time[outside[-1] + 1] - ENABLE_AT) * 1e6
+
+
+def test_known_settling():
+    result = settle.measure(table())
+    assert result["t_cm_us"] == pytest.approx(expected(0.3e-6), abs=0.002)
+    assert result["t_cm_us"] == pytest.approx(0.3 * np.log(0.30 / 0.025), rel=0.1)
+
+
+@pytest.mark.parametrize("slow", ["cm_i1", "cm_q2"])
+def test_worst_pair_in_either_place(slow):
+    result = settle.measure(table(**{slow: settling(1.0e-6)}))
+    assert result["t_cm_us"] == pytest.approx(expected(1.0e-6), abs=0.002)
+    assert result["t_cm_us"] > 2
+
+
+def test_worst_pair_order_does_not_matter():
+    first = settle.measure(table(cm_i1=settling(0.5e-6), cm_q1=settling(0.9e-6)))
+    second = settle.measure(table(cm_i1=settling(0.9e-6), cm_q1=settling(0.5e-6)))
+    assert first["t_cm_us"] == pytest.approx(second["t_cm_us"])
+    assert first["t_cm_us"] == pytest.approx(expected(0.9e-6), abs=0.002)
+
+
+def test_bias_that_never_starts_fails():
+    dead = table(**{pair: np.zeros_like(TIME) for pair in settle.PAIRS})
+    dead["vcm"] = np.zeros_like(TIME)
+    with pytest.raises(WaveformError, match="VCM"):
+        settle.measure(dead)
+
+
+def test_common_mode_on_the_wrong_level_fails():
+    with pytest.raises(WaveformError, match="cm_q1"):
+        settle.measure(table(cm_q1=settling(0.2e-6, final=0.6)))
+
+
+def test_common_mode_that_leaves_its_band_fails():
+    drifting = settling(0.3e-6) + np.where(TIME > 7.5e-6, 0.05, 0.0)
+    with pytest.raises(WaveformError, match="cm_i2"):
+        settle.measure(table(cm_i2=drifting))
+
+
+def test_settling_too_late_to_show_fails():
+    with pytest.raises(WaveformError, match="holds its band"):
+        settle.measure(table(cm_q2=settling(0.3e-6, delay=5.8e-6)))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "settle.dat"
+    path.write_text("time en vcm cm_i1\n0 0 0 0\n1e-9 0 0 0\n")
+    with pytest.raises(WaveformError, match="no column"):
+        settle.measure(settle.read_table(path, settle.COLUMNS))
