@@ -6,10 +6,15 @@
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-iref vdd iref 5u
+
+* reference current from a PMOS mirror on the IP's supply, so it is counted in the supply current and
+* has a real compliance while EN cuts the pin's path
+iref_set iref_diode 0 5u
+xiref_diode iref_diode iref_diode vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xiref_out iref iref_diode vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * clock, enable and trim through kit buffers
-vclk clk_src 0 pulse(0 {vdd} 0.35n 50p 50p 7.7625n 15.625n)
+vclk clk_src 0 pulse(0 {vdd} 0.2n 200p 200p 7.6125n 15.625n)
 xclk clk clk_src vbench 0 sg13g2_buf_2
 xen en en_src vbench 0 sg13g2_buf_1
 vcode0 code0 0 {code0*vdd}

@@ -3,7 +3,9 @@
 .param incm = {vdd/2}
 
 vdd vdd 0 {vdd}
-iref vdd iref 5u
+iref_set iref_diode 0 5u
+xiref_diode iref_diode iref_diode vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xiref_out iref iref_diode vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbias vdd 0 vdd iref vbn vbc vcm bias
 
 * differential stimulus; the mixer's 1 kOhm is kept out of the noise
@@ -40,12 +42,13 @@ set num_threads=1
 ac lin 3 2.5meg 3.5meg
 let gm_side = abs(i(ehold_p) - i(ehold_n))
 let gm_us = 1e6*gm_side[1]
+echo "gm_us = $&gm_us" > noise.txt
+echo "gm_us = $&gm_us"
+
 noise v(ip, in) vsig lin 101 2.5meg 3.5meg
 setplot noise2
 let vn_gm_uvrms = 1e6*inoise_total
-echo "gm_us = $&gm_us" > noise.txt
 echo "vn_gm_uvrms = $&vn_gm_uvrms" >> noise.txt
-echo "gm_us = $&gm_us"
 echo "vn_gm_uvrms = $&vn_gm_uvrms"
 .endc
 .end

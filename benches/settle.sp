@@ -14,7 +14,7 @@ vqn srcqn 0 {incm}
 .control
 set num_threads=1
 save en xdut.vcm xdut.ip1 xdut.in1 xdut.qp1 xdut.qn1 outip outin outqp outqn
-tran 0.2n 8u
+tran 0.5n 6.5u
 let vcm = v(xdut.vcm)
 let cm_i1 = (v(xdut.ip1) + v(xdut.in1))/2
 let cm_q1 = (v(xdut.qp1) + v(xdut.qn1))/2

@@ -27,11 +27,11 @@ xbuf_t4 trim4 vdd vdd 0 sg13g2_buf_2
 xdriver vdd 0 en s1 s2 s3 s4 ph1 ph2 ph3 ph4 sw_driver
 xstage 0 ip qp in qn ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
 
-* stand-in for the Gm output, next stage coupling input and SAR sampling cap, 230 fF per node
-xload_ip ip 0 cap_cmim w=12.33u l=12.33u
-xload_qp qp 0 cap_cmim w=12.33u l=12.33u
-xload_in in 0 cap_cmim w=12.33u l=12.33u
-xload_qn qn 0 cap_cmim w=12.33u l=12.33u
+* stand-in for the Gm output and the next stage's coupling input, 0.61 pF per node
+xload_ip ip 0 cap_cmim w=20.1u l=20.1u
+xload_qp qp 0 cap_cmim w=20.1u l=20.1u
+xload_in in 0 cap_cmim w=20.1u l=20.1u
+xload_qn qn 0 cap_cmim w=20.1u l=20.1u
 
 * one rotation switch biased for on-resistance
 vron_s ron_s 0 0.295
@@ -39,7 +39,6 @@ vron_d ron_d 0 0.305
 xron ron_d vdd ron_s 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * differential step on I, banks at common mode
-* 1 GOhm shunts give the floating plates of unselected trim units a DC path, because the operating point fails without them
 .ic v(ip)=0.4 v(in)=0.2 v(qp)=0.3 v(qn)=0.3
 .ic v(xstage.r0)=0.3 v(xstage.r1)=0.3 v(xstage.r2)=0.3 v(xstage.r3)=0.3
 

@@ -22,13 +22,13 @@ bqn srcqn 0 v = incm - 0.5*v(sq)
 .control
 set num_threads=1
 save clk outip outin outqp outqn srcip srcin srcqp srcqn vdd#branch
-tran 0.1n 3.05u
+tran 0.5n 3.05u
 meas tran idd_avg avg i(vdd) from=0.5u to=1.5u
 let idd_ma = -1000*idd_avg
 echo "idd_ma = $&idd_ma"
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat clk outip outin outqp outqn srcip srcin srcqp srcqn
-rusage totcputime
+rusage all
 .endc
 .end

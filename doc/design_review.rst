@@ -21,25 +21,29 @@ the later part that will.
      - blocks model agreement
      - break-before-make phases in sw_driver with a self-timed gap of 0.2 to 1.5 ns; the model steps per
        phase
-     - gap bench (gap_min_ns, gap_max_ns) at tt; the model's test on an ideal pole and the trim bench's
-       model_error_db come with the model
+     - rows phase_gap_min and phase_gap_max (gap bench, 0.32 to 0.60 ns over the three corners); the
+       model's test on an ideal pole and the trim bench's model_error_db come with the model
    * - 2
      - A Gm sized for the lossless pole gives 12.7 to 14.9 dB of cascade gain at ss_cold.
      - blocks the gain row
      - 125 uS per side at tt, measured from the input pin through the coupling capacitors
-     - gm bench (gm_us) at tt; gain at ss_cold comes with the trim bench
+     - gm bench (gm_us, 125.8 uS per side at tt); tone bench gain_db at ss_cold at code 16; the trim
+       bench's gain at ss_cold comes with the model
    * - 3
      - A plain one-hot ring keeps an illegal state forever when EN is high at power-up or in an operating
        point.
      - blocks the function
      - self-correcting ring whose first flop takes NOR(S1, S2, S3)
-     - ring bench from an operating point with EN high; tone bench from an operating point with EN high;
-       the rotator's Icarus bench forcing all 16 states comes with the logic's bench
+     - row rotator_one_hot (ring bench from the illegal state 1111 with EN high); tone bench from an
+       operating point with EN high, whose measurement refuses a transient fallback; the rotator's
+       Icarus bench forcing all 16 states comes with the logic's bench
    * - 4
      - A VCM of 0.40 V made as IREF times rppd leaves 0.10 V of switch overdrive at ss_cold.
      - costs margin
      - VCM of 0.30 V that tracks Vth,n and VDD
-     - gm bench (vcm_out) and share bench (ron_kohm) at ss_cold
+     - gm bench (vcm_out, 0.283 V at ss_cold) and share bench (ron_kohm, 0.61 kOhm at ss_cold with
+       4/0.13 um switches, since 2/0.13 um gave 1.40 kOhm); a headroom deck printing overdrive and the
+       Gm's Vds - Vdsat is not written yet
    * - 5
      - Back-to-back tone windows read the old tone's decay.
      - costs margin
@@ -49,7 +53,7 @@ the later part that will.
      - An all-pole fit without a delay biases fc by a third of the margin.
      - costs margin
      - fit with a free complex gain and delay
-     - measurement tests test_ideal_pole_with_delay
+     - measurement test test_ideal_pole_with_delay (fc within 0.2% with delays of 7 and 40 ns)
    * - 7
      - A start-up time counted from the start of a supply ramp fails, and one counted from its end is
        negative.
@@ -60,12 +64,14 @@ the later part that will.
      - Twenty-one 9 us whole-circuit transients may exceed the CI limit.
      - costs time
      - tone runs start from an operating point with EN high; settling has its own bench
-     - the tt tone run's CPU seconds per clock in the README; the timed whole run in CI
+     - tone bench figure cpu_s_per_clock (about 2.0 s at tt, recorded in the README, above the planned
+       budget); the timed whole run in CI
    * - 9
      - The charge-loss budget leaves out the gap and the next Gm's coupling network.
      - costs margin
      - loss of 3% or less per clock at every corner, rout 200 kOhm or more per side at ff_hot
-     - gm bench (rout_kohm, loss_pct); tone irr_db at ff_hot
+     - rows gm_output_resistance and coupling_loss (gm bench); row function_corners (tone irr_db at
+       ff_hot); the coupling loss of a drawn rppd resistor is an open item in signoff/pending
 
 Second review
 -------------
@@ -86,5 +92,6 @@ Second review
      - the bias is timed to 90% of its known running current, and every history pair's common mode to a
        band of 25 mV about VCM, with VCM itself within 60 mV of 0.30 V; each must hold for the last
        microsecond of the run, or the bench prints no figure
-     - measurement tests test_bias_that_never_starts_fails and test_common_mode_on_the_wrong_level_fails;
-       settle and startup benches
+     - measurement tests of measure/settle.py and measure/startup.py (a dead bias, a common mode on
+       the wrong level, one that leaves its band, one that settles too late to show); rows cm_settle
+       and bias_startup; the planted fault startup_enable_polarity, whose bias does not start at ss_cold

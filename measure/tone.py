@@ -9,6 +9,7 @@ point found without ngspice's transient fallback.
 import cmath
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -171,6 +172,15 @@ def check_operating_point(log_path):
         raise WaveformError(f"{log_path}: no analysis finished")
 
 
+def cpu_seconds_per_clock(log_path, table, plan=TonePlan()):
+    """The transient's own CPU time over the clocks it simulated, from ngspice's rusage report."""
+    match = re.search(r"^Transient analysis time = ([0-9.eE+-]+)", Path(log_path).read_text(errors="replace"), re.M)
+    if not match:
+        raise WaveformError(f"{log_path}: no transient analysis time")
+    clocks = (table["time"][-1] - table["time"][0]) * plan.fs
+    return float(match.group(1)) / clocks
+
+
 def main(argv):
     run_folder = os.environ.get("SIGNOFF_DIR")
     if len(argv) > 1:
@@ -180,14 +190,20 @@ def main(argv):
     else:
         print("tone: error: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+    under_signoff = run_folder and len(argv) == 1
     try:
-        if run_folder and len(argv) == 1:
+        if under_signoff:
             check_operating_point(os.path.join(run_folder, "run.log"))
-        result = measure(read_table(path, COLUMNS))
+        table = read_table(path, COLUMNS)
+        result = measure(table)
+        lines = result.lines()
+        if under_signoff:
+            seconds = cpu_seconds_per_clock(os.path.join(run_folder, "run.log"), table)
+            lines.append(f"cpu_s_per_clock = {seconds:.3f}")
     except WaveformError as error:
         print(f"tone: error: {error}", file=sys.stderr)
         return 1
-    print("\n".join(result.lines()))
+    print("\n".join(lines))
     return 0
 
 

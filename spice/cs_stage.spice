@@ -1,24 +1,24 @@
 .subckt cs_stage VSS IP QP IN QN PH1 PH2 PH3 PH4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * history capacitors
-* 1.745 pF of MIM per node leaves about 0.25 pF of the 2.00 pF history capacitance for the Gm output and sensing gates,
-* the next stage's coupling input, the 100 fF SAR sampling cap, the switch junctions and the wiring
-xhold_ip1 IP VSS cap_cmim w=17u l=17u
-xhold_ip2 IP VSS cap_cmim w=17u l=17u
-xhold_ip3 IP VSS cap_cmim w=17u l=17u
-xhold_ip4 IP VSS cap_cmim w=17u l=17u
-xhold_qp1 QP VSS cap_cmim w=17u l=17u
-xhold_qp2 QP VSS cap_cmim w=17u l=17u
-xhold_qp3 QP VSS cap_cmim w=17u l=17u
-xhold_qp4 QP VSS cap_cmim w=17u l=17u
-xhold_in1 IN VSS cap_cmim w=17u l=17u
-xhold_in2 IN VSS cap_cmim w=17u l=17u
-xhold_in3 IN VSS cap_cmim w=17u l=17u
-xhold_in4 IN VSS cap_cmim w=17u l=17u
-xhold_qn1 QN VSS cap_cmim w=17u l=17u
-xhold_qn2 QN VSS cap_cmim w=17u l=17u
-xhold_qn3 QN VSS cap_cmim w=17u l=17u
-xhold_qn4 QN VSS cap_cmim w=17u l=17u
+* 1.36 pF of MIM per node leaves 0.64 pF of the 2.00 pF history capacitance for the next Gm's coupling input
+* (0.56 pF, or its balance cap on stage 2), the Gm output, the switch junctions and the wiring
+xhold_ip1 IP VSS cap_cmim w=15u l=15u
+xhold_ip2 IP VSS cap_cmim w=15u l=15u
+xhold_ip3 IP VSS cap_cmim w=15u l=15u
+xhold_ip4 IP VSS cap_cmim w=15u l=15u
+xhold_qp1 QP VSS cap_cmim w=15u l=15u
+xhold_qp2 QP VSS cap_cmim w=15u l=15u
+xhold_qp3 QP VSS cap_cmim w=15u l=15u
+xhold_qp4 QP VSS cap_cmim w=15u l=15u
+xhold_in1 IN VSS cap_cmim w=15u l=15u
+xhold_in2 IN VSS cap_cmim w=15u l=15u
+xhold_in3 IN VSS cap_cmim w=15u l=15u
+xhold_in4 IN VSS cap_cmim w=15u l=15u
+xhold_qn1 QN VSS cap_cmim w=15u l=15u
+xhold_qn2 QN VSS cap_cmim w=15u l=15u
+xhold_qn3 QN VSS cap_cmim w=15u l=15u
+xhold_qn4 QN VSS cap_cmim w=15u l=15u
 
 * rotating banks
 xbank0 R0 VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cs_stage_bank

@@ -18,16 +18,9 @@ xsetp settle settleb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 xsetn settle settleb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * local gate bias, so that each cell charges its own gate networks at enable
-xnb0 pbias VBN VSS VSS sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xnb1 pbias VBN VSS VSS sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xpd0 pbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xpd1 pbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xpd2 pbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xpd3 pbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xpc0 nbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xpc1 nbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xpc2 nbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xpc3 nbias pbias VDD VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xnb pbias VBN VSS VSS sg13_lv_nmos w=6u l=3u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
+xpd pbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
+xpc nbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
 xnd nbias nbias VSS VSS sg13_lv_nmos w=6.1u l=3u as=2.07p ad=2.07p ps=12.9u pd=12.9u
 xclp pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcln nbias enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -68,8 +61,7 @@ cwcmc CMC VSS 10f
 .subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC
 
 * tail bias
-xnt0 tail VBC VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnt1 tail VBC VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnt tail VBC VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xptd tail tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * sensing pairs
@@ -82,8 +74,7 @@ xrn reference VCM s2 s2 sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.6
 
 * output mirrors, twice the sensed current less the reference current
 xda sense sense VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xna0 CMC sense VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xna1 CMC sense VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xna CMC sense VSS VSS sg13_lv_nmos w=4u l=3u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xdr reference reference VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnr return reference VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpr return return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u

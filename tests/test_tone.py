@@ -122,3 +122,14 @@ def test_run_folder_with_a_transient_operating_point_prints_nothing(tmp_path):
                          env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+def test_cpu_seconds_per_clock_from_the_log():
+    table = ideal_filter.ideal_table(PLAN, POLE)
+    clocks = (table["time"][-1] - table["time"][0]) * PLAN.fs
+    assert tone.cpu_seconds_per_clock(CASES / "run_direct_op.log", table) == pytest.approx(402.5 / clocks)
+
+
+def test_log_without_a_transient_time_is_refused():
+    with pytest.raises(WaveformError, match="transient analysis time"):
+        tone.cpu_seconds_per_clock(CASES / "run_transient_op.log", ideal_filter.ideal_table(PLAN, POLE))

@@ -11,5 +11,5 @@ Small waveform tables written by hand for the measurement tests. Each has the la
 The ideal-filter tables are not stored: tests/ideal_filter.py writes them at test time.
 
 Two simulator logs, cut down to the lines that matter, check the operating-point guard of the tone
-measurement: run_direct_op.log ends an analysis from a direct operating point, and run_transient_op.log
-shows ngspice's fallback to a transient operating point, which must be refused.
+measurement: run_direct_op.log ends an analysis from a direct operating point and reports its transient CPU time,
+and run_transient_op.log shows ngspice's fallback to a transient operating point, which must be refused.
