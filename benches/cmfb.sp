@@ -25,10 +25,18 @@ rinn1 src inn1 1k
 rinp2 src inp2 1k
 rinn2 src inn2 1k
 
+* stage load: phase 1 held, trim code 16, the Q nodes driven by a closed-loop cell, and 0.56 pF per node
+* for the next Gm's input, or the balance and SAR caps on stage 2
+vph ph 0 {vdd}
+
 * closed loop
 xclosed vdd 0 en inp1 inn1 outp1 outn1 vbn vbc vcm gm_cell
-xloadp1 outp1 0 cap_cmim w=41.63u l=41.63u
-xloadn1 outn1 0 cap_cmim w=41.63u l=41.63u
+xclosed_q vdd 0 en src src qp1 qn1 vbn vbc vcm gm_cell
+xstage1 0 outp1 qp1 outn1 qn1 ph 0 0 0 0 0 0 0 ph cs_stage
+xloadp1 outp1 0 cap_cmim w=19.3u l=19.3u
+xloadn1 outn1 0 cap_cmim w=19.3u l=19.3u
+xloadqp1 qp1 0 cap_cmim w=19.3u l=19.3u
+xloadqn1 qn1 0 cap_cmim w=19.3u l=19.3u
 
 * loop opened between the sensing amplifier and the core
 xcore vdd 0 en inp2 inn2 outp2 outn2 vbn control gm_core
@@ -36,8 +44,12 @@ xsense vdd 0 en outp2 outn2 vbn vbc vcm sensed gm_cmfb
 lbreak sensed control 1g
 cinject drive control 1
 vinject drive 0 dc 0 ac 1
-xloadp2 outp2 0 cap_cmim w=41.63u l=41.63u
-xloadn2 outn2 0 cap_cmim w=41.63u l=41.63u
+xopen_q vdd 0 en src src qp2 qn2 vbn vbc vcm gm_cell
+xstage2 0 outp2 qp2 outn2 qn2 ph 0 0 0 0 0 0 0 ph cs_stage
+xloadp2 outp2 0 cap_cmim w=19.3u l=19.3u
+xloadn2 outn2 0 cap_cmim w=19.3u l=19.3u
+xloadqp2 qp2 0 cap_cmim w=19.3u l=19.3u
+xloadqn2 qn2 0 cap_cmim w=19.3u l=19.3u
 
 .control
 set num_threads=1

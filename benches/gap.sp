@@ -30,7 +30,6 @@ xdriver vdd_drive 0 en s1 s2 s3 s4 ph1 ph2 ph3 ph4 sw_driver
 * both stages on the phase lines
 xstage1 0 ip1 qp1 in1 qn1 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
 xstage2 0 ip2 qp2 in2 qn2 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
-* 1 GOhm shunts give the floating plates of unselected trim units a DC path, because the operating point fails without them
 .ic v(ip1)=0.3 v(qp1)=0.3 v(in1)=0.3 v(qn1)=0.3 v(ip2)=0.3 v(qp2)=0.3 v(in2)=0.3 v(qn2)=0.3
 
 .control

@@ -60,7 +60,8 @@ after trim, mismatch, model agreement) are not measured yet and stand in signoff
 | Centre at code 16 (fc_mhz) | 3.010 MHz | 3.041 MHz | 2.976 MHz | 3% after trim | tone |
 | Supply current (idd_ma) | 0.189 mA | 0.138 mA | 0.249 mA | 0.55 mA max at tt | tone |
 | Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.7 uVrms | 20.9 uVrms | 24.2 uVrms | 60 uVrms max | noise |
-| CMFB phase margin (pm_deg) | 87.2 deg | 86.5 deg | 87.3 deg | 60 deg min | cmfb |
+| CMFB phase margin (pm_deg) | 87.2 deg | 86.6 deg | 87.3 deg | 60 deg min | cmfb |
+| Common mode settled after enable (t_cm_us) | | 2.84 us (-40 C), 1.18 us (85 C) | | 5 us max | settle |
 | Bias start-up (t_start_us) | 0.12 us | 0.10 us | 0.15 us | 2 us max | startup |
 
 The tone figures at ss_cold and ff_hot come from `signoff sim signoff/native_if_filter.toml tone --corner
