@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError  # noqa: E402
+from waveform import WaveformError, command  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FS = 64e6
@@ -73,27 +73,22 @@ def estimate(gm, vn_gm, temp_c, ch=CH, cr=CR, fs=FS, band=BAND):
     return {"vn_uvrms": total * 1e6, "ktc_uvrms": ktc * 1e6, "stage_gain": gain}
 
 
-def main(argv):
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if len(argv) < 2 and not run_folder:
-        print("noise: error: no figure file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = argv[1] if len(argv) > 1 else os.path.join(run_folder, "noise.txt")
-    try:
-        figures = read_figures(path)
-        if "SIGNOFF_TEMP" not in os.environ and "temp_c" not in figures:
-            raise WaveformError("no temperature: SIGNOFF_TEMP is not set and the file gives no temp_c")
-        temp_c = figures.get("temp_c", float(os.environ.get("SIGNOFF_TEMP", "nan")))
-        if not math.isfinite(temp_c):
-            raise WaveformError("temperature is not a number")
-        result = estimate(figures["gm_us"] * 1e-6, figures["vn_gm_uvrms"] * 1e-6, temp_c)
-    except WaveformError as error:
-        print(f"noise: error: {error}", file=sys.stderr)
-        return 1
-    print(f"vn_uvrms = {result['vn_uvrms']:.3f}")
-    print(f"ktc_uvrms = {result['ktc_uvrms']:.3f}")
-    return 0
+def figures(path):
+    values = read_figures(path)
+    if "temp_c" in values:
+        temp_c = values["temp_c"]
+    elif "SIGNOFF_TEMP" in os.environ:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    else:
+        raise WaveformError("no temperature: SIGNOFF_TEMP is not set and the file gives no temp_c")
+    if not math.isfinite(temp_c):
+        raise WaveformError("temperature is not a number")
+    result = estimate(values["gm_us"] * 1e-6, values["vn_gm_uvrms"] * 1e-6, temp_c)
+    return [f"vn_uvrms = {result['vn_uvrms']:.3f}", f"ktc_uvrms = {result['ktc_uvrms']:.3f}"]
 
+
+def main(argv):
+    return command("noise", argv, "noise.txt", figures)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

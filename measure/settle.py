@@ -3,14 +3,13 @@
 Usage: python3 measure/settle.py [TABLE]   (under signoff: $SIGNOFF_DIR/settle.dat)
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, entry_time, first_rise, read_table  # noqa: E402
+from waveform import WaveformError, command, entry_time, first_rise, read_table  # noqa: E402
 
 PAIRS = ["cm_i1", "cm_q1", "cm_i2", "cm_q2"]
 COLUMNS = ["en", "vcm"] + PAIRS
@@ -40,21 +39,13 @@ def measure(table):
     return {"t_cm_us": times[worst] * 1e6, "worst_pair": worst, "vcm_v": float(reference[-1])}
 
 
-def main(argv):
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if len(argv) < 2 and not run_folder:
-        print("settle: error: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = argv[1] if len(argv) > 1 else os.path.join(run_folder, "settle.dat")
-    try:
-        result = measure(read_table(path, COLUMNS))
-    except WaveformError as error:
-        print(f"settle: error: {error}", file=sys.stderr)
-        return 1
-    print(f"t_cm_us = {result['t_cm_us']:.4f}")
-    print(f"vcm_v = {result['vcm_v']:.4f}")
-    return 0
+def figures(path):
+    result = measure(read_table(path, COLUMNS))
+    return [f"t_cm_us = {result['t_cm_us']:.4f}", f"vcm_v = {result['vcm_v']:.4f}"]
 
+
+def main(argv):
+    return command("settle", argv, "settle.dat", figures)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

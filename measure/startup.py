@@ -9,7 +9,6 @@ with the columns vdd, en and imirror. Each case is timed from the later of the E
 end of the record.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -17,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, entry_time, read_table  # noqa: E402
+from waveform import WaveformError, command, entry_time, read_table  # noqa: E402
 
 CASES = ("enable", "ramp")
 COLUMNS = ["vdd", "en", "imirror"]
@@ -73,20 +72,13 @@ def measure(folder):
     return {"t_start_us": times[worst] * 1e6, "i_run_ua": running * 1e6, "worst_case": worst}
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        result = measure(folder)
-    except WaveformError as error:
-        print(f"startup: error: {error}", file=sys.stderr)
-        return 1
-    print(f"t_start_us = {result['t_start_us']:.4f}")
-    print(f"i_run_ua = {result['i_run_ua']:.4f}")
-    return 0
+def figures(folder):
+    result = measure(folder)
+    return [f"t_start_us = {result['t_start_us']:.4f}", f"i_run_ua = {result['i_run_ua']:.4f}"]
 
+
+def main(argv):
+    return command("startup", argv, ".", figures)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -1,6 +1,8 @@
 """Reading of the ngspice waveform tables that the benches write with wrdata."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -104,3 +106,23 @@ def entry_time(time, inside, start, hold, what):
     if time[-1] - entered < hold:
         raise WaveformError(f"{what} holds its band for only {(time[-1] - entered) * 1e6:.3f} us at the end")
     return entered - start
+
+
+def command(tool, argv, default_name, figures):
+    """Command-line wrapper of a post script: figures(path) gives its 'name = value' lines.
+
+    The input is argv[1], or default_name in $SIGNOFF_DIR under signoff. Any WaveformError prints one
+    error line and no figure, and the exit code is 1.
+    """
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    if len(argv) < 2 and not run_folder:
+        print(f"{tool}: error: no input given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    path = argv[1] if len(argv) > 1 else os.path.join(run_folder, default_name)
+    try:
+        lines = figures(path)
+    except WaveformError as error:
+        print(f"{tool}: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
