@@ -91,7 +91,8 @@ Second review
      - hides a dead circuit
      - the bias is timed to 90% of its known running current, and every history pair's common mode to a
        band of 25 mV about VCM, with VCM itself within 60 mV of 0.30 V; each must hold for the last
-       microsecond of the run, or the bench prints no figure
+       microsecond of the run; otherwise the bench reports the whole span of the record after the
+       start, which is longer than the limit, so the row is missed and never met by a small figure
      - measurement tests of measure/settle.py and measure/startup.py (a dead bias, a common mode on
        the wrong level, one that leaves its band, one that settles too late to show); rows cm_settle
-       and bias_startup; the planted fault startup_enable_polarity, whose bias does not start at ss_cold
+       and bias_startup; the planted fault startup_enable_polarity, whose bias does not start at ss_cold and reads 5.5 us

@@ -90,5 +90,6 @@ def figures(path):
 def main(argv):
     return command("noise", argv, "noise.txt", figures)
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -6,7 +6,7 @@ The folder holds startup_op.txt (i_run_ua, the mirror current of the running sta
 point steered into it, and i_design_ua) and two tables, startup_enable.dat and startup_ramp.dat, each
 with the columns vdd, en and imirror. Each case is timed from the later of the EN edge and VDD reaching
 95% of its final value, to the moment from which the mirror current stays within 10% of i_run to the
-end of the record.
+end of the record. A current that never does reads as the rest of the record, longer than the limit.
 """
 
 import re
@@ -16,13 +16,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, command, entry_time, read_table  # noqa: E402
+from waveform import Settling, WaveformError, command, read_table  # noqa: E402
 
 CASES = ("enable", "ramp")
 COLUMNS = ["vdd", "en", "imirror"]
 BAND = 0.10
 DESIGN_WINDOW = (0.6, 1.6)
 HOLD = 1e-6
+# longer than the start-up limit, so that a bias that never starts reads above it
+MIN_SPAN = 3e-6
 
 
 def read_operating_point(path):
@@ -61,24 +63,28 @@ def start_time(table, running, what):
         raise WaveformError(f"{what}: EN never rises")
     begin = max(supply_ready, time[enabled[0]])
     inside = np.abs(table["imirror"] - running) <= BAND * running
-    return entry_time(time, inside, begin, HOLD, f"{what}: bias current")
+    return Settling(time, inside, begin, HOLD, MIN_SPAN, f"{what}: bias current")
 
 
 def measure(folder):
     folder = Path(folder)
     running = read_operating_point(folder / "startup_op.txt")
-    times = {case: start_time(read_table(folder / f"startup_{case}.dat", COLUMNS), running, case) for case in CASES}
-    worst = max(CASES, key=lambda case: times[case])
-    return {"t_start_us": times[worst] * 1e6, "i_run_ua": running * 1e6, "worst_case": worst}
+    cases = {case: start_time(read_table(folder / f"startup_{case}.dat", COLUMNS), running, case) for case in CASES}
+    worst = max(CASES, key=lambda case: cases[case].delay)
+    notes = [cases[case].note() for case in CASES if cases[case].note()]
+    return {"t_start_us": cases[worst].delay * 1e6, "i_run_ua": running * 1e6, "worst_case": worst, "notes": notes}
 
 
 def figures(folder):
     result = measure(folder)
+    for note in result["notes"]:
+        print(f"startup: {note}", file=sys.stderr)
     return [f"t_start_us = {result['t_start_us']:.4f}", f"i_run_ua = {result['i_run_ua']:.4f}"]
 
 
 def main(argv):
     return command("startup", argv, ".", figures)
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -90,22 +90,28 @@ def first_rise(time, value, level, what):
     return crossings[0]
 
 
-def entry_time(time, inside, start, hold, what):
-    """Time from which a condition holds to the end of the record, counted from start.
+class Settling:
+    """Delay from a start instant until a condition holds to the end of the record.
 
-    The condition must hold on the last point and for at least hold seconds before it, otherwise the
-    quantity has not settled within the record, which is an error and never a small figure.
+    When the condition does not hold on the last point, or holds for less than the hold time before
+    it, the quantity has not settled within the record. The delay is then the whole span from the start
+    to the end of the record, a lower bound that fails any limit shorter than the span, and never a
+    small figure. The span must be at least min_span, so that the lower bound means something.
     """
-    after = time >= start
-    if not np.any(after):
-        raise WaveformError(f"{what}: the record ends before {start * 1e6:.3f} us")
-    if not inside[-1]:
-        raise WaveformError(f"{what} is out of its band at the end of the record")
-    outside = np.nonzero(after & ~inside)[0]
-    entered = start if outside.size == 0 else time[outside[-1] + 1]
-    if time[-1] - entered < hold:
-        raise WaveformError(f"{what} holds its band for only {(time[-1] - entered) * 1e6:.3f} us at the end")
-    return entered - start
+
+    def __init__(self, time, inside, start, hold, min_span, what):
+        after = time >= start
+        if not np.any(after) or time[-1] - start < min_span:
+            raise WaveformError(f"{what}: the record ends less than {min_span * 1e6:.2f} us after the start")
+        self.what = what
+        self.span = time[-1] - start
+        outside = np.nonzero(after & ~inside)[0]
+        entered = start if outside.size == 0 else time[min(outside[-1] + 1, len(time) - 1)]
+        self.settled = bool(inside[-1]) and time[-1] - entered >= hold
+        self.delay = entered - start if self.settled else self.span
+
+    def note(self):
+        return None if self.settled else f"{self.what} has not settled within the record; reported as its span"
 
 
 def command(tool, argv, default_name, figures):

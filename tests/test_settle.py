@@ -60,27 +60,38 @@ def test_worst_pair_order_does_not_matter():
     assert first["t_cm_us"] == pytest.approx(expected(0.9e-6), abs=0.002)
 
 
-def test_bias_that_never_starts_fails():
+SPAN_US = (TIME[-1] - ENABLE_AT) * 1e6
+
+
+def unsettled(result, name):
+    assert result["t_cm_us"] == pytest.approx(SPAN_US, abs=0.002)
+    assert result["t_cm_us"] > 5
+    assert any(name in note for note in result["notes"])
+
+
+def test_bias_that_never_starts_reads_the_whole_record():
     dead = table(**{pair: np.zeros_like(TIME) for pair in settle.PAIRS})
     dead["vcm"] = np.zeros_like(TIME)
-    with pytest.raises(WaveformError, match="VCM"):
-        settle.measure(dead)
+    unsettled(settle.measure(dead), "VCM")
 
 
-def test_common_mode_on_the_wrong_level_fails():
-    with pytest.raises(WaveformError, match="cm_q1"):
-        settle.measure(table(cm_q1=settling(0.2e-6, final=0.6)))
+def test_common_mode_on_the_wrong_level_reads_the_whole_record():
+    unsettled(settle.measure(table(cm_q1=settling(0.2e-6, final=0.6))), "cm_q1")
 
 
-def test_common_mode_that_leaves_its_band_fails():
+def test_common_mode_that_leaves_its_band_reads_the_whole_record():
     drifting = settling(0.3e-6) + np.where(TIME > 7.5e-6, 0.05, 0.0)
-    with pytest.raises(WaveformError, match="cm_i2"):
-        settle.measure(table(cm_i2=drifting))
+    unsettled(settle.measure(table(cm_i2=drifting)), "cm_i2")
 
 
-def test_settling_too_late_to_show_fails():
-    with pytest.raises(WaveformError, match="holds its band"):
-        settle.measure(table(cm_q2=settling(0.3e-6, delay=5.8e-6)))
+def test_settling_too_late_to_show_reads_the_whole_record():
+    unsettled(settle.measure(table(cm_q2=settling(0.3e-6, delay=5.8e-6))), "cm_q2")
+
+
+def test_record_too_short_to_judge_fails():
+    short = {name: values[TIME <= 5e-6] for name, values in table().items()}
+    with pytest.raises(WaveformError, match="record ends"):
+        settle.measure(short)
 
 
 def test_missing_column_fails(tmp_path):

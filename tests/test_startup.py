@@ -75,18 +75,27 @@ def test_already_running_reads_zero(tmp_path):
     assert result["t_start_us"] == 0
 
 
-def test_bias_that_never_starts_fails(tmp_path):
+def test_bias_that_never_starts_reads_the_rest_of_the_record(tmp_path):
     dead = enable_case(0.0)
     dead["imirror"] = np.full_like(dead["time"], 1e-12)
-    with pytest.raises(WaveformError, match="enable: bias current"):
-        startup.measure(write_case(tmp_path / "run", dead, ramp_case(5e-6)))
+    result = startup.measure(write_case(tmp_path / "run", dead, ramp_case(5e-6)))
+    assert result["t_start_us"] == pytest.approx(4.0, abs=0.002)
+    assert result["worst_case"] == "enable"
+    assert any("enable: bias current" in note for note in result["notes"])
 
 
-def test_current_that_falls_away_fails(tmp_path):
+def test_current_that_falls_away_reads_the_rest_of_the_record(tmp_path):
     fading = ramp_case(5e-6)
     fading["imirror"] = np.where(fading["time"] > 13.5e-6, 0.5 * RUNNING, fading["imirror"])
-    with pytest.raises(WaveformError, match="ramp: bias current"):
-        startup.measure(write_case(tmp_path / "run", enable_case(0.1e-6), fading))
+    result = startup.measure(write_case(tmp_path / "run", enable_case(0.1e-6), fading))
+    assert result["t_start_us"] == pytest.approx(14.0 - 9.5, abs=0.002)
+    assert any("ramp: bias current" in note for note in result["notes"])
+
+
+def test_record_too_short_to_judge_fails(tmp_path):
+    short = {name: values[:3501] for name, values in enable_case(0.1e-6).items()}
+    with pytest.raises(WaveformError, match="record ends"):
+        startup.measure(write_case(tmp_path / "run", short, ramp_case(5e-6)))
 
 
 def test_running_current_far_from_design_fails(tmp_path):
