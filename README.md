@@ -55,23 +55,31 @@ after trim, mismatch, model agreement) are not measured yet and stand in signoff
 
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Image rejection at code 16 (irr_db) | 16.96 dB | 17.21 dB | 16.65 dB | 14 dB min | tone |
-| Gain at +3 MHz, code 16 (gain_db) | 21.30 dB | 17.53 dB | 24.52 dB | 14 dB min after trim | tone |
-| Centre at code 16 (fc_mhz) | 3.010 MHz | 3.041 MHz | 2.976 MHz | 3% after trim | tone |
-| Supply current (idd_ma) | 0.189 mA | 0.138 mA | 0.249 mA | 0.55 mA max at tt | tone |
+| Image rejection at code 16 (irr_db) | 16.96 dB | 17.21 dB | 16.66 dB | 14 dB min | tone |
+| Gain at +3 MHz, code 16 (gain_db) | 21.30 dB | 17.53 dB | 24.53 dB | 14 dB min after trim | tone |
+| Centre at code 16 (fc_mhz) | 3.010 MHz | 3.041 MHz | 2.976 MHz | 3% from 3 MHz after trim | tone |
+| Supply current (idd_ma) | 0.194 mA | 0.143 mA | 0.255 mA | 0.55 mA max at tt | tone |
 | Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.7 uVrms | 20.9 uVrms | 24.2 uVrms | 60 uVrms max | noise |
+| Common mode settled after enable (t_cm_us) | | 2.84 us at -40 C, 1.18 us at 85 C | | 5 us max | settle |
 | CMFB phase margin (pm_deg) | 87.2 deg | 86.6 deg | 87.3 deg | 60 deg min | cmfb |
-| Common mode settled after enable (t_cm_us) | | 2.84 us (-40 C), 1.18 us (85 C) | | 5 us max | settle |
 | Bias start-up (t_start_us) | 0.12 us | 0.10 us | 0.15 us | 2 us max | startup |
+| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.32 ns | 0.2 to 1.5 ns | gap |
+| Gm output resistance per side (rout_kohm) | 378 kOhm | 490 kOhm | 313 kOhm | 200 kOhm min | gm |
+| Coupling loss per clock (loss_pct) | 0.25% | 0.23% | 0.29% | 0.4% max | gm |
 
-The tone figures at ss_cold and ff_hot come from `signoff sim signoff/native_if_filter.toml tone --corner
-ss_cold,ff_hot`, and the others from `signoff run` in CI, whose report (build/signoff/native_if_filter/
-report.json) holds every figure of the last run. The noise figure is an estimate, because ngspice has no
-periodic noise analysis: .noise of the Gm cell with its stage as a static load, plus the kT/C charge that
-each sharing event leaves on a history node, referred to the input (measure/noise.py).
+Every figure except the tone figures at ss_cold comes from a whole `signoff run` of the commit that
+carried this table, on a clean clone (build/signoff/native_if_filter/report.json and spec/values.csv hold
+them). The ss_cold tone figures come from `signoff sim signoff/native_if_filter.toml tone --corner ss_cold`
+after the reference-mirror fix described in doc/failures.md. The supply current counts the 5 uA reference
+and the 5 uA of its bench mirror, which draw from the IP's supply. The noise figure is an estimate,
+because ngspice has no periodic noise analysis: .noise of the Gm cell with its stage as a static load,
+plus the kT/C charge that each sharing event leaves on a history node, referred to the input
+(measure/noise.py).
 
-A whole-filter tone run (195 clocks) takes about 2.0 CPU seconds per clock at tt on one thread, about 7
-minutes in all, which is above the planned 5 minutes. The tone bench prints the figure as cpu_s_per_clock.
+A whole-filter tone run (195 clocks) takes 2.0 CPU seconds per clock at tt on one thread when it runs
+alone, about 7 minutes in all, and 2.4 seconds per clock with five runs sharing the machine in CI. That is
+above the planned 5 minutes a run. The tone bench prints the figure as cpu_s_per_clock. A whole `signoff
+run` took 15 minutes on 8 cores.
 
 ## Sign-off
 

@@ -42,3 +42,17 @@ The settle bench stopped with a time step too small on the IREF node at ss_cold.
 an ideal 5 uA source, and while EN is low the bias cuts the pin's path, so the source drove the node
 through the 1 nS shunt towards 5 kV. The whole-filter benches now feed IREF from a PMOS mirror on the IP's
 supply, which has a real compliance and is counted in the supply current.
+
+## Time step stalled on the reference mirror
+
+With IREF fed from the PMOS mirror, the tone bench at ss_cold stopped at 2.89 us with a time step too
+small on the mirror's gate node, whose only capacitance was a few fF of gate against an ideal 5 uA sink.
+A 2 pF capacitor from the mirror gate to VDD, as a real reference mirror carries, removed the stall.
+
+## Unsettled start-up read as a crash
+
+The planted start-up fault (the start-up pull-up enabled by EN instead of its inverse) kept the bias off
+at ss_cold, and the start-up measurement then printed no figure. signoff counts a run with no figure as an
+error, not as a missed row, so the fault was not seen as caught. The start-up and settling measurements
+now report a quantity that never holds its band as the whole span of the record after the start, which
+is longer than the limit, and the fault reads 5.5 us against 2 us.
