@@ -63,23 +63,22 @@ after trim, mismatch, model agreement) are not measured yet and stand in signoff
 | Common mode settled after enable (t_cm_us) | | 2.84 us at -40 C, 1.18 us at 85 C | | 5 us max | settle |
 | CMFB phase margin (pm_deg) | 87.2 deg | 86.6 deg | 87.3 deg | 60 deg min | cmfb |
 | Bias start-up (t_start_us) | 0.12 us | 0.10 us | 0.15 us | 2 us max | startup |
-| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.32 ns | 0.2 to 1.5 ns | gap |
-| Gm output resistance per side (rout_kohm) | 378 kOhm | 490 kOhm | 313 kOhm | 200 kOhm min | gm |
-| Coupling loss per clock (loss_pct) | 0.25% | 0.23% | 0.29% | 0.4% max | gm |
+| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.32 ns | 0.2 to 1.5 ns (plan) | gap |
+| Gm output resistance per side (rout_kohm) | 378 kOhm | 490 kOhm | 313 kOhm | 200 kOhm min (plan) | gm |
+| Coupling loss per clock (loss_pct) | 0.25% | 0.23% | 0.29% | 0.4% max (plan) | gm |
 
-Every figure except the tone figures at ss_cold comes from a whole `signoff run` of the commit that
-carried this table, on a clean clone (build/signoff/native_if_filter/report.json and spec/values.csv hold
-them). The ss_cold tone figures come from `signoff sim signoff/native_if_filter.toml tone --corner ss_cold`
-after the reference-mirror fix described in doc/failures.md. The supply current counts the 5 uA reference
-and the 5 uA of its bench mirror, which draw from the IP's supply. The noise figure is an estimate,
+Every figure comes from a whole `signoff run` on a clean clone, as CI makes it (build/signoff/
+native_if_filter/report.json, spec/values.csv and each bench's post.log hold them). Limits marked (plan)
+are the plan's block budgets, held as the project's own rows. The supply current counts the 5 uA
+reference and the 5 uA of its bench mirror, which draw from the IP's supply. The noise figure is an estimate,
 because ngspice has no periodic noise analysis: .noise of the Gm cell with its stage as a static load,
 plus the kT/C charge that each sharing event leaves on a history node, referred to the input
 (measure/noise.py).
 
 A whole-filter tone run (195 clocks) takes 2.0 CPU seconds per clock at tt on one thread when it runs
-alone, about 7 minutes in all, and 2.4 seconds per clock with five runs sharing the machine in CI. That is
-above the planned 5 minutes a run. The tone bench prints the figure as cpu_s_per_clock. A whole `signoff
-run` took 15 minutes on 8 cores.
+alone, about 7 minutes in all, and 2.5 to 2.7 seconds per clock with five runs sharing the machine in
+CI. That is above the planned 5 minutes a run. The tone bench prints the figure as cpu_s_per_clock. The
+whole `signoff run` took 17 minutes on 8 cores.
 
 ## Sign-off
 
