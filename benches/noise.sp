@@ -3,9 +3,7 @@
 .param incm = {vdd/2}
 
 vdd vdd 0 {vdd}
-iref_set iref_diode 0 5u
-xiref_diode iref_diode iref_diode vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xiref_out iref iref_diode vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.include benches/reference.inc
 xbias vdd 0 vdd iref vbn vbc vcm bias
 
 * differential stimulus; the mixer's 1 kOhm is kept out of the noise

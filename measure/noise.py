@@ -73,7 +73,7 @@ def estimate(gm, vn_gm, temp_c, ch=CH, cr=CR, fs=FS, band=BAND):
     return {"vn_uvrms": total * 1e6, "ktc_uvrms": ktc * 1e6, "stage_gain": gain}
 
 
-def figures(path):
+def figures(path, run_folder=None):
     values = read_figures(path)
     if "temp_c" in values:
         temp_c = values["temp_c"]

@@ -40,7 +40,7 @@ def measure(table):
     return {"t_cm_us": parts[worst].delay * 1e6, "worst": worst, "vcm_v": float(reference[-1]), "notes": notes}
 
 
-def figures(path):
+def figures(path, run_folder=None):
     result = measure(read_table(path, COLUMNS))
     for note in result["notes"]:
         print(f"settle: {note}", file=sys.stderr)

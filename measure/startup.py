@@ -75,7 +75,7 @@ def measure(folder):
     return {"t_start_us": cases[worst].delay * 1e6, "i_run_ua": running * 1e6, "worst_case": worst, "notes": notes}
 
 
-def figures(folder):
+def figures(folder, run_folder=None):
     result = measure(folder)
     for note in result["notes"]:
         print(f"startup: {note}", file=sys.stderr)

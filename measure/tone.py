@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, db, read_table, rising_crossings, sample  # noqa: E402
+from waveform import WaveformError, command, db, read_table, rising_crossings, sample  # noqa: E402
 
 COLUMNS = ["clk", "outip", "outin", "outqp", "outqn", "srcip", "srcin", "srcqp", "srcqn"]
 
@@ -181,30 +181,19 @@ def cpu_seconds_per_clock(log_path, table, plan=TonePlan()):
     return float(match.group(1)) / clocks
 
 
+def figures(path, run_folder=None):
+    if run_folder:
+        check_operating_point(os.path.join(run_folder, "run.log"))
+    table = read_table(path, COLUMNS)
+    lines = measure(table).lines()
+    if run_folder:
+        seconds = cpu_seconds_per_clock(os.path.join(run_folder, "run.log"), table)
+        lines.append(f"cpu_s_per_clock = {seconds:.3f}")
+    return lines
+
+
 def main(argv):
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if len(argv) > 1:
-        path = argv[1]
-    elif run_folder:
-        path = os.path.join(run_folder, "tone.dat")
-    else:
-        print("tone: error: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    under_signoff = run_folder and len(argv) == 1
-    try:
-        if under_signoff:
-            check_operating_point(os.path.join(run_folder, "run.log"))
-        table = read_table(path, COLUMNS)
-        result = measure(table)
-        lines = result.lines()
-        if under_signoff:
-            seconds = cpu_seconds_per_clock(os.path.join(run_folder, "run.log"), table)
-            lines.append(f"cpu_s_per_clock = {seconds:.3f}")
-    except WaveformError as error:
-        print(f"tone: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command("tone", argv, "tone.dat", figures)
 
 
 if __name__ == "__main__":

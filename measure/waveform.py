@@ -115,18 +115,21 @@ class Settling:
 
 
 def command(tool, argv, default_name, figures):
-    """Command-line wrapper of a post script: figures(path) gives its 'name = value' lines.
+    """Command-line wrapper of a post script: figures(path, run_folder) gives its 'name = value' lines.
 
-    The input is argv[1], or default_name in $SIGNOFF_DIR under signoff. Any WaveformError prints one
-    error line and no figure, and the exit code is 1.
+    The input is argv[1], or default_name in $SIGNOFF_DIR under signoff, in which case run_folder is that
+    folder and None otherwise. Any WaveformError prints one error line and no figure, and exits with 1.
     """
     run_folder = os.environ.get("SIGNOFF_DIR")
     if len(argv) < 2 and not run_folder:
         print(f"{tool}: error: no input given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    path = argv[1] if len(argv) > 1 else os.path.join(run_folder, default_name)
+    if len(argv) > 1:
+        path, run_folder = argv[1], None
+    else:
+        path = os.path.join(run_folder, default_name)
     try:
-        lines = figures(path)
+        lines = figures(path, run_folder)
     except WaveformError as error:
         print(f"{tool}: error: {error}", file=sys.stderr)
         return 1

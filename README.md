@@ -53,19 +53,19 @@ The tone bench runs the whole filter at trim code 16 from an operating point wit
 Rows of the specification that need the trim code found by the model (gain, image rejection and centre
 after trim, mismatch, model agreement) are not measured yet and stand in signoff/pending.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Run |
-|---|---|---|---|---|---|
-| Image rejection at code 16 (irr_db) | 16.96 dB | 17.21 dB | 16.66 dB | 14 dB min | tone |
-| Gain at +3 MHz, code 16 (gain_db) | 21.30 dB | 17.53 dB | 24.53 dB | 14 dB min after trim | tone |
-| Centre at code 16 (fc_mhz) | 3.010 MHz | 3.041 MHz | 2.976 MHz | 3% from 3 MHz after trim | tone |
-| Supply current (idd_ma) | 0.194 mA | 0.143 mA | 0.255 mA | 0.55 mA max at tt | tone |
-| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.7 uVrms | 20.9 uVrms | 24.2 uVrms | 60 uVrms max | noise |
-| Common mode settled after enable (t_cm_us) | | 2.84 us at -40 C, 1.18 us at 85 C | | 5 us max | settle |
-| CMFB phase margin (pm_deg) | 87.2 deg | 86.6 deg | 87.3 deg | 60 deg min | cmfb |
-| Bias start-up (t_start_us) | 0.12 us | 0.10 us | 0.15 us | 2 us max | startup |
-| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.32 ns | 0.2 to 1.5 ns (plan) | gap |
-| Gm output resistance per side (rout_kohm) | 378 kOhm | 490 kOhm | 313 kOhm | 200 kOhm min (plan) | gm |
-| Coupling loss per clock (loss_pct) | 0.25% | 0.23% | 0.29% | 0.4% max (plan) | gm |
+| Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Image rejection at code 16 (irr_db) | 16.96 dB | 17.21 dB | 16.66 dB | 14 dB min | schematic | tone |
+| Gain at +3 MHz, code 16 (gain_db) | 21.30 dB | 17.53 dB | 24.53 dB | 14 dB min after trim | schematic | tone |
+| Centre at code 16 (fc_mhz) | 3.010 MHz | 3.041 MHz | 2.976 MHz | 3% from 3 MHz after trim | schematic | tone |
+| Supply current (idd_ma) | 0.194 mA | 0.143 mA | 0.255 mA | 0.55 mA max at tt | schematic | tone |
+| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.7 uVrms | 20.9 uVrms | 24.2 uVrms | 60 uVrms max | schematic | noise |
+| Common mode settled after enable (t_cm_us) | | 2.84 us at -40 C, 1.18 us at 85 C | | 5 us max | schematic | settle |
+| CMFB phase margin (pm_deg) | 87.2 deg | 86.6 deg | 87.3 deg | 60 deg min | schematic | cmfb |
+| Bias start-up (t_start_us) | 0.12 us | 0.10 us | 0.15 us | 2 us max | schematic | startup |
+| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.32 ns | 0.2 to 1.5 ns (plan) | schematic | gap |
+| Gm output resistance per side (rout_kohm) | 378 kOhm | 490 kOhm | 313 kOhm | 200 kOhm min (plan) | schematic | gm |
+| Coupling loss per clock (loss_pct) | 0.25% | 0.23% | 0.29% | 0.4% max (plan) | schematic | gm |
 
 Every figure comes from a whole `signoff run` on a clean clone, as CI makes it (build/signoff/
 native_if_filter/report.json, spec/values.csv and each bench's post.log hold them). Limits marked (plan)
