@@ -76,7 +76,7 @@ plus the kT/C charge that each sharing event leaves on a history node, referred 
 (measure/noise.py).
 
 A whole-filter tone run (195 clocks) takes 2.0 CPU seconds per clock at tt on one thread when it runs
-alone, about 7 minutes in all, and 2.5 to 2.7 seconds per clock with five runs sharing the machine in
+alone, about 7 minutes in all, and 2.3 to 2.7 seconds per clock with five runs sharing the machine in
 CI. That is above the planned 5 minutes a run. The tone bench prints the figure as cpu_s_per_clock. The
 whole `signoff run` took 17 minutes on 8 cores.
 
