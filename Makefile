@@ -5,7 +5,7 @@ VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tone test measure-tests signoff pending clean
+.PHONY: all tone test measure-tests signoff pending clean layout layout-picture crossings
 
 all: $(BUILD)/rotator.spice
 
@@ -19,10 +19,25 @@ $(VENV)/ready: requirements.txt
 tone: $(BUILD)/rotator.spice $(VENV)/ready
 	signoff sim $(CONFIG) tone --corner tt
 
+# rebuilt every time, since a fault patches the script in a copy
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/cs_stage.gds
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cs_stage.tcl < /dev/null
+	test -s $(BUILD)/layout/cs_stage.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/cs_stage.gds doc/cs_stage_layout.png
+
+# crossed corners, run once outside CI; figures in build/signoff/crossings/spec/table.md
+crossings: $(BUILD)/rotator.spice $(VENV)/ready
+	signoff run corners/crossings.toml $(CROSSINGS_FLAGS)
+
 measure-tests: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(BUILD)/rotator.spice $(VENV)/ready
+signoff: $(BUILD)/rotator.spice layout $(VENV)/ready
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

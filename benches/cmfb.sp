@@ -44,6 +44,13 @@ xsense vdd 0 en outp2 outn2 vbn vbc vcm sensed gm_cmfb
 lbreak sensed control 1g
 cinject drive control 1
 vinject drive 0 dc 0 ac 1
+
+* the core's load on CMC, copied onto the open side: both CM current sources' gates and the wire
+* their drains follow the open core's output common mode, so the gate-drain part is seen as in the loop
+bcopy copy_drain 0 v = (v(outp2) + v(outn2)) / 2
+xcopyp copy_drain sensed vdd vdd sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xcopyn copy_drain sensed vdd vdd sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+cwcopy sensed 0 10f
 xopen_q vdd 0 en src src qp2 qn2 vbn vbc vcm gm_cell
 xstage2 0 outp2 qp2 outn2 qn2 ph 0 0 0 0 0 0 0 ph cs_stage
 xloadp2 outp2 0 cap_cmim w=19.3u l=19.3u

@@ -42,13 +42,23 @@ let vcm_ref = v(vcm)
 echo "vcm_out = $&vcm_out"
 echo "vcm_ref = $&vcm_ref"
 
+* gate bias held by the gate resistors against leakage
+let offset_np = abs(v(xdut.xcore.gnp) - v(xdut.xcore.nbias))
+let offset_nn = abs(v(xdut.xcore.gnn) - v(xdut.xcore.nbias))
+let offset_pp = abs(v(xdut.xcore.gpp) - v(xdut.xcore.pbias))
+let offset_pn = abs(v(xdut.xcore.gpn) - v(xdut.xcore.pbias))
+let gate_offset_mv = 1e3 * max(max(offset_np, offset_nn), max(offset_pp, offset_pn))
+echo "gate_offset_mv = $&gate_offset_mv"
+
 * transconductance from the input pins, and the coupling network loss at one pin
 ac lin 1 3meg 3meg
 let gm_us = 1e6 * mag(i(vmp) - i(vmn)) / mag(v(inp) - v(inn))
 let yin = (v(srcp) - v(inp)) / 1k / v(inp)
 let loss_pct = 100 * real(yin) * 15.625n / 2.6p
+let cin_ff = 1e15 * imag(yin) / (2 * pi * 3meg)
 echo "gm_us = $&gm_us"
 echo "loss_pct = $&loss_pct"
+echo "cin_ff = $&cin_ff"
 
 * output resistance, driven differentially at the outputs
 alter @vinp[acmag] = 0

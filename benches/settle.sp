@@ -1,11 +1,11 @@
-* settle: whole filter, enable rising at 1 us with the clock running
+* settle: whole filter, enable rising at 0.2 us with the clock running
 
 .param code0=0 code1=0 code2=0 code3=0 code4=1
 .param incm = {vdd/2}
 
 .include benches/harness.inc
 
-ven en_src 0 pwl(0 0 1u 0 1.05u {vdd})
+ven en_src 0 pwl(0 0 0.2u 0 0.25u {vdd})
 vip srcip 0 {incm}
 vin srcin 0 {incm}
 vqp srcqp 0 {incm}
@@ -14,7 +14,7 @@ vqn srcqn 0 {incm}
 .control
 set num_threads=1
 save en xdut.vcm xdut.ip1 xdut.in1 xdut.qp1 xdut.qn1 outip outin outqp outqn
-tran 0.5n 6.5u
+tran 0.5n 5.7u
 let vcm = v(xdut.vcm)
 let cm_i1 = (v(xdut.ip1) + v(xdut.in1))/2
 let cm_q1 = (v(xdut.qp1) + v(xdut.qn1))/2

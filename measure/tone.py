@@ -77,6 +77,15 @@ def phasor(values, instants, frequency):
 
 def complex_gains(table, plan):
     """Complex gain of the filter at each wanted tone and at the image, from sampled outputs."""
+    return window_gains(table, plan, [(plan.first_window, plan.wanted), (plan.second_window, (plan.image,))])
+
+
+def i_alone_gains(table, plan):
+    """Gains at +3 and -3 MHz from one window in which I alone carries a cosine, so both tones share it."""
+    return window_gains(table, plan, [(plan.first_window, (plan.centre, plan.image))])
+
+
+def window_gains(table, plan, windows):
     clock = table["clk"]
     level = 0.5 * (clock.max() + clock.min())
     if clock.max() - clock.min() < 0.2:
@@ -89,7 +98,7 @@ def complex_gains(table, plan):
     source = (table["srcip"] - table["srcin"]) + 1j * (table["srcqp"] - table["srcqn"])
 
     gains = {}
-    for start, frequencies in ((plan.first_window, plan.wanted), (plan.second_window, (plan.image,))):
+    for start, frequencies in windows:
         chosen = window_samples(instants, start, plan)
         times = instants[chosen]
         sampled_out = sample(table["time"], output.real, times) + 1j * sample(table["time"], output.imag, times)
@@ -158,6 +167,14 @@ def measure(table, plan=TonePlan()):
         fc_error_pct=100 * (fc / plan.centre - 1),
         pole_mag=abs(pole),
     )
+
+
+def measure_i_alone(table, plan=TonePlan()):
+    """Gain, image and rejection from an I-only drive, in which a Q-path mismatch mirrors one tone onto the other."""
+    gains = i_alone_gains(table, plan)
+    gain_db = db(gains[plan.centre])
+    image_db = db(gains[plan.image])
+    return {"gain_db": gain_db, "image_db": image_db, "irr_db": gain_db - image_db}
 
 
 def check_operating_point(log_path):

@@ -1,8 +1,9 @@
 .subckt gm_core VDD VSS EN INP INN OUTP OUTN VBN CMC
 
 * enable and settle pulse
-* the gate resistors are bypassed for about 2 us after enable, because the gate networks
-* would otherwise charge through them with time constants near 4 us
+* the gate resistors are bypassed while EN is low and for about 2 us after enable. the gate networks
+* would otherwise charge through them with time constants near 7 us, and while EN is low the MOS
+* resistors are off, so only the bypass holds the gates at the clamped bias.
 xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenbn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrdly EN delayed VSS rppd w=0.5u l=2920u
@@ -10,29 +11,41 @@ xcdly delayed VSS cap_cmim w=36.5u l=36.5u
 * long gates keep the crowbar current small on the slow edge
 xdlyp late delayed VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdlyn late delayed VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnandpa settleb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnandpb settleb late VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnandna settleb EN stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnandnb stack late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsetbp settleb late VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsetbn settleb late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsetp settle settleb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsetn settle settleb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * local gate bias, so that each cell charges its own gate networks at enable
-xnb pbias VBN VSS VSS sg13_lv_nmos w=6u l=3u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
+xnb pbias VBN VSS VSS sg13_lv_nmos w=5u l=3u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
 xpd pbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
 xpc nbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
-xnd nbias nbias VSS VSS sg13_lv_nmos w=6.1u l=3u as=2.07p ad=2.07p ps=12.9u pd=12.9u
+xnd nbias nbias VSS VSS sg13_lv_nmos w=12.2u l=3u ng=2 as=4.148p ad=4.148p ps=25.76u pd=25.76u
 xclp pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcln nbias enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* gate bias resistors
+* each gate is biased through a short MOS in weak inversion (3 to 5 MOhm), whose gate comes from a
+* replica carrying 45 to 100 nA. a poly resistor of that value is an RC line at 3 MHz, and its own
+* substrate capacitance took four times the charge per clock of the lumped value.
+xrepn ctrln ctrln nbias VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
+xsrcn ctrln pbias VDD VDD sg13_lv_pmos w=1u l=2.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrepp ctrlp ctrlp pbias VDD sg13_lv_pmos w=2.4u l=2u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
+xsnkp ctrlp nbias VSS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * positive half
 xccnp INP gnp cap_cmim w=31u l=31u
 xccpp INP gpp cap_cmim w=27u l=27u
-xrnp gnp nbias VSS rppd w=0.5u l=5250u
-xrpp gpp pbias VSS rppd w=0.5u l=5250u
+xrnp gnp ctrln nbias VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrpp gpp ctrlp pbias VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* gate load, which keeps the input near 0.55 pF of stage 1's history capacitance
+* the top plate is on VSS, so the cap's series node stays off the gate
+xcgnp VSS gnp cap_cmim w=10.4u l=10.4u
+xcgpp VSS gpp cap_cmim w=12.8u l=12.8u
 xsnp gnp settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xspp gpp settleb pbias VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmnp OUTP gnp VSS VSS sg13_lv_nmos w=7u l=3u as=2.38p ad=2.38p ps=14.7u pd=14.7u
+* wide for a low Vdsat, so that 50 mV of headroom is left at ff, 1.08 V and 85 C, where VCM is lowest
+xmnp OUTP gnp VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 xmpp OUTP gpp VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
 xmcmp OUTP CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 * cross-coupled caps cancel the overlap feedback, which would load the driving node
@@ -42,11 +55,13 @@ xnepp OUTN gpp cap_cmim w=2.4u l=2.4u
 * negative half
 xccnn INN gnn cap_cmim w=31u l=31u
 xccpn INN gpn cap_cmim w=27u l=27u
-xrnn gnn nbias VSS rppd w=0.5u l=5250u
-xrpn gpn pbias VSS rppd w=0.5u l=5250u
+xrnn gnn ctrln nbias VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrpn gpn ctrlp pbias VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcgnn VSS gnn cap_cmim w=10.4u l=10.4u
+xcgpn VSS gpn cap_cmim w=12.8u l=12.8u
 xsnn gnn settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xspn gpn settleb pbias VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmnn OUTN gnn VSS VSS sg13_lv_nmos w=7u l=3u as=2.38p ad=2.38p ps=14.7u pd=14.7u
+xmnn OUTN gnn VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 xmpn OUTN gpn VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
 xmcmn OUTN CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 * overlap neutralization
@@ -83,7 +98,7 @@ xdp CMC CMC VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * balance point, set by a copy of the core current rather than by the tail current
 xtc CMC tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xnx CMC VBN VSS VSS sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnx CMC VBN VSS VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * disable clamps
 xclt tail EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -133,3 +133,25 @@ def test_cpu_seconds_per_clock_from_the_log():
 def test_log_without_a_transient_time_is_refused():
     with pytest.raises(WaveformError, match="transient analysis time"):
         tone.cpu_seconds_per_clock(CASES / "run_transient_op.log", ideal_filter.ideal_table(PLAN, POLE))
+
+
+def test_i_alone_read_matches_the_complex_tones():
+    complex_tones = tone.measure(ideal_filter.ideal_table(PLAN, POLE), PLAN)
+    i_alone = tone.measure_i_alone(ideal_filter.i_alone_table(PLAN, POLE), PLAN)
+    assert i_alone["irr_db"] == pytest.approx(complex_tones.irr_db, abs=0.05)
+    assert i_alone["gain_db"] == pytest.approx(complex_tones.gain_db, abs=0.05)
+
+
+@pytest.mark.parametrize("q_error", [0.03, -0.03])
+def test_i_alone_read_sees_a_q_gain_error(q_error):
+    clean = tone.measure_i_alone(ideal_filter.i_alone_table(PLAN, POLE), PLAN)
+    skewed = tone.measure_i_alone(ideal_filter.i_alone_table(PLAN, POLE, q_error=q_error), PLAN)
+    predicted = ideal_filter.i_alone_rejection(PLAN, POLE, q_error=q_error)
+    assert skewed["irr_db"] == pytest.approx(predicted, abs=0.02)
+    assert abs(skewed["irr_db"] - clean["irr_db"]) > 0.1
+
+
+def test_i_alone_read_needs_its_window():
+    table = ideal_filter.i_alone_table(PLAN, POLE, stop=1.2e-6)
+    with pytest.raises(WaveformError):
+        tone.measure_i_alone(table, PLAN)

@@ -1,0 +1,199 @@
+"""Production trim of one corner or mismatch sample: block runs, the model's code search, the replay.
+
+Run by signoff as the command of the trim bench, with $SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST set.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "measure"), str(ROOT / "model")]
+
+import model  # noqa: E402
+import tone  # noqa: E402
+from waveform import WaveformError, read_table  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+KIT_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+BLOCK_FIGURES = ["gm1", "g_in2", "c_in2", "ch_stage", "c_load2", "cr_fixed",
+                 "cr_bit0", "cr_bit1", "cr_bit2", "cr_bit3", "cr_bit4", "rout", "c_out"]
+GAP_FIGURES = ["gap_min_ns", "gap_max_ns", "edge_ns"]
+FS = 64e6
+SAMPLE_LEAD = 0.1e-9
+AMPLITUDE = 2e-3
+
+
+class TrimError(Exception):
+    pass
+
+
+def nominal_header(text):
+    """The sample's header with the kit's nominal sections in place of the mismatch ones."""
+    return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text, flags=re.M)
+
+
+def kit_cells(names, netlist_text):
+    """Subcircuits of kit cells that a deck uses and the netlist does not define."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I))
+    wanted = sorted(set(names) - defined)
+    if not wanted:
+        return ""
+    text = KIT_CELLS.read_text()
+    blocks = []
+    for name in wanted:
+        match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends.*?$", text, re.M | re.S | re.I)
+        if not match:
+            raise TrimError(f"kit cell {name} is not in {KIT_CELLS}")
+        blocks.append(match.group(0))
+    return "\n".join(blocks) + "\n"
+
+
+def compose(deck, header, netlist, params=None):
+    """A deck made whole: its title, the corner's header, the cells, missing kit cells, then its body."""
+    lines = (ROOT / deck).read_text().splitlines()
+    body = "\n".join(lines[1:])
+    included = ""
+    pending = re.findall(r"^\.include\s+(\S+)", body, re.M)
+    while pending:
+        text = (ROOT / pending.pop()).read_text()
+        included += text
+        pending += re.findall(r"^\.include\s+(\S+)", text, re.M)
+    for name, value in (params or {}).items():
+        body, count = re.subn(rf"(^\.param\b.*\b{name}\s*=\s*)\S+", rf"\g<1>{value}", body, flags=re.M)
+        if count != 1:
+            raise TrimError(f"{deck}: no single .param {name} to set")
+    netlist_text = Path(netlist).read_text()
+    cells = kit_cells(re.findall(r"\b(sg13g2_\w+)\s*$", body + "\n" + included, re.M), netlist_text)
+    return f"{lines[0]}\n{Path(header).read_text()}\n.include {netlist}\n{cells}\n{body}\n"
+
+
+def spiceinit(folder):
+    osdi = "".join(f"osdi {KIT / 'libs.tech' / 'ngspice' / 'osdi' / name}\n" for name in OSDI)
+    # relative includes of the decks resolve from the project's root
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\n{osdi}setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def simulate(deck_text, folder):
+    """One ngspice run in its own folder; any error voids it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "deck.sp").write_text(deck_text)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    if status != 0 or errors:
+        raise TrimError(f"{folder}/run.log: ngspice failed ({errors[0].strip() if errors else f'exit {status}'})")
+    return text
+
+
+def figures_in(text, names, where):
+    """The last value printed under each name; a missing or unreadable one is an error."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if not found:
+            raise TrimError(f"{where}: no figure {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise TrimError(f"{where}: figure {name} is not a number ({found[-1]!r})") from None
+    return values
+
+
+def characterise(header, netlist, folder):
+    """Model parameters from the block decks, run one after another."""
+    blocks = figures_in(simulate(compose("benches/trim_blocks.sp", header, netlist), folder / "blocks"),
+                        BLOCK_FIGURES, "trim_blocks")
+    gap = figures_in(simulate(compose("benches/gap.sp", header, netlist), folder / "gap"), GAP_FIGURES, "gap")
+    # the switches change state between their thresholds, about one edge beyond the VDD/4 points
+    gap_s = 1e-9 * (0.5 * (gap["gap_min_ns"] + gap["gap_max_ns"]) + gap["edge_ns"])
+    return {
+        "fs": FS,
+        "gap": gap_s,
+        "sample_lead": SAMPLE_LEAD,
+        "gm1": blocks["gm1"],
+        "gm2": blocks["gm1"],
+        "rout1": blocks["rout"],
+        "rout2": blocks["rout"],
+        "g_in2": blocks["g_in2"],
+        "c_in2": blocks["c_in2"],
+        "c_out": blocks["c_out"],
+        "ch_stage": blocks["ch_stage"],
+        "c_load2": blocks["c_load2"],
+        "cr_fixed": blocks["cr_fixed"],
+        **{f"cr_bit{bit}": blocks[f"cr_bit{bit}"] for bit in range(5)},
+        "amplitude": AMPLITUDE,
+    }
+
+
+def write_params(params, path):
+    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in params.items()))
+
+
+def code_params(code):
+    return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def replay(code, header, netlist, folder, sample):
+    """The tone deck at the code on transistors; a mismatch sample drives I alone for one window."""
+    deck = "benches/tone_i.sp" if sample else "benches/tone.sp"
+    log = simulate(compose(deck, header, netlist, code_params(code)), folder)
+    tone.check_operating_point(folder / "run.log")
+    table = read_table(folder / "tone.dat", tone.COLUMNS)
+    if sample:
+        figures = tone.measure_i_alone(table)
+    else:
+        result = tone.measure(table)
+        figures = {"gain_db": result.gain_db, "image_db": result.image_db, "irr_db": result.irr_db,
+                   "fc_mhz": result.fc_mhz, "fc_error_pct": result.fc_error_pct}
+    figures["cpu_s_per_clock"] = tone.cpu_seconds_per_clock(folder / "run.log", table)
+    return figures
+
+
+def trim(folder, header_path, netlist_path):
+    header = Path(header_path).read_text()
+    sample = "_mismatch" in header
+    nominal = folder / "nominal.spice"
+    nominal.write_text(nominal_header(header))
+
+    params = characterise(nominal, netlist_path, folder)
+    params_path = folder / "model.params"
+    write_params(params, params_path)
+
+    search = model.run_model(params_path, folder / "model")
+    code = search["trim_code"]
+    lines = {"trim_code": code, "model_gain_db": search["model_gain_db"],
+             "model_fc_mhz": model.fit_fc(search) / 1e6}
+    measured = replay(code, header_path, netlist_path, folder / "replay", sample)
+    lines.update(measured)
+    lines["model_error_db"] = lines["model_gain_db"] - lines["gain_db"]
+    if "fc_mhz" in lines:
+        lines["model_fc_error_pct"] = 100 * (lines["model_fc_mhz"] / lines["fc_mhz"] - 1)
+    return lines
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"trim: error: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        lines = trim(folder, header, netlist)
+    except (TrimError, WaveformError, model.ModelError, OSError) as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+"""Runs the real-number model of the filter in Icarus and reads its figures.
+
+Usage: python3 model/model.py PARAMS [--code N] [--work FOLDER]
+
+Without --code the production trim search runs and its code is printed with the figures at that code.
+"""
+
+import argparse
+import cmath
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "measure"))
+from tone import fit_pole  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+SOURCES = [HERE / "model_parameters.sv", HERE / "charge_sharing_stage.sv", HERE / "nif_model.sv"]
+TONES = {"p2": 2e6, "p3": 3e6, "p4": 4e6, "m3": -3e6}
+GAIN_FIGURES = [f"model_gain_{name}_{part}" for name in TONES for part in ("re", "im")]
+CODE_FIGURES = GAIN_FIGURES + ["model_gain_db", "model_image_db"]
+SEARCH_FIGURES = ["trim_code", "trim_imbalance_db"] + CODE_FIGURES
+FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
+FS = 64e6
+
+
+class ModelError(Exception):
+    pass
+
+
+def compile_model(work):
+    """Compile the SystemVerilog into work/nif_model.vvp and return its path."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "nif_model.vvp"
+    if shutil.which("iverilog") is None:
+        raise ModelError("iverilog is not on PATH")
+    missing = [str(source) for source in SOURCES if not source.is_file()]
+    if missing:
+        raise ModelError(f"model source missing: {', '.join(missing)}")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed:\n{result.stderr.strip() or result.stdout.strip()}")
+    return image
+
+
+def _stale(image):
+    return not image.is_file() or any(source.stat().st_mtime > image.stat().st_mtime for source in SOURCES)
+
+
+def parse_figures(text, expected):
+    """Every line must be one 'name = value' figure, each expected name exactly once and nothing else."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if not match:
+            raise ModelError(f"model output line {number} is not a figure: {line!r}")
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise ModelError(f"model output line {number}: {name} = {field!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"model output line {number}: {name} = {field} is not finite")
+        if name in figures:
+            raise ModelError(f"model output gives {name} twice")
+        if name not in expected:
+            raise ModelError(f"model output has an unexpected figure {name}")
+        figures[name] = value
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise ModelError(f"model output lacks {', '.join(missing)}")
+    if "trim_code" in figures:
+        code = figures["trim_code"]
+        if code != int(code) or not 0 <= code <= 31:
+            raise ModelError(f"trim_code = {code} is not a code from 0 to 31")
+        figures["trim_code"] = int(code)
+    return figures
+
+
+def run_model(params, work, code=None, stages=2, ring="forward", steps=None):
+    """Figures of the model at a trim code, or of the trim search and its code when no code is given."""
+    search = code is None
+    image = Path(work) / "nif_model.vvp"
+    if _stale(image):
+        image = compile_model(work)
+
+    command = ["vvp", "-n", str(image), f"+params={params}", f"+stages={stages}", f"+ring={ring}"]
+    command.append("+search" if search else f"+code={code}")
+    if steps is not None:
+        command.append(f"+steps={steps}")
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"cannot run vvp: {error}") from None
+    if result.returncode != 0:
+        # the model's own message is on stderr, and vvp's own errors on stdout
+        message = result.stderr.strip() or result.stdout.strip() or "no message"
+        raise ModelError(f"model run failed with status {result.returncode}: {message}")
+    return parse_figures(result.stdout, SEARCH_FIGURES if search else CODE_FIGURES)
+
+
+def gains(figures):
+    """Complex gains keyed by tone frequency (Hz)."""
+    return {
+        frequency: complex(figures[f"model_gain_{name}_re"], figures[f"model_gain_{name}_im"])
+        for name, frequency in TONES.items()
+    }
+
+
+def centre(complex_gains, fs=FS):
+    """Per-stage pole and its centre frequency, fitted as the tone bench fits the transistors."""
+    wanted = [2e6, 3e6, 4e6]
+    try:
+        pole = fit_pole(wanted, [complex_gains[frequency] for frequency in wanted], fs)
+    except WaveformError as error:
+        raise ModelError(f"pole fit failed: {error}") from None
+    return cmath.phase(pole) * fs / (2 * math.pi), pole
+
+
+def fit_fc(figures, fs=FS):
+    """Centre frequency (Hz) from the figures of a run."""
+    return centre(gains(figures), fs)[0]
+
+
+def clock_frequency(params):
+    """fs from a parameter file that the model has already accepted."""
+    for line in Path(params).read_text().splitlines():
+        name, _, value = line.split("#")[0].partition("=")
+        if name.strip() == "fs":
+            return float(value)
+    raise ModelError(f"{params}: no fs")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.py", description="Run the real-number model of the filter.")
+    parser.add_argument("params", help="parameter file")
+    parser.add_argument("--code", type=int, help="trim code; without it the trim search runs")
+    parser.add_argument("--work", default=str(HERE.parent / "build" / "model"), help="folder for the compiled model")
+    options = parser.parse_args(argv)
+
+    try:
+        figures = run_model(options.params, options.work, code=options.code)
+        fc, pole = centre(gains(figures), clock_frequency(options.params))
+    except ModelError as error:
+        print(f"model.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"model_fc_mhz = {fc / 1e6:.5f}")
+    print(f"model_pole_mag = {abs(pole):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,310 @@
+// two-stage complex charge-sharing filter, stepped per phase in real numbers
+module nif_model;
+
+  localparam integer STDOUT = 32'h8000_0001;
+  localparam integer SETTLE_CLOCKS = 64;
+  localparam integer WINDOW_CLOCKS = 64;
+  localparam integer TONES = 4;
+  localparam integer LOW_TONE = 0;
+  localparam integer CENTRE_TONE = 1;
+  localparam integer HIGH_TONE = 2;
+  localparam integer IMAGE_TONE = 3;
+  localparam real PI = 3.14159265358979323846;
+
+  model_parameters parameters();
+  charge_sharing_stage stage1();
+  charge_sharing_stage stage2();
+
+  // options
+  string parameter_path;
+  integer code;
+  bit searching;
+  integer stages;
+  bit reversed;
+  integer steps_per_clock;
+
+  // derived from the parameter file
+  real period, gap, sample_lead, amplitude;
+  real gm1, gm2, g1, g2, ch1, ch2;
+
+  // tones and their sums over the window
+  real tone_frequency [0:TONES-1] = '{2e6, 3e6, 4e6, -3e6};
+  string tone_name [0:TONES-1] = '{"p2", "p3", "p4", "m3"};
+  bit tone_on [0:TONES-1];
+  real output_re [0:TONES-1], output_im [0:TONES-1];
+  real input_re [0:TONES-1], input_im [0:TONES-1];
+  real gain_re [0:TONES-1], gain_im [0:TONES-1];
+  integer samples;
+
+  function automatic real bank_capacitance(input integer trim);
+    real capacitance;
+    capacitance = parameters.get("cr_fixed");
+    if (trim[0]) capacitance += parameters.get("cr_bit0");
+    if (trim[1]) capacitance += parameters.get("cr_bit1");
+    if (trim[2]) capacitance += parameters.get("cr_bit2");
+    if (trim[3]) capacitance += parameters.get("cr_bit3");
+    if (trim[4]) capacitance += parameters.get("cr_bit4");
+    return capacitance;
+  endfunction
+
+  function automatic real sinc(input real x);
+    return x == 0.0 ? 1.0 : $sin(x) / x;
+  endfunction
+
+  function automatic real absolute(input real x);
+    return x < 0 ? -x : x;
+  endfunction
+
+  function automatic real magnitude(input real re, input real im);
+    return $sqrt(re * re + im * im);
+  endfunction
+
+  function automatic real decibels(input real re, input real im);
+    return 20.0 * $log10(magnitude(re, im));
+  endfunction
+
+  // input averaged over [t0, t1]: each tone's midpoint value times sinc(w dt / 2)
+  task automatic mean_input(input real t0, input real t1, output real drive_i, output real drive_q);
+    real omega, weight;
+    drive_i = 0.0;
+    drive_q = 0.0;
+    for (int k = 0; k < TONES; k++)
+      if (tone_on[k]) begin
+        omega = 2 * PI * tone_frequency[k];
+        weight = amplitude * sinc(omega * (t1 - t0) / 2);
+        drive_i += weight * $cos(omega * (t1 + t0) / 2);
+        drive_q += weight * $sin(omega * (t1 + t0) / 2);
+      end
+  endtask
+
+  // stage 2 takes the trapezoid of stage 1's voltage over each step, never a held sample
+  task automatic integrate(input real t0, input real t1, input bit sharing);
+    integer count;
+    real step, start, drive_i, drive_q, first_i, first_q;
+
+    if (t1 <= t0) return;
+    count = $rtoi($ceil((t1 - t0) * steps_per_clock / period - 1e-9));
+    if (count < 1) count = 1;
+    step = (t1 - t0) / count;
+
+    for (int k = 0; k < count; k++) begin
+      start = t0 + k * step;
+      mean_input(start, start + step, drive_i, drive_q);
+      first_i = stage1.differential_i();
+      first_q = stage1.differential_q();
+      stage1.charge(step, gm1 * drive_i, gm1 * drive_q, sharing);
+      stage2.charge(step, gm2 * (first_i + stage1.differential_i()) / 2,
+                    gm2 * (first_q + stage1.differential_q()) / 2, sharing);
+    end
+  endtask
+
+  task automatic take_sample(input integer clock, input real time_point);
+    real out_i, out_q, in_i, in_q, omega, turn_re, turn_im;
+
+    if (clock < SETTLE_CLOCKS) return;
+    samples++;
+    out_i = stages == 1 ? stage1.differential_i() : stage2.differential_i();
+    out_q = stages == 1 ? stage1.differential_q() : stage2.differential_q();
+    in_i = 0.0;
+    in_q = 0.0;
+    for (int k = 0; k < TONES; k++)
+      if (tone_on[k]) begin
+        omega = 2 * PI * tone_frequency[k];
+        in_i += amplitude * $cos(omega * time_point);
+        in_q += amplitude * $sin(omega * time_point);
+      end
+
+    // one DFT bin a tone, x exp(-jwt)
+    for (int k = 0; k < TONES; k++)
+      if (tone_on[k]) begin
+        omega = 2 * PI * tone_frequency[k];
+        turn_re = $cos(omega * time_point);
+        turn_im = -$sin(omega * time_point);
+        output_re[k] += out_i * turn_re - out_q * turn_im;
+        output_im[k] += out_i * turn_im + out_q * turn_re;
+        input_re[k] += in_i * turn_re - in_q * turn_im;
+        input_im[k] += in_i * turn_im + in_q * turn_re;
+      end
+  endtask
+
+  task automatic advance(input real t0, input real t1, input bit sharing, input integer clock,
+                         input real sample_time);
+    if (sample_time > t0 && sample_time <= t1) begin
+      integrate(t0, sample_time, sharing);
+      take_sample(clock, sample_time);
+      integrate(sample_time, t1, sharing);
+    end
+    else
+      integrate(t0, t1, sharing);
+  endtask
+
+  // one clock: edge, gap with CH alone, share, Gm into CH + CR to the next edge
+  task automatic clock_period(input integer clock);
+    real start, sample_time;
+    start = clock * period;
+    sample_time = start + period - sample_lead;
+
+    stage1.next_phase();
+    stage2.next_phase();
+    advance(start, start + gap, 0, clock, sample_time);
+    stage1.share();
+    stage2.share();
+    advance(start + gap, start + period, 1, clock, sample_time);
+  endtask
+
+  task automatic run(input integer trim);
+    real bank, denominator;
+
+    bank = bank_capacitance(trim);
+    stage1.configure(ch1, bank, g1, reversed);
+    stage2.configure(ch2, bank, g2, reversed);
+    for (int k = 0; k < TONES; k++) begin
+      output_re[k] = 0.0;
+      output_im[k] = 0.0;
+      input_re[k] = 0.0;
+      input_im[k] = 0.0;
+    end
+    samples = 0;
+
+    for (int clock = 0; clock < SETTLE_CLOCKS + WINDOW_CLOCKS; clock++)
+      clock_period(clock);
+    if (samples != WINDOW_CLOCKS)
+      parameters.fail($sformatf("%0d samples in the %0d-clock window", samples, WINDOW_CLOCKS));
+
+    for (int k = 0; k < TONES; k++)
+      if (tone_on[k]) begin
+        denominator = input_re[k] * input_re[k] + input_im[k] * input_im[k];
+        gain_re[k] = (output_re[k] * input_re[k] + output_im[k] * input_im[k]) / denominator;
+        gain_im[k] = (output_im[k] * input_re[k] - output_re[k] * input_im[k]) / denominator;
+      end
+  endtask
+
+  // balance of the outputs at fc + 1 MHz and fc - 1 MHz, positive when fc is high
+  function automatic real imbalance();
+    return decibels(gain_re[HIGH_TONE], gain_im[HIGH_TONE]) - decibels(gain_re[LOW_TONE], gain_im[LOW_TONE]);
+  endfunction
+
+  task automatic measure_trim(input integer trim, output real result);
+    for (int k = 0; k < TONES; k++) tone_on[k] = k == LOW_TONE || k == HIGH_TONE;
+    run(trim);
+    result = imbalance();
+  endtask
+
+  // successive approximation, MSB first, then the better of the code and the one above
+  task automatic search(output integer trim, output real best);
+    real trial_imbalance, upper_imbalance;
+
+    trim = 0;
+    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+      measure_trim(trim | (1 << bit_index), trial_imbalance);
+      if (trial_imbalance < 0) trim = trim | (1 << bit_index);
+    end
+
+    measure_trim(trim, best);
+    if (trim == 31 && best < 0)
+      parameters.fail($sformatf("trim out of range: code 31 still leaves fc low (imbalance %.4f dB)", best));
+    if (trim == 0 && best > 0)
+      parameters.fail($sformatf("trim out of range: code 0 still leaves fc high (imbalance %.4f dB)", best));
+    if (trim < 31) begin
+      measure_trim(trim + 1, upper_imbalance);
+      if (absolute(upper_imbalance) < absolute(best)) begin
+        trim = trim + 1;
+        best = upper_imbalance;
+      end
+    end
+  endtask
+
+  task automatic print_gains();
+    for (int k = 0; k < TONES; k++) begin
+      $fdisplay(STDOUT, "model_gain_%s_re = %.10e", tone_name[k], gain_re[k]);
+      $fdisplay(STDOUT, "model_gain_%s_im = %.10e", tone_name[k], gain_im[k]);
+    end
+    $fdisplay(STDOUT, "model_gain_db = %.6f", decibels(gain_re[CENTRE_TONE], gain_im[CENTRE_TONE]));
+    $fdisplay(STDOUT, "model_image_db = %.6f", decibels(gain_re[IMAGE_TONE], gain_im[IMAGE_TONE]));
+  endtask
+
+  // a plusarg of plain digits from lowest to highest; an absent one leaves the value alone
+  task automatic read_count(input string name, input integer lowest, input integer highest, inout integer value);
+    string text;
+    bit digits;
+
+    if (!$value$plusargs({name, "=%s"}, text)) return;
+    digits = text.len() > 0 && text.len() <= 6;
+    for (int k = 0; k < text.len(); k++)
+      if (text[k] < "0" || text[k] > "9") digits = 0;
+    if (!digits || text.atoi() < lowest || text.atoi() > highest)
+      parameters.fail($sformatf("+%s=%s must be a whole number from %0d to %0d", name, text, lowest, highest));
+    value = text.atoi();
+  endtask
+
+  task automatic read_options();
+    string text;
+
+    if (!$value$plusargs("params=%s", parameter_path))
+      parameters.fail("no parameter file given (+params=FILE)");
+
+    searching = $test$plusargs("search");
+    code = -1;
+    read_count("code", 0, 31, code);
+    if (searching && code >= 0) parameters.fail("+code and +search exclude each other");
+    if (!searching && code < 0) parameters.fail("give +code=N or +search");
+
+    stages = 2;
+    read_count("stages", 1, 2, stages);
+    steps_per_clock = 8;
+    read_count("steps", 1, 10000, steps_per_clock);
+
+    reversed = 0;
+    if ($value$plusargs("ring=%s", text)) begin
+      if (text == "reversed") reversed = 1;
+      else if (text != "forward") parameters.fail($sformatf("+ring=%s is neither forward nor reversed", text));
+    end
+  endtask
+
+  task automatic derive();
+    real cycles;
+
+    period = 1 / parameters.get("fs");
+    gap = parameters.get("gap");
+    sample_lead = parameters.get("sample_lead");
+    amplitude = parameters.get("amplitude");
+    gm1 = parameters.get("gm1");
+    gm2 = parameters.get("gm2");
+    ch1 = parameters.get("ch_stage") + parameters.get("c_out") + parameters.get("c_in2");
+    ch2 = parameters.get("ch_stage") + parameters.get("c_out") + parameters.get("c_load2");
+    g1 = 1 / parameters.get("rout1") + parameters.get("g_in2");
+    g2 = 1 / parameters.get("rout2");
+
+    // every tone must fill the window with whole periods
+    for (int k = 0; k < TONES; k++) begin
+      cycles = tone_frequency[k] * WINDOW_CLOCKS * period;
+      if (cycles - $floor(cycles + 0.5) > 1e-9 || $floor(cycles + 0.5) - cycles > 1e-9)
+        parameters.fail($sformatf("fs = %g gives %.4f periods of %g Hz in the %0d-clock window",
+                                  parameters.get("fs"), cycles, tone_frequency[k], WINDOW_CLOCKS));
+    end
+  endtask
+
+  initial begin
+    real best;
+    integer trim;
+
+    read_options();
+    parameters.load(parameter_path);
+    derive();
+
+    if (searching) begin
+      search(trim, best);
+      for (int k = 0; k < TONES; k++) tone_on[k] = 1;
+      run(trim);
+      $fdisplay(STDOUT, "trim_code = %0d", trim);
+      $fdisplay(STDOUT, "trim_imbalance_db = %.6f", best);
+    end
+    else begin
+      for (int k = 0; k < TONES; k++) tone_on[k] = 1;
+      run(code);
+    end
+    print_gains();
+    $finish(0);
+  end
+
+endmodule

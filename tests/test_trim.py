@@ -1,0 +1,76 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "measure")]
+
+import trim  # noqa: E402
+
+SAMPLE_HEADER = """* ss_cold
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/cornerRES.lib res_wcs_mismatch
+.lib /kit/cornerCAP.lib cap_wcs
+.option seed=7 method=gear
+.param vdd=1.08
+"""
+
+
+def test_nominal_header_drops_every_mismatch_section():
+    nominal = trim.nominal_header(SAMPLE_HEADER)
+    assert "_mismatch" not in nominal
+    assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in nominal
+    assert ".lib /kit/cornerRES.lib res_wcs\n" in nominal
+    assert ".option seed=7 method=gear" in nominal
+
+
+def test_figures_take_the_last_value():
+    values = trim.figures_in("gm1 = 1e-4\nrout = 3e5\ngm1 = 1.25e-4\n", ["gm1", "rout"], "log")
+    assert values == {"gm1": 1.25e-4, "rout": 3e5}
+
+
+@pytest.mark.parametrize("text", ["rout = 3e5\n", "gm1 = nan-ish\nrout = 3e5\n", "gm1 =\nrout = 3e5\n"])
+def test_missing_or_garbled_figure_fails(text):
+    with pytest.raises(trim.TrimError):
+        trim.figures_in(text, ["gm1", "rout"], "log")
+
+
+def test_code_sets_every_trim_bit():
+    assert trim.code_params(16) == {"code0": 0, "code1": 0, "code2": 0, "code3": 0, "code4": 1}
+    assert trim.code_params(11) == {"code0": 1, "code1": 1, "code2": 0, "code3": 1, "code4": 0}
+
+
+def test_replay_deck_carries_the_code(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    deck = trim.compose("benches/tone.sp", header, netlist, trim.code_params(11))
+    assert ".param code0=1 code1=1 code2=0 code3=1 code4=0" in deck
+    assert deck.splitlines()[0].startswith("* tone")
+
+
+def test_unknown_deck_parameter_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(trim.TrimError):
+        trim.compose("benches/tone.sp", header, netlist, {"code7": 1})
+
+
+def test_simulator_error_fails(tmp_path):
+    with pytest.raises(trim.TrimError):
+        trim.simulate("broken deck\nx1 a b nosuchcell\n.op\n.end\n", tmp_path / "run")
+
+
+def test_command_without_its_run_folder_prints_no_figure():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "trim.py")], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "SIGNOFF_DIR" in result.stderr

@@ -56,3 +56,30 @@ at ss_cold, and the start-up measurement then printed no figure. signoff counts 
 error, not as a missed row, so the fault was not seen as caught. The start-up and settling measurements
 now report a quantity that never holds its band as the whole span of the record after the start, which
 is longer than the limit, and the fault reads 5.5 us against 2 us.
+
+## Escape sequences and fatal messages in Icarus
+
+The model's parameter reader trimmed white space by comparing against "\t" and "\r", which this Icarus reads
+as the letters t and r, so `rout1` became `out1` and the file was refused as unknown. Icarus also prints
+`$fatal` and `$stop` messages on standard output, where they would mix with the figures. The reader now
+compares byte codes, and every error is written to standard error before `$fatal` ends the run.
+
+## History nodes coupled through the drawn wiring
+
+The first extraction of the drawn stage coupled the history nodes to each other by 5.9 to 20 fF a pair,
+because the four tracks under each history row were 0.25 um apart and the top plates 1.65 um apart. The
+tracks are now 4 um apart with grounded lines beside every history trunk and grounded TopMetal1 between the
+rows, which leaves 0.85 to 1.93 fF a pair. The wiring to VSS rose from about 25 to about 65 fF a node.
+
+## Trim bits not binary in the drawn stage
+
+With every bit of every bank centred across the whole trim array, each bit net ran long tracks beside its
+neighbours, and bank 0 weighed about 4, 7, 11, 16 and 23 units, so code 15 gave more CR than code 16. A
+successive-approximation trim needs every code step to add capacitance.
+
+## Generator and wiring slips in the drawn stage
+
+The gate via pad of the MOS generator was under the Metal2 minimum area and is drawn without one. Via pads
+sat 0.06 um apart on narrower tracks, so every wire is now as wide as its pads. The substrate tap's active
+area had to extend 0.12 um beyond its contact strip, and one rotation switch was left unconnected by a bank
+line that started on the wrong row.

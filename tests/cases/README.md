@@ -13,3 +13,7 @@ The ideal-filter tables are not stored: tests/ideal_filter.py writes them at tes
 Two simulator logs, cut down to the lines that matter, check the operating-point guard of the tone
 measurement: run_direct_op.log ends an analysis from a direct operating point and reports its transient CPU time,
 and run_transient_op.log shows ngspice's fallback to a transient operating point, which must be refused.
+
+The model_*.params files are parameter files of the real-number model. model_ideal and model_tt are the
+lossless and typical cases, and each other file is broken in the one way named on its first line. The trim
+search tests scale the bank values of model_tt at test time.
