@@ -42,7 +42,8 @@ let vcm_ref = v(vcm)
 echo "vcm_out = $&vcm_out"
 echo "vcm_ref = $&vcm_ref"
 
-* gate bias held by the gate resistors against leakage
+* gate bias offset from its reference
+* it is mostly the 1 nS shunt that every node carries in simulation, since without it ff_hot reads 0.07 mV
 let offset_np = abs(v(xdut.xcore.gnp) - v(xdut.xcore.nbias))
 let offset_nn = abs(v(xdut.xcore.gnn) - v(xdut.xcore.nbias))
 let offset_pp = abs(v(xdut.xcore.gpp) - v(xdut.xcore.pbias))

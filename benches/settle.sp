@@ -14,7 +14,9 @@ vqn srcqn 0 {incm}
 .control
 set num_threads=1
 save en xdut.vcm xdut.ip1 xdut.in1 xdut.qp1 xdut.qn1 outip outin outqp outqn
-tran 0.5n 5.7u
+* the step is held to 2 ns, because the run at ss and 85 C otherwise stopped on a time step too small
+* in the reference mirror and the clock buffer
+tran 0.5n 5.7u 0 2n
 let vcm = v(xdut.vcm)
 let cm_i1 = (v(xdut.ip1) + v(xdut.in1))/2
 let cm_q1 = (v(xdut.qp1) + v(xdut.qn1))/2

@@ -22,13 +22,13 @@ the later part that will.
      - break-before-make phases in sw_driver with a self-timed gap of 0.2 to 1.5 ns; the model steps per
        phase
      - rows phase_gap_min and phase_gap_max (gap bench, 0.32 to 0.60 ns over the three corners); the
-       model's test on an ideal pole and the trim bench's model_error_db come with the model
+       model's tests on an ideal pole and on the ideal cascade at both sampling instants
+       (tests/test_model.py); row model_agreement (trim bench model_error_db at every corner)
    * - 2
      - A Gm sized for the lossless pole gives 12.7 to 14.9 dB of cascade gain at ss_cold.
      - blocks the gain row
      - 125 uS per side at tt, measured from the input pin through the coupling capacitors
-     - gm bench (gm_us, 125.8 uS per side at tt); tone bench gain_db at ss_cold at code 16; the trim
-       bench's gain at ss_cold comes with the model
+     - gm bench (gm_us at every corner); row gain (trim bench gain_db at ss_cold after trim)
    * - 3
      - A plain one-hot ring keeps an illegal state forever when EN is high at power-up or in an operating
        point.
@@ -41,9 +41,8 @@ the later part that will.
      - A VCM of 0.40 V made as IREF times rppd leaves 0.10 V of switch overdrive at ss_cold.
      - costs margin
      - VCM of 0.30 V that tracks Vth,n and VDD
-     - gm bench (vcm_out, 0.283 V at ss_cold) and share bench (ron_kohm, 0.61 kOhm at ss_cold with
-       4/0.13 um switches, since 2/0.13 um gave 1.40 kOhm); a headroom deck printing overdrive and the
-       Gm's Vds - Vdsat is not written yet
+     - headroom bench and its rows on the switch overdrive and the Gm devices' Vds - Vdsat at every
+       corner; row switch_resistance (share bench ron_kohm, 1 kOhm or less at every corner)
    * - 5
      - Back-to-back tone windows read the old tone's decay.
      - costs margin
@@ -71,7 +70,7 @@ the later part that will.
      - costs margin
      - loss of 3% or less per clock at every corner, rout 200 kOhm or more per side at ff_hot
      - rows gm_output_resistance and coupling_loss (gm bench); row function_corners (tone irr_db at
-       ff_hot); the coupling loss of a drawn rppd resistor is an open item in signoff/pending
+       ff_hot); the gate bias no longer uses rppd, see L2 below
 
 Second review
 -------------
@@ -96,3 +95,73 @@ Second review
      - measurement tests of measure/settle.py and measure/startup.py (a dead bias, a common mode on
        the wrong level, one that leaves its band, one that settles too late to show); rows cm_settle
        and bias_startup; the planted fault startup_enable_polarity, whose bias does not start at ss_cold and reads 5.5 us
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A model that feeds stage 2 with stage 1's held sample reads 0.5 to 0.7 dB above the transistors,
+       because stage 2's Gm integrates stage 1's sawtooth, whose mean is about (1+\|p\|)/2 of the sample.
+     - costs margin
+     - stage 2's Gm integrates stage 1's voltage over each sub-step of the clock
+     - model test on the ideal cascade at both sampling instants, which a held-sample model misses by
+       about 0.9 dB (tests/test_model.py); row model_agreement at every corner
+   * - 11
+     - CH characterised on a MIM stand-in moves 10% with the cap corner, while the next Gm's input does
+       not, so the model trims ss_cold and ff_hot off by 1.4 and 1.7%.
+     - costs margin
+     - CH1 and CH2 apart in the model, each from its real load: the stage's own capacitance with every
+       phase off, the next Gm's input admittance, and the balance and SAR caps, all at the corner
+       (benches/trim_blocks.sp)
+     - row model_centre (trim bench model_fc_error_pct within 1% at every corner)
+   * - 12
+     - Mismatch samples characterised and replayed as different parts, at a code other than the
+       corner's, and read with a -3 MHz tone alone, which hides the I/Q mirror.
+     - blocks irr_mismatch as specified
+     - in a sample the block decks run on the kit's nominal sections, so the code is the corner's; the
+       replay alone runs on the sample's header and drives I alone, so +3 and -3 MHz share one window
+     - trim_code printed by every sample; tests test_nominal_header_drops_every_mismatch_section,
+       test_i_alone_read_matches_the_complex_tones and test_i_alone_read_sees_a_q_gain_error
+   * - 13
+     - Thirteen trim runs and the settle runs push the whole sign-off run past 30 minutes.
+     - costs time
+     - mismatch replays of 96 clocks, settle with EN at 0.2 us, trim decks one after another inside one
+       command, dummy units with both plates on VSS
+     - the timed whole `signoff run` on a clean clone, recorded in the README
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 40
+
+   * - No.
+     - Finding
+     - Repair and coverage
+   * - L1
+     - The cmfb bench left the core's load on CMC (two 6/1 um PMOS gates and 10 fF) off the open
+       loop, so the phase margin read optimistic.
+     - the open side carries a copy of that load; row cmfb_phase_margin at every corner, and the bench
+       prints ugf_mhz
+   * - L2
+     - Each 2.7 MOhm rppd gate resistor was lumped. With its own substrate capacitance it is an RC
+       line at 3 MHz and took 1.16% of the history charge per clock against the 0.4% budget.
+     - the gate bias is a short MOS in weak inversion driven from a replica, with no distributed
+       capacitance; row coupling_loss at every corner
+   * - L3
+     - The headroom deck of finding 4 was missing and the share bench's ron_kohm ran under no row.
+     - headroom bench with rows on the switch overdrive and the Gm's Vds - Vdsat; row
+       switch_resistance on ron_kohm
+   * - L4
+     - About 0.1 mm2 of rppd outweighed every capacitor and no table showed it.
+     - device-area table in the README, made by doc/device_area.py

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 """Drawn device area of each block, read from the SPICE netlists in spice/.
 
-Prints markdown tables: one row per block (its own subcircuits expanded), the whole IP as nif_top
-instantiates it, and the parts of gm_cell's area taken by the gate bias network and the enable delay.
-MOS gate area is w*l, MOS diffusion is as+ad, MIM area is w*l of each cap_cmim and poly area is w*l of
-each rppd. Ideal capacitors are estimated wire loads and are not counted.
-
-Usage: python3 doc/device_area.py [SPICE_DIR]
+MOS gate area is w*l, MOS diffusion as+ad, MIM and rppd area w*l. Ideal capacitors are estimated wire
+loads and are not counted. Usage: python3 doc/device_area.py [SPICE_DIR]
 """
 
 import re

@@ -136,6 +136,38 @@ def write_params(params, path):
     path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in params.items()))
 
 
+def node_voltages(text):
+    """Node voltages from ngspice's 'print all' after an operating point, branch currents left out."""
+    return {name: float(value) for name, value in
+            re.findall(r"^([a-z_][\w.]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", text, re.M | re.I)}
+
+
+def operating_point(deck_text, folder):
+    """The deck's DC operating point, which must be found by Newton's method in the end.
+
+    Where ngspice falls back to a transient search, its result only seeds a second DC search, which
+    must then converge without the fallback.
+    """
+    control = ".control\nset num_threads=1\nop\nprint all\n.endc"
+    text, count = re.subn(r"^\.control$.*?^\.endc$", control, deck_text, flags=re.M | re.S)
+    if count != 1:
+        raise TrimError("the deck has no single .control block")
+    voltages = {}
+    for attempt in ("first", "seeded"):
+        log = simulate(with_nodesets(text, voltages), folder / attempt)
+        voltages = node_voltages(log)
+        if not voltages:
+            raise TrimError(f"{folder / attempt}/run.log: no node voltage printed")
+        if "Transient op started" not in log:
+            return voltages
+    raise TrimError(f"{folder / attempt}/run.log: the operating point fell back to a transient")
+
+
+def with_nodesets(deck_text, voltages):
+    lines = "".join(f".nodeset v({name})={value:.9g}\n" for name, value in voltages.items())
+    return deck_text.replace("\n.control\n", f"\n{lines}.control\n", 1)
+
+
 def code_params(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
 
@@ -143,7 +175,9 @@ def code_params(code):
 def replay(code, header, netlist, folder, sample):
     """The tone deck at the code on transistors; a mismatch sample drives I alone for one window."""
     deck = "benches/tone_i.sp" if sample else "benches/tone.sp"
-    log = simulate(compose(deck, header, netlist, code_params(code)), folder)
+    text = compose(deck, header, netlist, code_params(code))
+    # the transient starts from the DC operating point, because its own search for one fails in some samples
+    simulate(with_nodesets(text, operating_point(text, folder / "op")), folder)
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.COLUMNS)
     if sample:

@@ -25,9 +25,9 @@ xclp pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xcln nbias enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * gate bias resistors
-* each gate is biased through a short MOS in weak inversion (3 to 5 MOhm), whose gate comes from a
-* replica carrying 45 to 100 nA. a poly resistor of that value is an RC line at 3 MHz, and its own
-* substrate capacitance took four times the charge per clock of the lumped value.
+* each gate is biased through a short MOS in weak inversion (2.7 to 6.7 MOhm over corners), whose gate
+* comes from a replica carrying tens of nA. a poly resistor of that value is an RC line at 3 MHz, and
+* its own substrate capacitance took four times the charge per clock of the lumped value.
 xrepn ctrln ctrln nbias VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
 xsrcn ctrln pbias VDD VDD sg13_lv_pmos w=1u l=2.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrepp ctrlp ctrlp pbias VDD sg13_lv_pmos w=2.4u l=2u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
@@ -44,7 +44,8 @@ xcgnp VSS gnp cap_cmim w=10.4u l=10.4u
 xcgpp VSS gpp cap_cmim w=12.8u l=12.8u
 xsnp gnp settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xspp gpp settleb pbias VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* wide for a low Vdsat, so that 50 mV of headroom is left at ff, 1.08 V and 85 C, where VCM is lowest
+* wide for a low Vdsat, so that 50 mV of headroom is left at ff, 1.08 V and 85 C, where VCM follows the
+* supply down while Vdsat is highest
 xmnp OUTP gnp VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 xmpp OUTP gpp VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
 xmcmp OUTP CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u

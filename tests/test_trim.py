@@ -74,3 +74,21 @@ def test_command_without_its_run_folder_prints_no_figure():
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_node_voltages_leave_out_branches_and_text():
+    log = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+           "xdut.ip1 = 2.827296e-01\noutip = 0.283\nvdd#branch = -1.9e-04\niref = 4.8e-01\n")
+    assert trim.node_voltages(log) == {"xdut.ip1": 0.2827296, "outip": 0.283, "iref": 0.48}
+
+
+def test_nodesets_go_ahead_of_the_control_block():
+    deck = "title\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n"
+    text = trim.with_nodesets(deck, {"a": 0.5, "xdut.b": 0.25})
+    assert text.index(".nodeset v(a)=0.5") < text.index(".control")
+    assert ".nodeset v(xdut.b)=0.25\n" in text
+
+
+def test_operating_point_needs_a_control_block(tmp_path):
+    with pytest.raises(trim.TrimError):
+        trim.operating_point("title\nr1 a 0 1k\n.end\n", tmp_path / "op")
