@@ -16,7 +16,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-tone: $(BUILD)/rotator.spice $(VENV)/ready
+tone: $(BUILD)/rotator.spice layout $(VENV)/ready
 	signoff sim $(CONFIG) tone --corner tt
 
 # rebuilt every time, since a fault patches the script in a copy
@@ -31,7 +31,7 @@ layout-picture: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/cs_stage.gds doc/cs_stage_layout.png
 
 # crossed corners, run once outside CI; figures in build/signoff/crossings/spec/table.md
-crossings: $(BUILD)/rotator.spice $(VENV)/ready
+crossings: $(BUILD)/rotator.spice $(VENV)/ready layout
 	signoff run corners/crossings.toml $(CROSSINGS_FLAGS)
 
 measure-tests: $(VENV)/ready

@@ -10,8 +10,8 @@ the same name in signoff/native_if_filter.toml. The run is made by
 make crossings CROSSINGS_FLAGS="-j 2"
 ```
 
-which calls `signoff run corners/crossings.toml` and leaves the figures in
-build/signoff/crossings/spec/table.md and values.csv.
+which builds the rotator and the cs_stage layout, calls `signoff run corners/crossings.toml` and leaves
+the figures in build/signoff/crossings/spec/table.md and values.csv.
 
 ## Corners
 
@@ -42,13 +42,14 @@ one leaks most and has its highest Vdsat.
 The times are wall seconds of one `signoff sim` run on a shared machine. The gm bench is the shortest
 of the gm cell's benches. The headroom (3.7 s) and cmfb (6.0 s) benches are run as well, because the
 crossed corners move the history common mode against the switch and Gm thresholds, and the CM loop's
-load with them. The ring bench needs build/rotator.spice, which the make target builds first.
+load with them.
 
 ## Results
 
-Every row was met on the second run, which used the repaired gm_cell and took 3 minutes on two cores.
-The figures are from the schematic (build/signoff/crossings/spec/values.csv). gm_us and ugf_mhz are
-printed for reference and have no row.
+The table is from the last run, with the repaired gm_cell and the drawn cs_stage (its extraction), which
+took 3.3 minutes on two cores. Every row was met. The figures of the other blocks are from the
+schematic (build/signoff/crossings/spec/values.csv). gm_us, ugf_mhz and fc_mhz are printed for
+reference and have no row here.
 
 | Figure (bench) | Limit | ff_low_hot | ss_bcs_cold | ff_wcs_hot | sf_low_cold | sf_high_hot | fs_low_cold | fs_high_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -57,13 +58,14 @@ printed for reference and have no row.
 | gm_us (gm) | | 129 | 119 | 128 | 120 | 129 | 122 | 129 |
 | loss_pct (gm) | 0.4 % max | 0.276 | 0.233 | 0.201 | 0.222 | 0.217 | 0.210 | 0.212 |
 | gm_margin_mv (headroom) | 50 mV min | 62.8 | 97.1 | 151 | 126 | 115 | 129 | 118 |
-| pm_deg (cmfb) | 60 deg min | 86.4 | 82.9 | 86.0 | 83.2 | 86.1 | 83.4 | 86.2 |
-| ugf_mhz (cmfb) | | 2.83 | 3.32 | 2.57 | 3.22 | 2.67 | 3.20 | 2.66 |
+| pm_deg (cmfb) | 60 deg min | 86.9 | 83.5 | 86.4 | 83.7 | 86.5 | 83.9 | 86.6 |
+| ugf_mhz (cmfb) | | 2.69 | 3.15 | 2.46 | 3.08 | 2.55 | 3.06 | 2.53 |
 | overdrive_v (headroom) | 0.15 V min | 0.360 | 0.246 | 0.507 | 0.237 | 0.467 | 0.282 | 0.514 |
 | ron_kohm (share) | 1 kOhm max | 0.380 | 0.614 | 0.229 | 0.542 | 0.254 | 0.426 | 0.235 |
-| gap_min_ns (gap) | 0.2 ns min | 0.431 | 0.600 | 0.309 | 0.476 | 0.348 | 0.510 | 0.366 |
-| gap_max_ns (gap) | 1.5 ns max | 0.431 | 0.600 | 0.309 | 0.476 | 0.348 | 0.510 | 0.366 |
-| edge_ns (gap) | 0.3 ns max | 0.134 | 0.163 | 0.121 | 0.135 | 0.123 | 0.153 | 0.137 |
+| fc_mhz (share, code 16) | | 3.015 | 3.018 | 2.964 | 2.988 | 2.989 | 2.988 | 2.987 |
+| gap_min_ns (gap) | 0.2 ns min | 0.435 | 0.607 | 0.314 | 0.483 | 0.351 | 0.514 | 0.369 |
+| gap_max_ns (gap) | 1.5 ns max | 0.435 | 0.607 | 0.314 | 0.484 | 0.351 | 0.514 | 0.370 |
+| edge_ns (gap) | 0.3 ns max | 0.145 | 0.178 | 0.125 | 0.142 | 0.132 | 0.166 | 0.137 |
 | en_low_ok (gap) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | onehot_ok (ring) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | cycles_ok (ring) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
@@ -71,11 +73,12 @@ printed for reference and have no row.
 
 ## Failures and repairs
 
-The first run missed one row. At ff_low_hot the Gm cell's NMOS kept 35.7 mV of Vds - Vdsat at the low
-end of the 50 mV swing, against 50 mV. VCM follows the supply down (0.279 V there against 0.319 V at
-ff_hot), while the 7/3 um NMOS runs in moderate inversion at 85 C with a Vdsat near 0.19 V. The NMOS is now 14/3 um
-in two fingers and its mirror diode twice as wide, so the current stays the same at a lower inversion
-level. Because gm/Id rises with it, the cell's bias current was cut by a sixth to keep gm at 126 uS at
-tt. The figure at ff_low_hot is now 62.8 mV. The case is held in CI by the row gm_headroom_low_supply
-(ff_hot at 1.08 V). The other crossed corners cannot be written with `at`, because they change the
-process or the passives, so they stand only in the table above.
+The first run, on the schematic cs_stage and the first cut of the gm cell's MOS gate bias, missed one
+row. At ff_low_hot the gm cell's NMOS kept 35.7 mV of Vds - Vdsat at the low end of the 50 mV swing,
+against 50 mV. VCM follows the supply down (0.279 V there against 0.319 V at ff_hot), while the 7/3 um
+NMOS runs in moderate inversion at 85 C with a Vdsat near 0.19 V. The NMOS is now 14/3 um in two
+fingers and its mirror diode twice as wide, so the current stays the same at a lower inversion level.
+Because gm/Id rises with it, the cell's bias current was cut by a sixth to keep gm at 126 uS at tt. The
+figure at ff_low_hot is now 62.8 mV. The case is held in CI by the row gm_headroom_low_supply (ff_hot at
+1.08 V). The other crossed corners change the process or the passives, which `at` cannot express, so
+they stand only in the table above.
