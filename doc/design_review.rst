@@ -42,7 +42,8 @@ the later part that will.
      - costs margin
      - VCM of 0.30 V that tracks Vth,n and VDD
      - headroom bench and its rows on the switch overdrive and the Gm devices' Vds - Vdsat at every
-       corner; row switch_resistance (share bench ron_kohm, 1 kOhm or less at every corner)
+       corner (rows switch_overdrive, gm_headroom and gm_headroom_low_supply); row switch_on_resistance
+       (share bench ron_kohm, 1 kOhm or less at every corner)
    * - 5
      - Back-to-back tone windows read the old tone's decay.
      - costs margin
@@ -161,7 +162,7 @@ Review of the first landing
    * - L3
      - The headroom deck of finding 4 was missing and the share bench's ron_kohm ran under no row.
      - headroom bench with rows on the switch overdrive and the Gm's Vds - Vdsat; row
-       switch_resistance on ron_kohm
+       switch_on_resistance on ron_kohm; gm_headroom_low_supply holds the crossed corner ff at 1.08 V
    * - L4
      - About 0.1 mm2 of rppd outweighed every capacitor and no table showed it.
      - device-area table in the README, made by doc/device_area.py

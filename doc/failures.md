@@ -83,3 +83,65 @@ The gate via pad of the MOS generator was under the Metal2 minimum area and is d
 sat 0.06 um apart on narrower tracks, so every wire is now as wide as its pads. The substrate tap's active
 area had to extend 0.12 um beyond its contact strip, and one rotation switch was left unconnected by a bank
 line that started on the wrong row.
+
+## Gate-bias rppd behaves as an RC line
+
+The kit's rppd model carries 90 aF/um2 to the substrate and 25 aF/um at the ends, so the 2.7 MOhm gate
+resistor (w RC about 25 at 3 MHz) took 1.16% of the history charge per clock at tt against the 0.4% budget.
+No length of a 0.5 um wide line meets the budget, because at 3 MHz its input conductance depends on the
+width alone. Each gate is now biased through a 0.3/2 um MOS in weak inversion (2.7 to 6.7 MOhm over the
+corners) whose gate comes from a replica carrying tens of nA.
+
+## Gate bias pulled by the simulator shunt
+
+With the resistor split into segments, each internal node carried the 1 nS shunt of `rshunt`, which pulled
+the gates by 10 to 30 mV and railed the CMFB (output common mode 0.79 V at tt). A gate MIM with its series
+node on the gate did the same through one more shunt. The MOS resistor has no internal node, and the gate
+MIMs have their top plate on VSS. The gm bench prints the remaining gate offset (gate_offset_mv, about
+8 mV, of which 0.07 mV remains with the shunt removed).
+
+## Gm input capacitance lost with the rppd
+
+About 0.36 pF of the Gm's 0.55 pF input capacitance was the rppd's own substrate capacitance. Without it
+stage 1's history capacitance fell and the cell's gm rose from 126 to 158 uS. MIM capacitors from each gate
+to VSS restore it (550 fF at tt), which now moves with the cap corner, and the model takes it per corner.
+
+## MOS resistance spread over the corners
+
+The replica currents were first mirrored through 0.15 um devices from diodes with 5 to 6 um fingers, so the
+gate resistance spread from 1 to 30 MOhm over the corners. The mirrors are 1 um devices and the replica's
+fingers have the resistor's width.
+
+## Gates floating while disabled
+
+With no replica current while EN is low, the MOS resistors are off and the PMOS gates drifted to 0.2 V, so
+the cells never started at ss_cold, -40 C (settle read its whole 5.47 us span). The gate bypass switches
+are now on while EN is low as well as for 2 us after enable.
+
+## Gm NMOS headroom at ff, 1.08 V, 85 C
+
+The crossed corner ff at 1.08 V and 85 C left 35.7 mV of Vds - Vdsat on the Gm's NMOS at the low end of the
+swing, against 50 mV, because VCM follows the supply down while Vdsat is highest. The NMOS is now 14/3 um in
+two fingers with a diode twice as wide, and the bias current was cut by a sixth to keep gm. It reads
+62.8 mV there, held by the row gm_headroom_low_supply.
+
+## Settle bench stalled at ss_cold, 85 C
+
+With EN rising at 0.2 us the settle run at ss_cold and 85 C stopped with a time step too small on the
+reference and clock nodes. The transient's largest step is capped at 2 ns.
+
+## Operating point lost once the stage was drawn
+
+With the extracted stage in both stages, the whole filter's operating point failed through gmin and
+source stepping at ss_cold and fell back to a transient search, which the tone measurement refuses. The
+same deck converged by `op` alone, and the schematic stage converged, so the search was marginal rather
+than the circuit wrong. The whole-filter harness now sets nodesets of 0.29 V on the history nodes and on
+VCM, which converged at all three corners. Some mismatch samples still failed, so every replay of the
+trim bench first finds a DC operating point, seeded where needed by ngspice's transient search and then
+solved again by Newton's method, and passes every node voltage to the transient as a nodeset.
+
+## Time step stalled on IREF in mismatch samples
+
+Mismatch samples at ss_cold stopped with a time step too small on the IREF node, after 0.4 to 0.8 us.
+Extra capacitance on the node did not help. Forty Newton iterations a time point instead of ten
+(`itl4=40` in the whole-filter harness) let the same sample run to the end.
