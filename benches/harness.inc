@@ -42,8 +42,3 @@ xsar_qn outqn 0 cap_cmim w=8.12u l=8.12u
 * on the common-mode loops at every corner once the stage is drawn, and falls back to a transient one
 .nodeset v(xdut.vcm)=0.29 v(xdut.ip1)=0.29 v(xdut.in1)=0.29 v(xdut.qp1)=0.29 v(xdut.qn1)=0.29
 .nodeset v(outip)=0.29 v(outin)=0.29 v(outqp)=0.29 v(outqn)=0.29
-
-* forty Newton iterations a time point rather than ten, because the time step stalled on the IREF node
-* in mismatch samples at ss_cold
-.option itl4=40
-

@@ -19,10 +19,11 @@ bin srcin 0 v = incm - 0.5*v(si)
 bqp srcqp 0 v = incm + 0.5*v(sq)
 bqn srcqn 0 v = incm - 0.5*v(sq)
 
+* the time step is capped at 2 ns, because mismatch samples at ss_cold stalled on the IREF node without it
 .control
 set num_threads=1
 save clk outip outin outqp outqn srcip srcin srcqp srcqn vdd#branch
-tran 0.5n 3.05u
+tran 0.5n 3.05u 0 2n
 meas tran idd_avg avg i(vdd) from=0.5u to=1.5u
 let idd_ma = -1000*idd_avg
 echo "idd_ma = $&idd_ma"

@@ -16,10 +16,11 @@ bin srcin 0 v = incm - 0.5*v(si)
 vqp srcqp 0 {incm}
 vqn srcqn 0 {incm}
 
+* the time step is capped at 2 ns, because mismatch samples at ss_cold stalled on the IREF node without it
 .control
 set num_threads=1
 save clk outip outin outqp outqn srcip srcin srcqp srcqn
-tran 0.5n 1.52u
+tran 0.5n 1.52u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat clk outip outin outqp outqn srcip srcin srcqp srcqn

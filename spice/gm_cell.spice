@@ -8,6 +8,17 @@ xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xenbn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrdly EN delayed VSS rppd w=0.5u l=2920u
 xcdly delayed VSS cap_cmim w=36.5u l=36.5u
+* the delay cap is emptied while EN is low, so that every enable gets the whole pulse
+xdis delayed enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* supply ramp detector
+* the supply slope through xcram is mirrored onto the delay cap, which holds the pulse on while VDD is
+* still rising with EN tied high and restarts it when the ramp ends. xsram takes about 40 nA, a third of
+* the current of a 10 us ramp, so that the mirror lets go soon after the ramp ends.
+xcram VDD ramp cap_cmim w=36.5u l=36.5u
+xdram ramp ramp VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmram delayed ramp VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsram ramp nbias VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * long gates keep the crowbar current small on the slow edge
 xdlyp late delayed VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdlyn late delayed VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u

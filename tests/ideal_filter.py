@@ -34,13 +34,20 @@ def ideal_table(plan, pole, gain=3.0, delay=0.0, stop=3.05e-6, swap=False, edge_
     if swap:
         second = 1j * np.conj(second)
 
+    return bench_table(instants, edges, second, lambda time: tone_stimulus(time, plan))
+
+
+def bench_table(instants, edges, output, stimulus):
+    """Columns of the tone bench from the sampled complex output and the complex stimulus."""
+    count = len(edges)
+
     # points: sample instant, clock low just before the edge, clock high just after it
     times = np.concatenate([instants, edges - 0.05e-9, edges + 0.05e-9])
     clock = np.concatenate([np.zeros(count), np.zeros(count), np.full(count, 1.2)])
-    held = np.concatenate([second, second, np.roll(second, -1)])
+    held = np.concatenate([output, output, np.roll(output, -1)])
     order = np.argsort(times, kind="stable")
     times, clock, held = times[order], clock[order], held[order]
-    source = tone_stimulus(times, plan)
+    source = stimulus(times)
 
     common = 0.3
     return {
@@ -96,27 +103,7 @@ def i_alone_table(plan, pole, gain=3.0, q_error=0.0, amplitude=1e-3, stop=1.6e-6
         first[n] = gain * drive(instants[n]) + (pole * first[n - 1] if n else 0)
         second[n] = first[n] + (pole * second[n - 1] if n else 0)
     second = second.real + 1j * (1 + q_error) * second.imag
-
-    times = np.concatenate([instants, edges - 0.05e-9, edges + 0.05e-9])
-    clock = np.concatenate([np.zeros(count), np.zeros(count), np.full(count, 1.2)])
-    held = np.concatenate([second, second, np.roll(second, -1)])
-    order = np.argsort(times, kind="stable")
-    times, clock, held = times[order], clock[order], held[order]
-    source = drive(times)
-
-    common = 0.3
-    return {
-        "time": times,
-        "clk": clock,
-        "outip": common + held.real / 2,
-        "outin": common - held.real / 2,
-        "outqp": common + held.imag / 2,
-        "outqn": common - held.imag / 2,
-        "srcip": 0.6 + source.real / 2,
-        "srcin": 0.6 - source.real / 2,
-        "srcqp": np.full_like(times, 0.6),
-        "srcqn": np.full_like(times, 0.6),
-    }
+    return bench_table(instants, edges, second, drive)
 
 
 def i_alone_rejection(plan, pole, gain=3.0, q_error=0.0):

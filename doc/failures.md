@@ -143,5 +143,6 @@ solved again by Newton's method, and passes every node voltage to the transient 
 ## Time step stalled on IREF in mismatch samples
 
 Mismatch samples at ss_cold stopped with a time step too small on the IREF node, after 0.4 to 0.8 us.
-Extra capacitance on the node did not help. Forty Newton iterations a time point instead of ten
-(`itl4=40` in the whole-filter harness) let the same sample run to the end.
+Extra capacitance on the node did not help, and forty Newton iterations a time point helped one sample
+and not another. With the transient's largest step capped at 2 ns both failing samples ran to the end at
+the same CPU time a clock, so the tone decks carry that cap.
