@@ -76,6 +76,7 @@ foreach case run ramp reenable
   foreach cell gm_i1 gm_q1 gm_i2 gm_q2
     save x{$case}.x{$cell}.xcore.gnp x{$case}.x{$cell}.xcore.gnn
     save x{$case}.x{$cell}.xcore.gpp x{$case}.x{$cell}.xcore.gpn
+    save x{$case}.x{$cell}.xcore.nbias x{$case}.x{$cell}.xcore.pbias
   end
 end
 
@@ -88,8 +89,8 @@ if abs(cm_run) gt 0.025
   quit 1
 end
 foreach cell gm_i1 gm_q1 gm_i2 gm_q2
-  foreach gate gnp gnn gpp gpn
-    let settled_{$cell}_{$gate} = v(xrun.x{$cell}.xcore.{$gate})[0]
+  foreach node gnp gnn gpp gpn nbias pbias
+    let settled_{$cell}_{$node} = v(xrun.x{$cell}.xcore.{$node})[0]
   end
 end
 let supply = v(vsup0)[0]
@@ -131,11 +132,24 @@ foreach case ramp reenable
   let value = t_cm_{$case}_us
   echo "t_cm_{$case}_us = $&value"
 
+  * a gate counts as settled anywhere between its bias node and the running copy's offset from it, within
+  * 5 mV. that offset is the pull of the simulator's 1 nS shunt through the MOS resistor (8 mV at tt),
+  * which the bypass removes and which then returns over the resistor's time constant.
   let outside = 0 * time
   foreach cell gm_i1 gm_q1 gm_i2 gm_q2
-    foreach gate gnp gnn gpp gpn
-      let error = v(x{$case}.x{$cell}.xcore.{$gate}) - settled_{$cell}_{$gate}
+    foreach bias nbias pbias
+      let error = v(x{$case}.x{$cell}.xcore.{$bias}) - settled_{$cell}_{$bias}
       let outside = outside or (after and (abs(error) gt 0.005))
+    end
+    foreach gate gnp gnn
+      let shunted = settled_{$cell}_{$gate} - settled_{$cell}_nbias
+      let error = v(x{$case}.x{$cell}.xcore.{$gate}) - v(x{$case}.x{$cell}.xcore.nbias) - shunted / 2
+      let outside = outside or (after and (abs(error) gt abs(shunted) / 2 + 0.005))
+    end
+    foreach gate gpp gpn
+      let shunted = settled_{$cell}_{$gate} - settled_{$cell}_pbias
+      let error = v(x{$case}.x{$cell}.xcore.{$gate}) - v(x{$case}.x{$cell}.xcore.pbias) - shunted / 2
+      let outside = outside or (after and (abs(error) gt abs(shunted) / 2 + 0.005))
     end
   end
   let t_gate = time[end] - start

@@ -166,3 +166,56 @@ Review of the first landing
    * - L4
      - About 0.1 mm2 of rppd outweighed every capacitor and no table showed it.
      - device-area table in the README, made by doc/device_area.py
+
+Review of the gate-bias change
+------------------------------
+
+The gate bias of the Gm cell changed from rppd to weak-inversion MOS resistors (L2 above), which changes
+the architecture, so one reviewer who had no part in it worked the changed cell through with about 80
+short one-cell runs (operating points, AC, 20-seed mismatch runs at ss_cold and ff_hot, 4 to 160 us
+transients). The whole filter was not run by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ff, 1.08 V and 85 C the Gm NMOS keeps 62.8 mV of Vds - Vdsat only because the 1 nS simulator
+       shunt pulls the PMOS gates about 8 mV low. Without the shunt the CMFB leaves the output common
+       mode 12 to 20 mV below VCM and the figure reads 48.9 mV against 50 mV.
+     - blocks a row of the project's own
+     - none yet: the CMFB's systematic error must be removed, or the NMOS widened again; the case is
+       open in signoff/pending
+     - row gm_headroom_low_supply, which passes only with the shunt
+   * - G2
+     - With EN tied high while VDD ramps over 10 us the bypass pulse ends before the bias is up, and a
+       MOS resistor far from its bias carries only about 5 nA, so the gates slew at 2.5 mV/us and the
+       common mode stays near a rail for 120 to 150 us.
+     - blocks the function at that power-up
+     - G2FIX
+     - G2COVER
+   * - G3
+     - With EN low for 3.4 to 10 us the delay capacitor has not discharged at re-enable, so the bypass
+       pulse is 0.4 to 1.2 us long and the gates are still 33 mV off 5 us later (gm 43 uS against 99 uS
+       at ss_cold).
+     - costs time, large gain error
+     - G3FIX
+     - G3COVER
+   * - G4
+     - A large input rectifies in the MOS resistors: a 100 mV differential blocker moves the gates by
+       about 12 mV within 6 us and raises gm from 128 to 154 uS at tt and from 106 to 148 uS at ss_cold.
+     - costs margin, no row covers it
+     - none yet: stacking several resistor devices in series, each seeing a share of the swing, would
+       reduce it; the specification sets no blocker level, so it is recorded and not mended
+     - none; the reviewer's one-cell transient with a 13 MHz blocker and a 3 MHz probe
+
+Checked and found sound by the reviewer: leakage at ff_hot and at ff, 1.08 V, 85 C (26 pA at most on a
+gate against replica currents of 69 to 104 nA), Vth mismatch against the CMFB's range in 20 seeds at
+ss_cold (common-mode error -2.4 to +14.4 mV, within the range), the coupling loss in 20 seeds at ff_hot
+(0.254 to 0.336% against 0.4%), short EN glitches of 0.5 and 1.5 us, the first enable from a long EN-low,
+and an input common-mode step of 100 mV.

@@ -13,12 +13,12 @@ xdis delayed enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 
 * supply ramp detector
 * the supply slope through xcram is mirrored onto the delay cap, which holds the pulse on while VDD is
-* still rising with EN tied high and restarts it when the ramp ends. xsram takes about 40 nA, a third of
-* the current of a 10 us ramp, so that the mirror lets go soon after the ramp ends.
+* still rising with EN tied high and restarts it when the ramp ends. xsram copies the replica sink twice
+* (about half the current of a 10 us ramp), so that the mirror lets go soon after the ramp ends.
 xcram VDD ramp cap_cmim w=36.5u l=36.5u
 xdram ramp ramp VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmram delayed ramp VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsram ramp nbias VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsram ramp nbias VSS VSS sg13_lv_nmos w=2u l=25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * long gates keep the crowbar current small on the slow edge
 xdlyp late delayed VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdlyn late delayed VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -54,7 +54,8 @@ xrpp gpp ctrlp pbias VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 xcgnp VSS gnp cap_cmim w=10.4u l=10.4u
 xcgpp VSS gpp cap_cmim w=12.8u l=12.8u
 xsnp gnp settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xspp gpp settleb pbias VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* wide, because pbias leaves the switch near its threshold at ss_cold
+xspp gpp settleb pbias VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * wide for a low Vdsat, so that 50 mV of headroom is left at ff, 1.08 V and 85 C, where VCM follows the
 * supply down while Vdsat is highest
 xmnp OUTP gnp VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
@@ -72,7 +73,7 @@ xrpn gpn ctrlp pbias VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 xcgnn VSS gnn cap_cmim w=10.4u l=10.4u
 xcgpn VSS gpn cap_cmim w=12.8u l=12.8u
 xsnn gnn settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xspn gpn settleb pbias VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xspn gpn settleb pbias VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnn OUTN gnn VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 xmpn OUTN gpn VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
 xmcmn OUTN CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
