@@ -19,7 +19,7 @@ bin srcin 0 v = incm - 0.5*v(si)
 bqp srcqp 0 v = incm + 0.5*v(sq)
 bqn srcqn 0 v = incm - 0.5*v(sq)
 
-* the time step is capped at 2 ns, because mismatch samples at ss_cold stalled on the IREF node without it
+* largest time step 2 ns, as in the settle bench
 .control
 set num_threads=1
 save clk outip outin outqp outqn srcip srcin srcqp srcqn vdd#branch

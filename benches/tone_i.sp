@@ -16,7 +16,7 @@ bin srcin 0 v = incm - 0.5*v(si)
 vqp srcqp 0 {incm}
 vqn srcqn 0 {incm}
 
-* the time step is capped at 2 ns, because mismatch samples at ss_cold stalled on the IREF node without it
+* largest time step 2 ns, as in the settle bench
 .control
 set num_threads=1
 save clk outip outin outqp outqn srcip srcin srcqp srcqn

@@ -189,23 +189,28 @@ transients). The whole filter was not run by the reviewer.
        shunt pulls the PMOS gates about 8 mV low. Without the shunt the CMFB leaves the output common
        mode 12 to 20 mV below VCM and the figure reads 48.9 mV against 50 mV.
      - blocks a row of the project's own
-     - none yet: the CMFB's systematic error must be removed, or the NMOS widened again; the case is
-       open in signoff/pending
-     - row gm_headroom_low_supply, which passes only with the shunt
+     - the CMFB's balance copy was sized without the shunt and its CMC diode drawn like the core's
+       current sources, and its tail current doubled; the static error is within 1 mV at tt, ss_cold,
+       ff_hot and ff at 1.08 V, 85 C, and the NMOS keeps 67.9 mV there without the shunt (one-cell runs)
+     - row gm_headroom_low_supply; cmfb bench pm_deg (75 to 77 deg after the change)
    * - G2
      - With EN tied high while VDD ramps over 10 us the bypass pulse ends before the bias is up, and a
        MOS resistor far from its bias carries only about 5 nA, so the gates slew at 2.5 mV/us and the
        common mode stays near a rail for 120 to 150 us.
      - blocks the function at that power-up
-     - G2FIX
-     - G2COVER
+     - a supply-slope detector holds the delay capacitor of the bypass pulse low until the ramp ends
+     - enable bench, rows enable_ramp_common_mode and enable_ramp_gates (VDD and EN ramping together
+       over 10 us, timed from VDD at 95%, 5 us max at every corner)
    * - G3
      - With EN low for 3.4 to 10 us the delay capacitor has not discharged at re-enable, so the bypass
        pulse is 0.4 to 1.2 us long and the gates are still 33 mV off 5 us later (gm 43 uS against 99 uS
        at ss_cold).
      - costs time, large gain error
-     - G3FIX
-     - G3COVER
+     - an NMOS on the inverted enable empties the delay capacitor whenever EN is low, and the PMOS
+       bypass switches are wider, since at ss_cold they left stage 2's gates 30 mV off even after a
+       full pulse
+     - enable bench, rows reenable_common_mode and reenable_gates (EN low for 4 us, timed from the
+       second rising edge, 5 us max at every corner)
    * - G4
      - A large input rectifies in the MOS resistors: a 100 mV differential blocker moves the gates by
        about 12 mV within 6 us and raises gm from 128 to 154 uS at tt and from 106 to 148 uS at ss_cold.

@@ -176,8 +176,13 @@ def replay(code, header, netlist, folder, sample):
     """The tone deck at the code on transistors; a mismatch sample drives I alone for one window."""
     deck = "benches/tone_i.sp" if sample else "benches/tone.sp"
     text = compose(deck, header, netlist, code_params(code))
-    # the transient starts from the DC operating point, because its own search for one fails in some samples
-    simulate(with_nodesets(text, operating_point(text, folder / "op")), folder)
+
+    # the transient starts from the DC operating point, because its own search for one fails in some
+    # samples; the rotator's latches are left out, because a DC solution can hold one near mid-rail and
+    # the transient then stalls at the first clock edge
+    voltages = operating_point(text, folder / "op")
+    analog = {name: value for name, value in voltages.items() if not name.startswith("xdut.xrotator.")}
+    simulate(with_nodesets(text, analog), folder)
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.COLUMNS)
     if sample:

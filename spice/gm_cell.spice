@@ -89,7 +89,7 @@ cwcmc CMC VSS 10f
 .subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC
 
 * tail bias
-xnt tail VBC VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xnt tail VBC VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xptd tail tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * sensing pairs
@@ -107,11 +107,14 @@ xdr reference reference VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68
 xnr return reference VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpr return return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xpm CMC return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xdp CMC CMC VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* drawn as the core's current sources, so that CMC copies its own current onto them 1:1
+xdp CMC CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * balance point, set by a copy of the core current rather than by the tail current
+* xnx is sized from simulation with the 1 nS simulator shunt removed, which leaves the output common
+* mode within 1 mV of VCM at every corner
 xtc CMC tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xnx CMC VBN VSS VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xnx CMC VBN VSS VSS sg13_lv_nmos w=2.6u l=3u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * disable clamps
 xclt tail EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

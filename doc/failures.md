@@ -140,9 +140,48 @@ VCM, which converged at all three corners. Some mismatch samples still failed, s
 trim bench first finds a DC operating point, seeded where needed by ngspice's transient search and then
 solved again by Newton's method, and passes every node voltage to the transient as a nodeset.
 
-## Time step stalled on IREF in mismatch samples
+## Time step stalled on the reference mirror
 
-Mismatch samples at ss_cold stopped with a time step too small on the IREF node, after 0.4 to 0.8 us.
-Extra capacitance on the node did not help, and forty Newton iterations a time point helped one sample
-and not another. With the transient's largest step capped at 2 ns both failing samples ran to the end at
-the same CPU time a clock, so the tone decks carry that cap.
+Whole-filter runs stopped with a time step too small on the bench's reference nodes (IREF and the mirror's
+diode), in mismatch samples at ss_cold and once at tt, at points that moved with every change of step
+control. Extra capacitance on either node, forty Newton iterations a time point and a 2 ns largest step
+each cured one case and broke another. With the PMOS mirror and its ideal sink replaced by a current source
+whose current falls off within 0.1 V of VDD, the failing runs completed. The bench's supply current no
+longer includes the mirror's own 5 uA.
+
+## Bypass pulse missed on a supply ramp
+
+With EN tied high while VDD ramped over 10 us, the delay RC of the gate bypass followed the supply and the
+pulse ended near 0.7 V, before the bias was up. The PMOS gates were left 363 to 524 mV below their bias,
+where a weak-inversion resistor carries only about 5 nA, and the common mode stayed near a rail for 120 to
+150 us. A supply-slope detector (a MIM from VDD into an NMOS diode, mirrored onto the delay node) now holds
+the delay capacitor low until the ramp ends. Ramps slower than about 40 us are not detected.
+
+## Short re-enable pulse
+
+The delay capacitor kept its charge through a disable of 3.4 to 10 us, so the next pulse lasted 0.4 to
+1.2 us and the gates were still 33 mV off 5 us later. An NMOS driven by the inverted enable now empties it
+whenever EN is low.
+
+## PMOS bypass switch too weak at ss_cold
+
+At ss_cold the PMOS gate bypass switches (0.15/0.13 um) sat near threshold, and a drop of 110 mV in stage
+1's common mode coupled into stage 2's PMOS gates and left them 30 mV off at the end of the pulse, so stage
+2's CMFB railed with its common mode at 0.8 V. The switches are 1/0.13 um.
+
+## CMFB balanced below VCM
+
+With the 1 nS shunt removed, the Gm output common mode sat 12 mV (tt), 7 mV (ss_cold), 20 mV (ff_hot) and
+19.5 mV (ff, 1.08 V, 85 C) below VCM, because the balance copy xnx gave the CMC diode about 1.6 times too
+little current for what the core's current sources carry, and the shunt's pull on the gates hid the error.
+At ff_hot the history common mode then stayed outside the 25 mV settling band. The CMC diode is now drawn
+like the core's sources (6/1 um), xnx is sized without the shunt (2.6/3 um), and the tail current is
+doubled, which leaves the error within 1 mV at all four conditions. Raising the mirror ratios instead cost
+phase margin quickly (64.5 deg at tt), because the 3 um mirrors put poles near 25 MHz.
+
+## Latches held near mid-rail by nodesets
+
+Passing every node voltage of the DC operating point on to the transient as nodesets also passed the
+rotator's flip-flops, one of whose internal nodes the DC solution held at 0.66 V. Those samples stalled at
+the first clock edges. The rotator's nodes are left out of the nodesets, so the transient's own operating
+point settles them into a logic state.
