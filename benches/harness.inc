@@ -42,3 +42,7 @@ xsar_qn outqn 0 cap_cmim w=8.12u l=8.12u
 * on the common-mode loops at every corner once the stage is drawn, and falls back to a transient one
 .nodeset v(xdut.vcm)=0.29 v(xdut.ip1)=0.29 v(xdut.in1)=0.29 v(xdut.qp1)=0.29 v(xdut.qn1)=0.29
 .nodeset v(outip)=0.29 v(outin)=0.29 v(outqp)=0.29 v(outqn)=0.29
+
+* ten times the default gmin across the junctions, because the time step otherwise stalled on the IREF
+* node at ss_cold, at points that moved with every change of step control
+.option gmin=1e-11

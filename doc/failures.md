@@ -146,8 +146,10 @@ Whole-filter runs stopped with a time step too small on the bench's reference no
 diode), in mismatch samples at ss_cold and once at tt, at points that moved with every change of step
 control. Extra capacitance on either node, forty Newton iterations a time point and a 2 ns largest step
 each cured one case and broke another. With the PMOS mirror and its ideal sink replaced by a current source
-whose current falls off within 0.1 V of VDD, the failing runs completed. The bench's supply current no
-longer includes the mirror's own 5 uA.
+whose current falls off within 0.1 V of VDD, the failing runs completed, but the next whole run stalled
+on IREF once more, in the settle run at -40 C and in one mismatch sample. A gmin of 1e-11 S instead of
+1e-12 S in the whole-filter harness let both run to the end. The bench's supply current no longer includes
+the mirror's own 5 uA.
 
 ## Bypass pulse missed on a supply ramp
 
