@@ -168,6 +168,14 @@ def with_nodesets(deck_text, voltages):
     return deck_text.replace("\n.control\n", f"\n{lines}.control\n", 1)
 
 
+def free_step(deck_text):
+    """The deck with its transient's largest step left to ngspice."""
+    text, count = re.subn(r"^(tran\s+\S+\s+\S+)\s+0\s+\S+\s*$", r"\1", deck_text, flags=re.M)
+    if count != 1:
+        raise TrimError("the deck has no single transient with a largest step")
+    return text
+
+
 def code_params(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
 
@@ -182,7 +190,17 @@ def replay(code, header, netlist, folder, sample):
     # the transient then stalls at the first clock edge
     voltages = operating_point(text, folder / "op")
     analog = {name: value for name, value in voltages.items() if not name.startswith("xdut.xrotator.")}
-    simulate(with_nodesets(text, analog), folder)
+    text = with_nodesets(text, analog)
+
+    # ngspice stops now and then with a time step too small on IREF, at points that move with any change
+    # of step control, so such a run is made once more without the deck's largest step
+    try:
+        simulate(text, folder)
+    except TrimError:
+        if "Timestep too small" not in (folder / "run.log").read_text(errors="replace"):
+            raise
+        (folder / "run.log").rename(folder / "stalled.log")
+        simulate(free_step(text), folder)
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.COLUMNS)
     if sample:

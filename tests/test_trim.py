@@ -92,3 +92,10 @@ def test_nodesets_go_ahead_of_the_control_block():
 def test_operating_point_needs_a_control_block(tmp_path):
     with pytest.raises(trim.TrimError):
         trim.operating_point("title\nr1 a 0 1k\n.end\n", tmp_path / "op")
+
+
+def test_free_step_drops_the_largest_step():
+    deck = "title\n.control\ntran 0.5n 1.52u 0 2n\n.endc\n.end\n"
+    assert "tran 0.5n 1.52u\n" in trim.free_step(deck)
+    with pytest.raises(trim.TrimError):
+        trim.free_step("title\n.control\ntran 0.5n 1.52u\n.endc\n.end\n")

@@ -2,7 +2,7 @@
 
 native_if_filter is the quadrature channel filter of a 2.4 GHz low-IF receiver on IHP SG13G2. It is a
 two-stage complex band-pass filter built from passive charge-sharing stages clocked at 64 MHz. It passes
-+3 MHz and rejects the image at -3 MHz, and its centre can be trimmed in production through a 5-bit code.
++3 MHz and rejects the image at -3 MHz, and its centre is trimmed in production through a 5-bit code.
 Each stage holds its signal on four history capacitors that form a ring (I+, Q+, I-, Q-). Four grounded
 rotating capacitor banks step one node along the ring every clock, so every history capacitor shares
 charge once per clock with a bank that held its neighbour's voltage one clock earlier. The pole of a stage
@@ -19,8 +19,10 @@ is then a + j(1 - a), with a = CH/(CH + CR), centred at (fs/2pi) arctan(CR/CH).
 ```
 
 The circuit is hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd devices, one block a file
-in spice/. The rotator is SystemVerilog in rtl/, mapped by Yosys onto sg13g2_stdcell and simulated at
-transistor level inside every whole-filter transient.
+in spice/. The charge-sharing stage is drawn in Magic (layout/cs_stage.tcl) and both stages of every
+whole-filter run simulate its extraction. The rotator is SystemVerilog in rtl/, mapped by Yosys onto
+sg13g2_stdcell and simulated at transistor level inside every whole-filter transient. A real-number
+SystemVerilog model of the two stages (model/) finds the trim code, which is then replayed on transistors.
 
 ## Blocks
 
@@ -28,10 +30,11 @@ transistor level inside every whole-filter transient.
 |---|---|---|
 | nif_top | spice/nif_top.spice | top level, included by the whole-filter testbenches |
 | bias | spice/bias.spice | beta-multiplier constant-gm bias with start-up, CMFB tail bias from IREF, VCM reference, off with EN low |
-| gm_cell | spice/gm_cell.spice | pseudo-differential inverter Gm with AC-coupled gates and a gate-sensing CMFB, used four times |
-| cs_stage | spice/cs_stage.spice | four 2.00 pF history nodes, four trimmed CR banks, 16 rotation and 20 trim switches, used twice |
+| gm_cell | spice/gm_cell.spice | pseudo-differential inverter Gm with AC-coupled gates biased through weak-inversion MOS resistors, and a gate-sensing CMFB, used four times |
+| cs_stage | spice/cs_stage.spice, drawn in layout/cs_stage.tcl | four history nodes, four trimmed CR banks, 16 rotation and 20 trim switches, used twice |
 | sw_driver | spice/sw_driver.spice | break-before-make phases from the rotator state, self-timed gap |
 | rotator | rtl/rotator.sv, built to build/rotator.spice | self-correcting one-hot ring with synchronised enable release |
+| model | model/ | real-number model of both stages, stepped per phase, with the production trim search |
 
 ## Ports
 
@@ -45,48 +48,157 @@ transistor level inside every whole-filter transient.
 | OUTIP, OUTIN, OUTQP, OUTQN | output | history voltages of stage 2, sampled by the SAR before each CLK rising edge |
 | TRIM0..TRIM4 | input | CR trim code, 16 at the centre of the range |
 
+## Production trim
+
+The trim bench (measure/trim.py) runs at each corner as one command. It first characterises the blocks
+at the corner with benches/trim_blocks.sp and benches/gap.sp: the Gm cell's transconductance from the
+source, its output resistance and capacitance, the next Gm's input admittance, the stage's history
+capacitance with every phase off, the bank capacitance at code 0 and each trim bit's step (all from the
+extracted stage), the balance and SAR capacitors, and the non-overlap gap. The history capacitance of
+each stage is built from its own loads (CH1 carries the next Gm's input, CH2 the balance and SAR caps).
+The model then applies tones at 2 and 4 MHz and searches the five bits, MSB first, for the code whose two
+outputs balance, and the tone deck is replayed on transistors at that code. A code search that ends
+outside the range, a missing or unreadable parameter, or a failed replay prints an error and no figure.
+
+In a mismatch sample the block decks run on the kit's nominal sections, so the code is the corner's
+own, and only the replay runs on the sample's header. The sample's replay drives I alone with a 3 MHz
+cosine for 96 clocks, so +3 and -3 MHz share one window and the mirror that an I/Q mismatch makes enters
+both figures. Every replay starts its transient from a DC operating point found by Newton's method, whose
+node voltages, except the rotator's, are passed on as nodesets.
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by the run named in its row.
-The tone bench runs the whole filter at trim code 16 from an operating point with EN high, through
-1 kOhm per input leg, with CLK, EN and TRIM through kit buffers and 100 fF SAR capacitors on the outputs.
-Rows of the specification that need the trim code found by the model (gain, image rejection and centre
-after trim, mismatch, model agreement) are not measured yet and stand in signoff/pending.
+Every figure below comes from one whole `signoff run` of both configurations on a clean clone, as CI
+makes it (`.ci/run`, build/signoff/native_if_filter/spec/values.csv, and the trim bench's command.log at
+each corner and sample). In every whole-filter run (trim, tone, settle) both stages simulate the extracted
+cs_stage and the other blocks are schematic, with junction areas and estimated wire loads; the block
+benches (gm, noise, cmfb, startup, gap, ring, headroom, enable) run on the schematic, and the share bench on
+the extracted stage. Model figures come from the real-number model with the parameters that the same
+trim run measured.
+
+### After trim
+
+| Figure | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| Trim code found on the model | 16 | 16 | 16 | | model |
+| Gain at +3 MHz (gain_db) | 20.85 dB | 16.64 dB | 24.28 dB | 14 dB min | extracted core |
+| Image rejection (irr_db) | 16.92 dB | 17.28 dB | 16.53 dB | 14 dB min, 16 dB stretch at tt | extracted core |
+| Centre (fc_mhz) | 2.976 MHz | 2.987 MHz | 2.965 MHz | | extracted core |
+| Centre error (fc_error_pct) | -0.79% | -0.42% | -1.18% | within 3% | extracted core |
+| Model gain at +3 MHz (model_gain_db) | 20.80 dB | 16.59 dB | 24.22 dB | | model |
+| Model minus transistors (model_error_db) | -0.05 dB | -0.06 dB | -0.05 dB | within 1 dB | model, extracted core |
+| Model centre (model_fc_mhz) | 2.992 MHz | 2.996 MHz | 2.988 MHz | | model |
+| Model centre against transistors (model_fc_error_pct) | +0.51% | +0.28% | +0.79% | within 1% (own row) | model, extracted core |
+
+The model's search lands on code 16 at every corner, because the drawn stage centres within 1.2% of
+3 MHz at code 16 and a code step moves fc by about 0.9%. The transistors read 0.3 to 0.8% below the model's
+centre, which is less than one step.
+
+### Mismatch at ss_cold
+
+Ten fixed-seed samples at ss_cold, each at the corner's code (16, printed by every sample), driving I
+alone:
+
+| Figure | Least | Greatest | Limit | Source |
+|---|---|---|---|---|
+| Image rejection (irr_db) | 15.10 dB | 20.01 dB | 12 dB min in every sample | extracted core |
+| Gain at +3 MHz (gain_db) | 15.41 dB | 18.43 dB | | extracted core |
+
+Read the same way on the nominal part, the I-alone drive gave 16.78 dB at ss_cold and code 16 where the
+complex tones of the tone bench gave 17.21 dB (both on the first cut of the Gm cell and the schematic stage),
+so the nominal cascade itself carries a small I/Q imbalance that the complex tones do not see.
+
+### At code 16 and block figures
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Image rejection at code 16 (irr_db) | 16.96 dB | 17.21 dB | 16.66 dB | 14 dB min | schematic | tone |
-| Gain at +3 MHz, code 16 (gain_db) | 21.30 dB | 17.53 dB | 24.53 dB | 14 dB min after trim | schematic | tone |
-| Centre at code 16 (fc_mhz) | 3.010 MHz | 3.041 MHz | 2.976 MHz | 3% from 3 MHz after trim | schematic | tone |
-| Supply current (idd_ma) | 0.194 mA | 0.143 mA | 0.255 mA | 0.55 mA max at tt | schematic | tone |
-| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.7 uVrms | 20.9 uVrms | 24.2 uVrms | 60 uVrms max | schematic | noise |
-| Common mode settled after enable (t_cm_us) | | 2.84 us at -40 C, 1.18 us at 85 C | | 5 us max | schematic | settle |
-| CMFB phase margin (pm_deg) | 87.2 deg | 86.6 deg | 87.3 deg | 60 deg min | schematic | cmfb |
+| Image rejection at code 16 (irr_db) | 16.91 dB | 17.27 dB | 16.53 dB | 14 dB min | extracted core | tone |
+| Supply current (idd_ma) | 0.236 mA | | | 0.55 mA max at tt | extracted core | tone |
+| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 21.8 uVrms | 20.5 uVrms | 23.0 uVrms | 60 uVrms max | schematic | noise |
+| Common mode settled after enable (t_cm_us) | | 1.79 us at -40 C, 0.89 us at 85 C | | 5 us max | extracted core | settle |
+| Common mode settled after a 10 us supply ramp with EN high | 0 us | 2.80 us | 0 us | 5 us max (own row) | schematic | enable |
+| Common mode settled after a 4 us disable | 0.85 us | 2.48 us | 0.45 us | 5 us max (own row) | schematic | enable |
+| CMFB phase margin (pm_deg) | 76.2 deg | 74.9 deg | 76.5 deg | 60 deg min | schematic Gm, extracted stage | cmfb |
 | Bias start-up (t_start_us) | 0.12 us | 0.10 us | 0.15 us | 2 us max | schematic | startup |
-| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.32 ns | 0.2 to 1.5 ns (plan) | schematic | gap |
-| Gm output resistance per side (rout_kohm) | 378 kOhm | 490 kOhm | 313 kOhm | 200 kOhm min (plan) | schematic | gm |
-| Coupling loss per clock (loss_pct) | 0.25% | 0.23% | 0.29% | 0.4% max (plan) | schematic | gm |
+| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.31 ns | 0.2 to 1.5 ns (own row) | schematic | gap |
+| Gm output resistance per side (rout_kohm) | 335 kOhm | 467 kOhm | 271 kOhm | 200 kOhm min (own row) | schematic | gm |
+| Coupling loss per clock (loss_pct) | 0.21% | 0.15% | 0.30% | 0.4% max (own row) | schematic | gm |
+| Switch overdrive with 50 mV swing (overdrive_v) | 0.36 V | 0.21 V | 0.54 V | 0.15 V min (own row) | schematic | headroom |
+| Gm Vds - Vdsat with 50 mV swing (gm_margin_mv) | 129 mV | 137 mV | 112 mV, 75 mV at 1.08 V | 50 mV min (own row) | schematic | headroom |
+| Rotation switch on-resistance (ron_kohm) | 0.30 kOhm | 0.61 kOhm | 0.23 kOhm | 1 kOhm max (own row) | extracted stage | share |
+| Stage pole magnitude at code 16 (pole_mag) | 0.802 | 0.803 | 0.801 | 0.78 min (own row) | extracted stage | share, cs_stage configuration |
 
-Every figure comes from a whole `signoff run` on a clean clone, as CI makes it (build/signoff/
-native_if_filter/report.json, spec/values.csv and each bench's post.log hold them). Limits marked (plan)
-are the plan's block budgets, held as the project's own rows. The supply current counts the 5 uA
-reference and the 5 uA of its bench mirror, which draw from the IP's supply. The noise figure is an estimate,
-because ngspice has no periodic noise analysis: .noise of the Gm cell with its stage as a static load,
-plus the kT/C charge that each sharing event leaves on a history node, referred to the input
-(measure/noise.py).
+The supply current counts the 5 uA reference, which the bench draws from the IP's supply. The noise
+figure is an estimate, because ngspice has no periodic noise analysis: .noise of the Gm cell with its stage
+as a static load, plus the kT/C charge that each sharing event leaves on a history node, referred to the
+input (measure/noise.py). The crossed corners (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs
+passives, sf and fs at both ends) are in doc/crossings.md.
 
-A whole-filter tone run (195 clocks) takes 2.0 CPU seconds per clock at tt on one thread when it runs
-alone, about 7 minutes in all, and 2.3 to 2.7 seconds per clock with five runs sharing the machine in
-CI. That is above the planned 5 minutes a run. The tone bench prints the figure as cpu_s_per_clock. The
-whole `signoff run` took 17 minutes on 8 cores.
+### Run time
+
+The whole `.ci/run` took 13.8 minutes on 8 cores on a clean clone, of which the whole-filter sign-off
+run is about 12 minutes (three trim runs with 195-clock replays, ten 96-clock mismatch replays, three tone
+runs and two settle runs). In that run the tt tone bench took 1.39 CPU seconds per clock and the tt trim
+replay 1.50. Measured alone on one trim replay at tt while other simulations shared the machine, the
+cascade took 1.55 CPU seconds per clock with the schematic stage and 1.81 with the extracted stage (an
+earlier cut of the Gm cell, `signoff sim ... trim --corner tt`). The extracted stage has 214 MIM
+instances, 58 of them dummies.
+
+## Layout
+
+![cs_stage layout](doc/cs_stage_layout.png)
+
+cs_stage is drawn in Magic by layout/cs_stage.tcl from the kit's cap_cmim and sg13_lv NMOS generators
+(`make layout` writes build/layout/cs_stage.gds). The history array is a 4 x 4 common centroid of 15 um
+units in which every row and column holds each node once, mirrored between I and Q. The 16 fixed bank
+units are a common centroid across the four banks, and each bank's binary trim units form a group of
+their own beside its trim switches, centred within the group, with the small bits nearest the switches.
+Dummy units with both plates on VSS ring the arrays. The cell is 113.8 x 227.2 um with 214 MIM instances
+(156 units and 58 dummies) and 36 NMOS.
+
+The extraction adds about 66 to 71 fF to VSS on each history node and 19 to 25 fF on each bank node, so
+the fixed bank units are 8.83 um rather than the schematic's first 8.89 um and each trim unit is 1.66 um,
+whose own capacitance plus its extracted tab makes one 6.06 fF step. The trim bench measures every bit
+step from the extracted stage at each corner, and every code step adds capacitance.
+
+signoff/cs_stage.toml runs KLayout's DRC (zero errors), netgen's LVS against spice/cs_stage.spice
+(match) and the share bench on the extracted stage alone, whose row holds the pole magnitude at code 16
+at 0.78 or more at every corner. The planted layout fault (tests/faults/trim_unit_left_off.patch, one
+trim unit left off bank 2's bit 4) is caught by LVS.
+
+## Device area
+
+The table gives the drawn device area of each block from its netlist (MOS gate and diffusion, MIM and
+rppd), as printed by `python3 doc/device_area.py`. It is device area, not layout area; the drawn cs_stage
+is 25,853 um2. The rotator's standard cells are not counted.
+
+| Block, one instance | MOS gate | MOS diffusion | MIM | rppd | Total |
+|---|---:|---:|---:|---:|---:|
+| bias | 90 | 31 | 676 | 1,636 | 2,433 |
+| gm_cell | 398 | 163 | 6,604 | 1,460 | 8,625 |
+| cs_stage | 11 | 56 | 5,189 | 0 | 5,256 |
+| sw_driver | 14 | 70 | 0 | 0 | 84 |
+| nif_top, own devices (balance caps) | 0 | 0 | 1,225 | 0 | 1,225 |
+| whole IP (nif_top) | 1,716 | 866 | 38,695 | 7,476 | 48,753 |
+
+| Part of gm_cell | MOS gate | MOS diffusion | MIM | rppd | Total | Share of gm_cell | Four cells |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| gate bias network (MOS resistors, replicas, their currents) | 39 | 5 | 0 | 0 | 45 | 0.5% | 179 |
+| gate load caps | 0 | 0 | 544 | 0 | 544 | 6.3% | 2,176 |
+| enable delay RC | 0 | 0 | 1,332 | 1,460 | 2,792 | 32.4% | 11,169 |
+
+The enable delay of every Gm cell (an rppd of 2,920 um by 0.5 um and a 36.5 um MIM) is now the largest
+resistor in the IP, since the gate bias uses MOS resistors.
 
 ## Sign-off
 
 The project is judged by `signoff`, a tool that it needs and does not build: `signoff run` on each
 configuration in signoff/ runs every bench at its corners and holds each figure to the specification's
-limits, which are locked in signoff/native_if_filter.limits.toml. Only a run that ends in SIGNOFF PASS is
-signed off. What is not met or not built yet is listed, each with its reason, in signoff/pending, which CI
-prints.
+limits, which are locked in signoff/native_if_filter.limits.toml. signoff/native_if_filter.toml (kind
+models) holds every row of the whole filter and simulates the extracted cs_stage, and signoff/cs_stage.toml
+(kind analog) runs KLayout's DRC, netgen's LVS and Magic's extraction of the drawn stage with one row on it.
+Only a run that ends in SIGNOFF PASS is signed off. What is not met or not built yet is listed, each with
+its reason, in signoff/pending, which CI prints.
 
 ## Use
 
@@ -94,11 +206,13 @@ On a fresh clone, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make tone` | builds the rotator and runs the tone bench at tt, printing its figures |
-| `make test` | runs the measurement tests, prints signoff/pending, then `signoff run` on every configuration |
+| `make tone` | builds the rotator and the layout and runs the tone bench at tt, printing its figures |
+| `make test` | runs the measurement and model tests, prints signoff/pending, then `signoff run` on every configuration |
 
-They need ngspice, Yosys, the signoff command and the IHP SG13G2 kit in $PDK_ROOT; Python packages come
-from requirements.txt into build/venv. `.ci/run` installs the rest and calls `make test`.
+They need ngspice, Yosys, Icarus, Magic, KLayout, netgen, the signoff command and the IHP SG13G2 kit in
+$PDK_ROOT; Python packages come from requirements.txt into build/venv. `.ci/run` installs the rest and
+calls `make test`. `make crossings` runs the crossed corners (doc/crossings.md), and `make layout-picture`
+remakes the layout plot.
 
 ## Simulation settings
 
@@ -107,7 +221,8 @@ chosen after the same tt tone run (an earlier cut of the design) was made three 
 and the default trtol it took 21.7 minutes, and with reltol 1e-3 and trtol 20 it took 7.8 minutes, and the
 two agreed within 0.006 dB in gain, 0.009 dB in image and 0.003 dB in image rejection, and within 0.016%
 in fc. The 1 nS shunt gives the floating plates of unselected trim units a path to ground, without which
-the operating point fails (doc/failures.md).
+the operating point fails (doc/failures.md). The whole-filter harness sets nodesets on the history nodes,
+and the tone decks cap the time step at 2 ns (doc/failures.md).
 
 ## Documents
 
@@ -115,4 +230,6 @@ the operating point fails (doc/failures.md).
 |---|---|
 | doc/design_review.rst | the findings of the plan's reviews and the test or run that covers each |
 | doc/failures.md | design failures met, with cause and fix |
-| tests/ | tests of the measurement code (pytest) and the planted fault |
+| doc/crossings.md | the crossed corners, their figures and the repairs they needed |
+| model/README.md | the model's equations, parameter file and tests |
+| tests/ | tests of the measurement code, the trim driver and the model (pytest), and the planted faults |
