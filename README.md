@@ -64,7 +64,9 @@ In a mismatch sample the block decks run on the kit's nominal sections, so the c
 own, and only the replay runs on the sample's header. The sample's replay drives I alone with a 3 MHz
 cosine for 96 clocks, so +3 and -3 MHz share one window and the mirror that an I/Q mismatch makes enters
 both figures. Every replay starts its transient from a DC operating point found by Newton's method, whose
-node voltages, except the rotator's, are passed on as nodesets.
+node voltages, except the rotator's, are passed on as nodesets. A replay that ngspice stops with a time
+step too small is run once more without the deck's 2 ns largest step, and its run folder keeps the first
+log as stalled.log.
 
 ## Results
 
@@ -97,7 +99,8 @@ centre, which is less than one step.
 ### Mismatch at ss_cold
 
 Ten fixed-seed samples at ss_cold, each at the corner's code (16, printed by every sample), driving I
-alone:
+alone. The replay of sample 1 stopped once on a time step too small and ran to the end without the
+largest step:
 
 | Figure | Least | Greatest | Limit | Source |
 |---|---|---|---|---|
@@ -136,10 +139,10 @@ passives, sf and fs at both ends) are in doc/crossings.md.
 
 ### Run time
 
-The whole `.ci/run` took 13.8 minutes on 8 cores on a clean clone, of which the whole-filter sign-off
-run is about 12 minutes (three trim runs with 195-clock replays, ten 96-clock mismatch replays, three tone
-runs and two settle runs). In that run the tt tone bench took 1.39 CPU seconds per clock and the tt trim
-replay 1.50. Measured alone on one trim replay at tt while other simulations shared the machine, the
+The whole `.ci/run` took 13.4 minutes on 8 cores on a clean clone, of which the whole-filter sign-off
+run is about 12.5 minutes (three trim runs with 195-clock replays, ten 96-clock mismatch replays, three tone
+runs and two settle runs). In that run the tt tone bench took 1.43 CPU seconds per clock and the tt trim
+replay 1.45. Measured alone on one trim replay at tt while other simulations shared the machine, the
 cascade took 1.55 CPU seconds per clock with the schematic stage and 1.81 with the extracted stage (an
 earlier cut of the Gm cell, `signoff sim ... trim --corner tt`). The extracted stage has 214 MIM
 instances, 58 of them dummies.
@@ -199,6 +202,15 @@ models) holds every row of the whole filter and simulates the extracted cs_stage
 (kind analog) runs KLayout's DRC, netgen's LVS and Magic's extraction of the drawn stage with one row on it.
 Only a run that ends in SIGNOFF PASS is signed off. What is not met or not built yet is listed, each with
 its reason, in signoff/pending, which CI prints.
+
+Three planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
+the same whole run):
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_enable_polarity | the bias's start-up pull-up takes EN instead of its inverse | row bias_startup (5.50 us at ss_cold) |
+| gm_nmos_short_length | the Gm NMOS drawn at 1 um length instead of 3 um, which moves the gm and output resistance that the model takes | row gm_output_resistance (133 kOhm at tt, 83 kOhm at ff_hot) |
+| trim_unit_left_off | one trim unit of bank 2's bit 4 drawn as a dummy | LVS of the cs_stage configuration |
 
 ## Use
 
