@@ -73,9 +73,9 @@ log as stalled.log.
 Every figure below comes from one whole `signoff run` of both configurations on a clean clone, as CI
 makes it (`.ci/run`, build/signoff/native_if_filter/spec/values.csv, and the trim bench's command.log at
 each corner and sample). In every whole-filter run (trim, tone, settle) both stages simulate the extracted
-cs_stage and the other blocks are schematic, with junction areas and estimated wire loads; the block
-benches (gm, noise, cmfb, startup, gap, ring, headroom, enable) run on the schematic, and the share bench on
-the extracted stage. Model figures come from the real-number model with the parameters that the same
+cs_stage and the other blocks are schematic, with junction areas and estimated wire loads. The block
+benches run their blocks on the schematic, and those that load a block with a stage (share, noise, cmfb,
+gap, headroom, enable) load it with the extracted stage. Model figures come from the real-number model with the parameters that the same
 trim run measured.
 
 ### After trim
@@ -117,17 +117,17 @@ so the nominal cascade itself carries a small I/Q imbalance that the complex ton
 |---|---|---|---|---|---|---|
 | Image rejection at code 16 (irr_db) | 16.91 dB | 17.27 dB | 16.53 dB | 14 dB min | extracted core | tone |
 | Supply current (idd_ma) | 0.236 mA | | | 0.55 mA max at tt | extracted core | tone |
-| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 21.8 uVrms | 20.5 uVrms | 23.0 uVrms | 60 uVrms max | schematic | noise |
+| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 21.8 uVrms | 20.5 uVrms | 23.0 uVrms | 60 uVrms max | schematic, extracted stage | noise |
 | Common mode settled after enable (t_cm_us) | | 1.79 us at -40 C, 0.89 us at 85 C | | 5 us max | extracted core | settle |
-| Common mode settled after a 10 us supply ramp with EN high | 0 us | 2.80 us | 0 us | 5 us max (own row) | schematic | enable |
-| Common mode settled after a 4 us disable | 0.85 us | 2.48 us | 0.45 us | 5 us max (own row) | schematic | enable |
+| Common mode settled after a 10 us supply ramp with EN high | 0 us | 2.80 us | 0 us | 5 us max (own row) | schematic, extracted stage | enable |
+| Common mode settled after a 4 us disable | 0.85 us | 2.48 us | 0.45 us | 5 us max (own row) | schematic, extracted stage | enable |
 | CMFB phase margin (pm_deg) | 76.2 deg | 74.9 deg | 76.5 deg | 60 deg min | schematic Gm, extracted stage | cmfb |
 | Bias start-up (t_start_us) | 0.12 us | 0.10 us | 0.15 us | 2 us max | schematic | startup |
-| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.31 ns | 0.2 to 1.5 ns (own row) | schematic | gap |
+| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.31 ns | 0.2 to 1.5 ns (own row) | schematic, extracted stage | gap |
 | Gm output resistance per side (rout_kohm) | 335 kOhm | 467 kOhm | 271 kOhm | 200 kOhm min (own row) | schematic | gm |
 | Coupling loss per clock (loss_pct) | 0.21% | 0.15% | 0.30% | 0.4% max (own row) | schematic | gm |
-| Switch overdrive with 50 mV swing (overdrive_v) | 0.36 V | 0.21 V | 0.54 V | 0.15 V min (own row) | schematic | headroom |
-| Gm Vds - Vdsat with 50 mV swing (gm_margin_mv) | 129 mV | 137 mV | 112 mV, 75 mV at 1.08 V | 50 mV min (own row) | schematic | headroom |
+| Switch overdrive with 50 mV swing (overdrive_v) | 0.36 V | 0.21 V | 0.54 V | 0.15 V min (own row) | schematic, extracted stage | headroom |
+| Gm Vds - Vdsat with 50 mV swing (gm_margin_mv) | 129 mV | 137 mV | 112 mV, 75 mV at 1.08 V | 50 mV min (own row) | schematic, extracted stage | headroom |
 | Rotation switch on-resistance (ron_kohm) | 0.30 kOhm | 0.61 kOhm | 0.23 kOhm | 1 kOhm max (own row) | extracted stage | share |
 | Stage pole magnitude at code 16 (pole_mag) | 0.802 | 0.803 | 0.801 | 0.78 min (own row) | extracted stage | share, cs_stage configuration |
 
