@@ -46,23 +46,24 @@ load with them.
 
 ## Results
 
-The table is from the last run, with the repaired gm_cell and the drawn cs_stage (its extraction), which
-took 3.3 minutes on two cores. Every row was met. The figures of the other blocks are from the
-schematic (build/signoff/crossings/spec/values.csv). gm_us, ugf_mhz and fc_mhz are printed for
-reference and have no row here.
+The table is from the last run, `make crossings CROSSINGS_FLAGS="-j 6"`, on the Gm cell as it stands
+after the CMFB's balance and the enable pulse were repaired and on the drawn cs_stage (its extraction). It
+took 1.0 minute on six cores. Every row was met. The figures of the other blocks are from the schematic
+(build/signoff/crossings/spec/values.csv). gm_us, ugf_mhz and fc_mhz are printed for reference and have no
+row here.
 
 | Figure (bench) | Limit | ff_low_hot | ss_bcs_cold | ff_wcs_hot | sf_low_cold | sf_high_hot | fs_low_cold | fs_high_hot |
 |---|---|---|---|---|---|---|---|---|
 | t_start_us (startup) | 2 us max | 0.170 | 0.115 | 0.145 | 0.080 | 0.140 | 0.085 | 0.155 |
-| rout_kohm (gm) | 200 kOhm min | 279 | 360 | 339 | 375 | 314 | 376 | 316 |
-| gm_us (gm) | | 129 | 119 | 128 | 120 | 129 | 122 | 129 |
-| loss_pct (gm) | 0.4 % max | 0.276 | 0.233 | 0.201 | 0.222 | 0.217 | 0.210 | 0.212 |
-| gm_margin_mv (headroom) | 50 mV min | 62.8 | 97.1 | 151 | 126 | 115 | 129 | 118 |
-| pm_deg (cmfb) | 60 deg min | 86.9 | 83.5 | 86.4 | 83.7 | 86.5 | 83.9 | 86.6 |
-| ugf_mhz (cmfb) | | 2.69 | 3.15 | 2.46 | 3.08 | 2.55 | 3.06 | 2.53 |
-| overdrive_v (headroom) | 0.15 V min | 0.360 | 0.246 | 0.507 | 0.237 | 0.467 | 0.282 | 0.514 |
+| rout_kohm (gm) | 200 kOhm min | 281 | 360 | 341 | 376 | 316 | 376 | 318 |
+| gm_us (gm) |  | 129 | 119 | 128 | 120 | 129 | 122 | 129 |
+| loss_pct (gm) | 0.4 % max | 0.276 | 0.233 | 0.201 | 0.222 | 0.218 | 0.210 | 0.212 |
+| gm_margin_mv (headroom) | 50 mV min | 75.5 | 98.5 | 162.0 | 128.4 | 125.1 | 132.2 | 129.3 |
+| pm_deg (cmfb) | 60 deg min | 77.2 | 73.3 | 77.9 | 74.5 | 77.1 | 74.9 | 77.3 |
+| ugf_mhz (cmfb) |  | 5.09 | 6.07 | 4.64 | 5.81 | 4.96 | 5.66 | 4.87 |
+| overdrive_v (headroom) | 0.15 V min | 0.346 | 0.245 | 0.494 | 0.234 | 0.456 | 0.278 | 0.502 |
 | ron_kohm (share) | 1 kOhm max | 0.380 | 0.614 | 0.229 | 0.542 | 0.254 | 0.426 | 0.235 |
-| fc_mhz (share, code 16) | | 3.015 | 3.018 | 2.964 | 2.988 | 2.989 | 2.988 | 2.987 |
+| fc_mhz (share, code 16) |  | 3.015 | 3.018 | 2.964 | 2.988 | 2.989 | 2.988 | 2.987 |
 | gap_min_ns (gap) | 0.2 ns min | 0.435 | 0.607 | 0.314 | 0.483 | 0.351 | 0.514 | 0.369 |
 | gap_max_ns (gap) | 1.5 ns max | 0.435 | 0.607 | 0.314 | 0.484 | 0.351 | 0.514 | 0.370 |
 | edge_ns (gap) | 0.3 ns max | 0.145 | 0.178 | 0.125 | 0.142 | 0.132 | 0.166 | 0.137 |
