@@ -80,6 +80,7 @@ against 50 mV. VCM follows the supply down (0.279 V there against 0.319 V at ff_
 NMOS runs in moderate inversion at 85 C with a Vdsat near 0.19 V. The NMOS is now 14/3 um in two
 fingers and its mirror diode twice as wide, so the current stays the same at a lower inversion level.
 Because gm/Id rises with it, the cell's bias current was cut by a sixth to keep gm at 126 uS at tt. The
-figure at ff_low_hot is now 62.8 mV. The case is held in CI by the row gm_headroom_low_supply (ff_hot at
+figure at ff_low_hot then read 62.8 mV, and 75.5 mV once the CMFB's balance was corrected (a 1 nS
+simulator shunt had hidden a static common-mode error of up to 20 mV). The case is held in CI by the row gm_headroom_low_supply (ff_hot at
 1.08 V). The other crossed corners change the process or the passives, which `at` cannot express, so
 they stand only in the table above.
