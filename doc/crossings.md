@@ -3,8 +3,9 @@
 The signed-off corners (tt, ss_cold, ff_hot) move process, supply, temperature and the passives together.
 The crossed corners below take the other combinations that the specification's ranges allow, and run
 the shortest bench of each block once, outside CI. They are held in corners/crossings.toml, a
-configuration of kind models that includes no locked limits. Its rows carry the limits of the rows of
-the same name in signoff/native_if_filter.toml. The run is made by
+configuration of kind models that includes no locked limits. It includes signoff/blocks.inc, the block
+benches and the project's own block rows that the signed-off configuration includes too, and copies the
+two locked rows of those benches with their limits. The run is made by
 
 ```
 make crossings CROSSINGS_FLAGS="-j 2"
