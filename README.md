@@ -198,7 +198,8 @@ resistor in the IP, since the gate bias uses MOS resistors.
 The project is judged by `signoff`, a tool that it needs and does not build: `signoff run` on each
 configuration in signoff/ runs every bench at its corners and holds each figure to the specification's
 limits, which are locked in signoff/native_if_filter.limits.toml. signoff/native_if_filter.toml (kind
-models) holds every row of the whole filter and simulates the extracted cs_stage, and signoff/cs_stage.toml
+models) holds every row of the whole filter, with the block benches and the project's own block rows
+included from signoff/blocks.inc, and simulates the extracted cs_stage, and signoff/cs_stage.toml
 (kind analog) runs KLayout's DRC, netgen's LVS and Magic's extraction of the drawn stage with one row on it.
 Only a run that ends in SIGNOFF PASS is signed off. What is not met or not built yet is listed, each with
 its reason, in signoff/pending, which CI prints.
