@@ -34,9 +34,13 @@ the later part that will.
        point.
      - blocks the function
      - self-correcting ring whose first flop takes NOR(S1, S2, S3)
-     - row rotator_one_hot (ring bench from the illegal state 1111 with EN high); tone bench from an
-       operating point with EN high, whose measurement refuses a transient fallback; the rotator's
-       Icarus bench forcing all 16 states comes with the logic's bench
+     - row rotator_bench (the Icarus testbench forces each of the 16 ring states with EN high on the
+       RTL and on the synthesised netlist, and requires one-hot outputs by the 4th clock and the cycle
+       S1 to S4 after it; its reset test starts every flop unknown with EN low and fails on any X or Z
+       at S1 to S4, and it fails on copies whose ring reset is removed or made synchronous,
+       tests/test_rotator.py); the planted fault rotator_first_flop_nor (542 failures); row
+       rotator_one_hot (ring bench on transistors from the illegal state 1111 with EN high); tone bench
+       from an operating point with EN high, whose measurement refuses a transient fallback
    * - 4
      - A VCM of 0.40 V made as IREF times rppd leaves 0.10 V of switch overdrive at ss_cold.
      - costs margin

@@ -244,5 +244,6 @@ and the tone decks cap the time step at 2 ns (doc/failures.md).
 | doc/design_review.rst | the findings of the plan's reviews and the test or run that covers each |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/crossings.md | the crossed corners, their figures and the repairs they needed |
+| doc/rotator.md | the rotator's Icarus testbench, its checks and its last results |
 | model/README.md | the model's equations, parameter file and tests |
 | tests/ | tests of the measurement code, the trim driver and the model (pytest), and the planted faults |
