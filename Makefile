@@ -10,6 +10,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 all: $(BUILD)/rotator.spice
 
 include synth/rotator.mk
+include flow/flow.mk
+include records/records.mk
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

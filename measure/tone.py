@@ -80,6 +80,11 @@ def complex_gains(table, plan):
     return window_gains(table, plan, [(plan.first_window, plan.wanted), (plan.second_window, (plan.image,))])
 
 
+def file_gains(path, plan=TonePlan()):
+    """Complex gains at the wanted tones and the image from a tone bench's table file."""
+    return complex_gains(read_table(path, COLUMNS), plan)
+
+
 def i_alone_gains(table, plan):
     """Gains at +3 and -3 MHz from one window in which I alone carries a cosine, so both tones share it."""
     return window_gains(table, plan, [(plan.first_window, (plan.centre, plan.image))])

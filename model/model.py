@@ -19,7 +19,8 @@ sys.path.insert(0, str(HERE.parent / "measure"))
 from tone import fit_pole  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
-SOURCES = [HERE / "model_parameters.sv", HERE / "charge_sharing_stage.sv", HERE / "nif_model.sv"]
+SOURCES = [HERE / "model_parameters.sv", HERE / "charge_sharing_stage.sv", HERE / "transfer_table.sv",
+           HERE / "nif_model.sv"]
 TONES = {"p2": 2e6, "p3": 3e6, "p4": 4e6, "m3": -3e6}
 GAIN_FIGURES = [f"model_gain_{name}_{part}" for name in TONES for part in ("re", "im")]
 CODE_FIGURES = GAIN_FIGURES + ["model_gain_db", "model_image_db"]
@@ -83,8 +84,17 @@ def parse_figures(text, expected):
     return figures
 
 
-def run_model(params, work, code=None, stages=2, ring="forward", steps=None):
-    """Figures of the model at a trim code, or of the trim search and its code when no code is given."""
+def frequency_list(frequencies):
+    return ",".join(repr(float(frequency)) for frequency in frequencies)
+
+
+def run_model(params, work, code=None, stages=2, ring="forward", steps=None, tones=None, bins=None,
+              window=None, settle=None, amplitude=None, gm_table=None):
+    """Figures of the model at a trim code, or of the trim search and its code when no code is given.
+
+    tones replaces the four standard tones by a list of frequencies (Hz), whose gains come back as
+    model_tone<k>_*; bins adds output amplitudes at further frequencies as model_bin<k>_*.
+    """
     search = code is None
     image = Path(work) / "nif_model.vvp"
     if _stale(image):
@@ -92,8 +102,10 @@ def run_model(params, work, code=None, stages=2, ring="forward", steps=None):
 
     command = ["vvp", "-n", str(image), f"+params={params}", f"+stages={stages}", f"+ring={ring}"]
     command.append("+search" if search else f"+code={code}")
-    if steps is not None:
-        command.append(f"+steps={steps}")
+    options = {"steps": steps, "window": window, "settle": settle,
+               "amplitude": None if amplitude is None else repr(float(amplitude)), "gm_table": gm_table,
+               "tones": frequency_list(tones) if tones else None, "bins": frequency_list(bins) if bins else None}
+    command += [f"+{name}={value}" for name, value in options.items() if value is not None]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
@@ -102,7 +114,35 @@ def run_model(params, work, code=None, stages=2, ring="forward", steps=None):
         # the model's own message is on stderr, and vvp's own errors on stdout
         message = result.stderr.strip() or result.stdout.strip() or "no message"
         raise ModelError(f"model run failed with status {result.returncode}: {message}")
-    return parse_figures(result.stdout, SEARCH_FIGURES if search else CODE_FIGURES)
+    if tones:
+        expected = tone_figures("tone", len(tones))
+    else:
+        expected = SEARCH_FIGURES if search else CODE_FIGURES
+    return parse_figures(result.stdout, expected + tone_figures("bin", len(bins or [])))
+
+
+def tone_figures(kind, count):
+    return [f"model_{kind}{k}_{part}" for k in range(count) for part in ("hz", "re", "im")]
+
+
+def listed(figures, kind):
+    """Complex values of model_<kind><k>_* keyed by frequency (Hz), in the order of the list."""
+    values = {}
+    k = 0
+    while f"model_{kind}{k}_hz" in figures:
+        values[figures[f"model_{kind}{k}_hz"]] = complex(figures[f"model_{kind}{k}_re"], figures[f"model_{kind}{k}_im"])
+        k += 1
+    return values
+
+
+def tone_gains(figures):
+    """Complex gains of a run with its own tone list, keyed by frequency (Hz)."""
+    return listed(figures, "tone")
+
+
+def bin_outputs(figures):
+    """Complex output amplitudes (V) at the extra bins of a run, keyed by frequency (Hz)."""
+    return listed(figures, "bin")
 
 
 def gains(figures):

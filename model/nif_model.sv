@@ -2,9 +2,9 @@
 module nif_model;
 
   localparam integer STDOUT = 32'h8000_0001;
-  localparam integer SETTLE_CLOCKS = 64;
-  localparam integer WINDOW_CLOCKS = 64;
-  localparam integer TONES = 4;
+  localparam integer MAX_TONES = 512;
+  localparam integer MAX_BINS = 64;
+  localparam integer DEFAULT_TONES = 4;
   localparam integer LOW_TONE = 0;
   localparam integer CENTRE_TONE = 1;
   localparam integer HIGH_TONE = 2;
@@ -14,6 +14,7 @@ module nif_model;
   model_parameters parameters();
   charge_sharing_stage stage1();
   charge_sharing_stage stage2();
+  transfer_table gm_table();
 
   // options
   string parameter_path;
@@ -22,19 +23,34 @@ module nif_model;
   integer stages;
   bit reversed;
   integer steps_per_clock;
+  integer settle_clocks;
+  integer window_clocks;
+  bit own_tones;
+  bit table_given;
 
   // derived from the parameter file
   real period, gap, sample_lead, amplitude;
   real gm1, gm2, g1, g2, ch1, ch2;
 
   // tones and their sums over the window
-  real tone_frequency [0:TONES-1] = '{2e6, 3e6, 4e6, -3e6};
-  string tone_name [0:TONES-1] = '{"p2", "p3", "p4", "m3"};
-  bit tone_on [0:TONES-1];
-  real output_re [0:TONES-1], output_im [0:TONES-1];
-  real input_re [0:TONES-1], input_im [0:TONES-1];
-  real gain_re [0:TONES-1], gain_im [0:TONES-1];
+  real default_frequency [0:DEFAULT_TONES-1] = '{2e6, 3e6, 4e6, -3e6};
+  string tone_name [0:DEFAULT_TONES-1] = '{"p2", "p3", "p4", "m3"};
+  integer tone_count;
+  real tone_frequency [0:MAX_TONES-1];
+  bit tone_on [0:MAX_TONES-1];
+  real output_re [0:MAX_TONES-1], output_im [0:MAX_TONES-1];
+  real input_re [0:MAX_TONES-1], input_im [0:MAX_TONES-1];
+  real gain_re [0:MAX_TONES-1], gain_im [0:MAX_TONES-1];
   integer samples;
+
+  // output bins without a tone of their own, such as third-order products
+  integer bin_count;
+  real bin_frequency [0:MAX_BINS-1];
+  real bin_re [0:MAX_BINS-1], bin_im [0:MAX_BINS-1];
+
+  // option lists and window bins while they are checked
+  real listed [0:MAX_TONES-1];
+  integer taken [0:MAX_TONES+MAX_BINS-1];
 
   function automatic real bank_capacitance(input integer trim);
     real capacitance;
@@ -68,7 +84,7 @@ module nif_model;
     real omega, weight;
     drive_i = 0.0;
     drive_q = 0.0;
-    for (int k = 0; k < TONES; k++)
+    for (int k = 0; k < tone_count; k++)
       if (tone_on[k]) begin
         omega = 2 * PI * tone_frequency[k];
         weight = amplitude * sinc(omega * (t1 - t0) / 2);
@@ -92,22 +108,29 @@ module nif_model;
       mean_input(start, start + step, drive_i, drive_q);
       first_i = stage1.differential_i();
       first_q = stage1.differential_q();
-      stage1.charge(step, gm1 * drive_i, gm1 * drive_q, sharing);
-      stage2.charge(step, gm2 * (first_i + stage1.differential_i()) / 2,
-                    gm2 * (first_q + stage1.differential_q()) / 2, sharing);
+      if (table_given) begin
+        stage1.charge(step, gm_table.value(drive_i), gm_table.value(drive_q), sharing);
+        stage2.charge(step, (gm_table.value(first_i) + gm_table.value(stage1.differential_i())) / 2,
+                      (gm_table.value(first_q) + gm_table.value(stage1.differential_q())) / 2, sharing);
+      end
+      else begin
+        stage1.charge(step, gm1 * drive_i, gm1 * drive_q, sharing);
+        stage2.charge(step, gm2 * (first_i + stage1.differential_i()) / 2,
+                      gm2 * (first_q + stage1.differential_q()) / 2, sharing);
+      end
     end
   endtask
 
   task automatic take_sample(input integer clock, input real time_point);
     real out_i, out_q, in_i, in_q, omega, turn_re, turn_im;
 
-    if (clock < SETTLE_CLOCKS) return;
+    if (clock < settle_clocks) return;
     samples++;
     out_i = stages == 1 ? stage1.differential_i() : stage2.differential_i();
     out_q = stages == 1 ? stage1.differential_q() : stage2.differential_q();
     in_i = 0.0;
     in_q = 0.0;
-    for (int k = 0; k < TONES; k++)
+    for (int k = 0; k < tone_count; k++)
       if (tone_on[k]) begin
         omega = 2 * PI * tone_frequency[k];
         in_i += amplitude * $cos(omega * time_point);
@@ -115,7 +138,7 @@ module nif_model;
       end
 
     // one DFT bin a tone, x exp(-jwt)
-    for (int k = 0; k < TONES; k++)
+    for (int k = 0; k < tone_count; k++)
       if (tone_on[k]) begin
         omega = 2 * PI * tone_frequency[k];
         turn_re = $cos(omega * time_point);
@@ -125,6 +148,13 @@ module nif_model;
         input_re[k] += in_i * turn_re - in_q * turn_im;
         input_im[k] += in_i * turn_im + in_q * turn_re;
       end
+    for (int k = 0; k < bin_count; k++) begin
+      omega = 2 * PI * bin_frequency[k];
+      turn_re = $cos(omega * time_point);
+      turn_im = -$sin(omega * time_point);
+      bin_re[k] += out_i * turn_re - out_q * turn_im;
+      bin_im[k] += out_i * turn_im + out_q * turn_re;
+    end
   endtask
 
   task automatic advance(input real t0, input real t1, input bit sharing, input integer clock,
@@ -158,20 +188,28 @@ module nif_model;
     bank = bank_capacitance(trim);
     stage1.configure(ch1, bank, g1, reversed);
     stage2.configure(ch2, bank, g2, reversed);
-    for (int k = 0; k < TONES; k++) begin
+    for (int k = 0; k < tone_count; k++) begin
       output_re[k] = 0.0;
       output_im[k] = 0.0;
       input_re[k] = 0.0;
       input_im[k] = 0.0;
     end
+    for (int k = 0; k < bin_count; k++) begin
+      bin_re[k] = 0.0;
+      bin_im[k] = 0.0;
+    end
     samples = 0;
 
-    for (int clock = 0; clock < SETTLE_CLOCKS + WINDOW_CLOCKS; clock++)
+    for (int clock = 0; clock < settle_clocks + window_clocks; clock++)
       clock_period(clock);
-    if (samples != WINDOW_CLOCKS)
-      parameters.fail($sformatf("%0d samples in the %0d-clock window", samples, WINDOW_CLOCKS));
+    if (samples != window_clocks)
+      parameters.fail($sformatf("%0d samples in the %0d-clock window", samples, window_clocks));
 
-    for (int k = 0; k < TONES; k++)
+    for (int k = 0; k < bin_count; k++) begin
+      bin_re[k] /= samples;
+      bin_im[k] /= samples;
+    end
+    for (int k = 0; k < tone_count; k++)
       if (tone_on[k]) begin
         denominator = input_re[k] * input_re[k] + input_im[k] * input_im[k];
         gain_re[k] = (output_re[k] * input_re[k] + output_im[k] * input_im[k]) / denominator;
@@ -185,7 +223,7 @@ module nif_model;
   endfunction
 
   task automatic measure_trim(input integer trim, output real result);
-    for (int k = 0; k < TONES; k++) tone_on[k] = k == LOW_TONE || k == HIGH_TONE;
+    for (int k = 0; k < tone_count; k++) tone_on[k] = k == LOW_TONE || k == HIGH_TONE;
     run(trim);
     result = imbalance();
   endtask
@@ -215,12 +253,25 @@ module nif_model;
   endtask
 
   task automatic print_gains();
-    for (int k = 0; k < TONES; k++) begin
-      $fdisplay(STDOUT, "model_gain_%s_re = %.10e", tone_name[k], gain_re[k]);
-      $fdisplay(STDOUT, "model_gain_%s_im = %.10e", tone_name[k], gain_im[k]);
+    if (own_tones)
+      for (int k = 0; k < tone_count; k++) begin
+        $fdisplay(STDOUT, "model_tone%0d_hz = %.10e", k, tone_frequency[k]);
+        $fdisplay(STDOUT, "model_tone%0d_re = %.10e", k, gain_re[k]);
+        $fdisplay(STDOUT, "model_tone%0d_im = %.10e", k, gain_im[k]);
+      end
+    else begin
+      for (int k = 0; k < tone_count; k++) begin
+        $fdisplay(STDOUT, "model_gain_%s_re = %.10e", tone_name[k], gain_re[k]);
+        $fdisplay(STDOUT, "model_gain_%s_im = %.10e", tone_name[k], gain_im[k]);
+      end
+      $fdisplay(STDOUT, "model_gain_db = %.6f", decibels(gain_re[CENTRE_TONE], gain_im[CENTRE_TONE]));
+      $fdisplay(STDOUT, "model_image_db = %.6f", decibels(gain_re[IMAGE_TONE], gain_im[IMAGE_TONE]));
     end
-    $fdisplay(STDOUT, "model_gain_db = %.6f", decibels(gain_re[CENTRE_TONE], gain_im[CENTRE_TONE]));
-    $fdisplay(STDOUT, "model_image_db = %.6f", decibels(gain_re[IMAGE_TONE], gain_im[IMAGE_TONE]));
+    for (int k = 0; k < bin_count; k++) begin
+      $fdisplay(STDOUT, "model_bin%0d_hz = %.10e", k, bin_frequency[k]);
+      $fdisplay(STDOUT, "model_bin%0d_re = %.10e", k, bin_re[k]);
+      $fdisplay(STDOUT, "model_bin%0d_im = %.10e", k, bin_im[k]);
+    end
   endtask
 
   // a plusarg of plain digits from lowest to highest; an absent one leaves the value alone
@@ -235,6 +286,36 @@ module nif_model;
     if (!digits || text.atoi() < lowest || text.atoi() > highest)
       parameters.fail($sformatf("+%s=%s must be a whole number from %0d to %0d", name, text, lowest, highest));
     value = text.atoi();
+  endtask
+
+  // a comma-separated list of frequencies (Hz), each a plain number
+  task automatic read_frequencies(input string name, input integer most, output integer count);
+    string text, field;
+    integer first;
+
+    count = 0;
+    if (!$value$plusargs({name, "=%s"}, text)) return;
+    first = 0;
+    for (int position = 0; position <= text.len(); position++)
+      if (position == text.len() || text[position] == ",") begin
+        field = "";
+        if (position > first) field = text.substr(first, position - 1);
+        if (!parameters.is_number(field))
+          parameters.fail($sformatf("+%s: \"%s\" is not a frequency in Hz", name, field));
+        if (count == most) parameters.fail($sformatf("+%s holds more than %0d frequencies", name, most));
+        listed[count] = field.atoreal();
+        count++;
+        first = position + 1;
+      end
+  endtask
+
+  // a positive plain number; an absent one leaves the value alone
+  task automatic read_positive(input string name, inout real value);
+    string text;
+    if (!$value$plusargs({name, "=%s"}, text)) return;
+    if (!parameters.is_number(text) || text.atoreal() <= 0)
+      parameters.fail($sformatf("+%s=%s must be a positive number", name, text));
+    value = text.atoreal();
   endtask
 
   task automatic read_options();
@@ -259,15 +340,47 @@ module nif_model;
       if (text == "reversed") reversed = 1;
       else if (text != "forward") parameters.fail($sformatf("+ring=%s is neither forward nor reversed", text));
     end
+
+    settle_clocks = 64;
+    read_count("settle", 0, 100000, settle_clocks);
+    window_clocks = 64;
+    read_count("window", 1, 100000, window_clocks);
+
+    read_frequencies("tones", MAX_TONES, tone_count);
+    own_tones = tone_count > 0;
+    if (own_tones) begin
+      if (searching) parameters.fail("+tones and +search exclude each other");
+      for (int k = 0; k < tone_count; k++) tone_frequency[k] = listed[k];
+    end
+    else begin
+      tone_count = DEFAULT_TONES;
+      for (int k = 0; k < tone_count; k++) tone_frequency[k] = default_frequency[k];
+    end
+    read_frequencies("bins", MAX_BINS, bin_count);
+    for (int k = 0; k < bin_count; k++) bin_frequency[k] = listed[k];
+
+    table_given = $value$plusargs("gm_table=%s", text);
+    if (table_given) gm_table.load(text);
+  endtask
+
+  // periods of a frequency in the window, which must be whole
+  task automatic window_bin(input real frequency, input string what, output integer bin);
+    real cycles;
+    cycles = frequency * window_clocks * period;
+    if (cycles - $floor(cycles + 0.5) > 1e-9 || $floor(cycles + 0.5) - cycles > 1e-9)
+      parameters.fail($sformatf("fs = %g gives %.4f periods of the %s at %g Hz in the %0d-clock window",
+                                parameters.get("fs"), cycles, what, frequency, window_clocks));
+    bin = ($rtoi($floor(cycles + 0.5)) % window_clocks + window_clocks) % window_clocks;
   endtask
 
   task automatic derive();
-    real cycles;
+    integer bin;
 
     period = 1 / parameters.get("fs");
     gap = parameters.get("gap");
     sample_lead = parameters.get("sample_lead");
     amplitude = parameters.get("amplitude");
+    read_positive("amplitude", amplitude);
     gm1 = parameters.get("gm1");
     gm2 = parameters.get("gm2");
     ch1 = parameters.get("ch_stage") + parameters.get("c_out") + parameters.get("c_in2");
@@ -275,12 +388,17 @@ module nif_model;
     g1 = 1 / parameters.get("rout1") + parameters.get("g_in2");
     g2 = 1 / parameters.get("rout2");
 
-    // every tone must fill the window with whole periods
-    for (int k = 0; k < TONES; k++) begin
-      cycles = tone_frequency[k] * WINDOW_CLOCKS * period;
-      if (cycles - $floor(cycles + 0.5) > 1e-9 || $floor(cycles + 0.5) - cycles > 1e-9)
-        parameters.fail($sformatf("fs = %g gives %.4f periods of %g Hz in the %0d-clock window",
-                                  parameters.get("fs"), cycles, tone_frequency[k], WINDOW_CLOCKS));
+    // every tone and bin fills the window with whole periods, and no two share a bin of the sampled output
+    for (int k = 0; k < tone_count + bin_count; k++) begin
+      // Icarus drops a task's output into an array element, so the bin comes back through a scalar
+      if (k < tone_count) window_bin(tone_frequency[k], "tone", bin);
+      else window_bin(bin_frequency[k - tone_count], "bin", bin);
+      taken[k] = bin;
+      for (int other = 0; other < k; other++)
+        if (taken[other] == taken[k])
+          parameters.fail($sformatf("%g Hz and %g Hz fall in the same bin of the %0d-clock window",
+                                    other < tone_count ? tone_frequency[other] : bin_frequency[other - tone_count],
+                                    k < tone_count ? tone_frequency[k] : bin_frequency[k - tone_count], window_clocks));
     end
   endtask
 
@@ -294,13 +412,13 @@ module nif_model;
 
     if (searching) begin
       search(trim, best);
-      for (int k = 0; k < TONES; k++) tone_on[k] = 1;
+      for (int k = 0; k < tone_count; k++) tone_on[k] = 1;
       run(trim);
       $fdisplay(STDOUT, "trim_code = %0d", trim);
       $fdisplay(STDOUT, "trim_imbalance_db = %.6f", best);
     end
     else begin
-      for (int k = 0; k < TONES; k++) tone_on[k] = 1;
+      for (int k = 0; k < tone_count; k++) tone_on[k] = 1;
       run(code);
     end
     print_gains();

@@ -79,6 +79,21 @@ def test_table_round_trip(tmp_path):
     assert float(figures["fc_mhz"]) == pytest.approx(2.95, rel=0.002)
 
 
+def test_complex_gains_from_a_table_file(tmp_path):
+    path = tmp_path / "tone.dat"
+    ideal_filter.write_table(ideal_filter.ideal_table(PLAN, POLE), path, tone.COLUMNS)
+    gains = tone.file_gains(path, PLAN)
+    assert sorted(gains) == sorted(PLAN.wanted + (PLAN.image,))
+    for frequency, gain in gains.items():
+        expected = 3.0 / (1 - POLE * cmath.exp(-2j * math.pi * frequency / PLAN.fs)) ** 2
+        assert abs(gain / expected - 1) < 0.002, f"{frequency / 1e6:+.0f} MHz"
+
+
+def test_complex_gains_need_the_file(tmp_path):
+    with pytest.raises(WaveformError, match="missing"):
+        tone.file_gains(tmp_path / "absent.dat", PLAN)
+
+
 @pytest.mark.parametrize("name", ["tone_garbled.dat", "tone_text.dat", "tone_no_output.dat", "absent.dat"])
 def test_broken_table_fails_without_figures(name):
     run = subprocess.run([sys.executable, str(ROOT / "measure" / "tone.py"), str(CASES / name)],

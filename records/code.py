@@ -1,0 +1,94 @@
+"""Centre frequency against trim code on the model, with transistor replays at the trim code and at codes 0 and 31.
+
+Usage: python3 records/code.py [--runs FOLDER] [--out FOLDER]
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "records"), str(ROOT / "model"), str(ROOT / "measure")]
+
+import model  # noqa: E402
+from runs import CORNERS, Failures, RunError, figures, number, point_folder, relative, require, status, write_csv  # noqa: E402
+
+COLUMNS = ["corner", "code", "model_fc_mhz", "model_gain_db", "transistor_fc_mhz", "transistor_gain_db",
+           "transistor_irr_db", "model_fc_error_pct", "trim_code", "transistor_bench", "run"]
+TONE_FIGURES = ["fc_mhz", "gain_db", "irr_db"]
+
+
+def transistor_point(run, bench, point, log, failures):
+    """fc, gain and rejection of one transistor run, or None when it failed."""
+    try:
+        code = status(run)
+        if code != 0:
+            failures.add(run, f"signoff sim exited with status {code}; figures are read where they exist")
+        folder = point_folder(run, bench, point)
+        return dict(zip(TONE_FIGURES, require(figures(folder / log), TONE_FIGURES, relative(folder / log))))
+    except RunError as error:
+        failures.add(run, error)
+        return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="code.py")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "records"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "records"))
+    options = parser.parse_args(argv)
+    runs = Path(options.runs)
+    failures = Failures("code")
+    rows = []
+
+    for corner in CORNERS:
+        trim_run = runs / f"trim_{corner}"
+        try:
+            folder = point_folder(trim_run, "trim", corner)
+            (trim_code,) = require(figures(folder / "command.log"), ["trim_code"], relative(folder / "command.log"))
+        except RunError as error:
+            failures.add(trim_run, error)
+            continue
+        trim_code = int(trim_code)
+
+        # transistor runs: the trim replay, and the tone bench at the end codes
+        measured = {trim_code: ("trim", trim_run, transistor_point(trim_run, "trim", corner, "command.log", failures))}
+        for code in (0, 31):
+            if code in measured:
+                continue
+            run = runs / f"tone_code{code}_{corner}"
+            values = transistor_point(run, "tone", f"{corner}_code", "post.log", failures)
+            measured[code] = ("tone", run, values)
+            # where the tone bench's run failed, the trim bench's replay at that code stands in
+            replay = runs / f"replay_code{code}_{corner}"
+            if values is None and Path(f"{replay}.status").is_file():
+                values = transistor_point(replay, "replay", f"{corner}_code", "command.log", failures)
+                if values:
+                    measured[code] = ("replay", replay, values)
+
+        for code in range(32):
+            try:
+                run_figures = model.run_model(folder / "model.params", runs / "model", code=code)
+                model_fc = model.fit_fc(run_figures)
+            except model.ModelError as error:
+                failures.add(trim_run, f"model at code {code}: {error}")
+                continue
+            row = {"corner": corner, "code": code, "model_fc_mhz": number(model_fc / 1e6),
+                   "model_gain_db": number(run_figures["model_gain_db"]), "trim_code": int(code == trim_code)}
+            bench, run, values = measured.get(code, (None, None, None))
+            if run is not None:
+                row["transistor_bench"] = bench
+                row["run"] = relative(run)
+            if values:
+                row["transistor_fc_mhz"] = number(values["fc_mhz"])
+                row["transistor_gain_db"] = number(values["gain_db"])
+                row["transistor_irr_db"] = number(values["irr_db"])
+                row["model_fc_error_pct"] = number(100 * (model_fc / 1e6 / values["fc_mhz"] - 1), 4)
+            rows.append(row)
+
+    write_csv(Path(options.out) / "code.csv", COLUMNS, rows)
+    failures.write(options.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

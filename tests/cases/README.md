@@ -29,3 +29,7 @@ slack that is not a number, and flow_timing_no_path.txt has the hold slack that 
 was timed. flow_route.log is cut from a detailed router's log that ended with no violation, and
 flow_route_unfinished.log from the same log stopped in its second iteration. flow_route_drc.rpt holds the first
 two entries of the router's DRC report after its first iteration.
+
+The gm_*.table files are Gm transfer tables of the model. gm_linear is a straight line of 125 uS, and each
+other file is broken in the one way named on its first line. The tanh and cubic tables of the tests are
+written at test time.
