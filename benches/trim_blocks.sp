@@ -63,46 +63,45 @@ let g_in2 = real(yin)
 let c_in2 = imag(yin) / w
 let ch_stage = imag(-i(vnode_off)) / w
 let c_load2 = imag(-i(vload)) / w
-let cr_code0 = imag(-i(vnode_on)) / w - ch_stage
 echo "gm1 = $&gm1"
 echo "gm1_deg = $&gm1_deg"
 echo "g_in2 = $&g_in2"
 echo "c_in2 = $&c_in2"
 echo "ch_stage = $&ch_stage"
 echo "c_load2 = $&c_load2"
-echo "cr_fixed = $&cr_code0"
 set ch_stage = $&ch_stage
-set cr_fixed = $&cr_code0
 
-* each trim bit alone
-alter @vtrim0[dc] = $supply
-ac lin 1 3meg 3meg
-let cr_bit0 = imag(-i(vnode_on)) / w - $ch_stage - $cr_fixed
-echo "cr_bit0 = $&cr_bit0"
+* bank at every code
+* the bits do not add, because the wiring of a selected bit couples to the floating units of the others
+set number = 0
+repeat 32
+  let code = $number
+  let level0 = (code - 2*floor(code/2))*$supply
+  let level1 = (floor(code/2) - 2*floor(code/4))*$supply
+  let level2 = (floor(code/4) - 2*floor(code/8))*$supply
+  let level3 = (floor(code/8) - 2*floor(code/16))*$supply
+  let level4 = floor(code/16)*$supply
+  let next = code + 1
+  set following = $&next
+  set level0 = $&level0
+  set level1 = $&level1
+  set level2 = $&level2
+  set level3 = $&level3
+  set level4 = $&level4
+  alter @vtrim0[dc] = $level0
+  alter @vtrim1[dc] = $level1
+  alter @vtrim2[dc] = $level2
+  alter @vtrim3[dc] = $level3
+  alter @vtrim4[dc] = $level4
+  ac lin 1 3meg 3meg
+  let cr = imag(-i(vnode_on)) / w - $ch_stage
+  echo "cr_code$number = $&cr"
+  set number = $following
+end
 alter @vtrim0[dc] = 0
-
-alter @vtrim1[dc] = $supply
-ac lin 1 3meg 3meg
-let cr_bit1 = imag(-i(vnode_on)) / w - $ch_stage - $cr_fixed
-echo "cr_bit1 = $&cr_bit1"
 alter @vtrim1[dc] = 0
-
-alter @vtrim2[dc] = $supply
-ac lin 1 3meg 3meg
-let cr_bit2 = imag(-i(vnode_on)) / w - $ch_stage - $cr_fixed
-echo "cr_bit2 = $&cr_bit2"
 alter @vtrim2[dc] = 0
-
-alter @vtrim3[dc] = $supply
-ac lin 1 3meg 3meg
-let cr_bit3 = imag(-i(vnode_on)) / w - $ch_stage - $cr_fixed
-echo "cr_bit3 = $&cr_bit3"
 alter @vtrim3[dc] = 0
-
-alter @vtrim4[dc] = $supply
-ac lin 1 3meg 3meg
-let cr_bit4 = imag(-i(vnode_on)) / w - $ch_stage - $cr_fixed
-echo "cr_bit4 = $&cr_bit4"
 alter @vtrim4[dc] = 0
 
 * output admittance, driven differentially at the held outputs

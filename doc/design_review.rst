@@ -228,3 +228,34 @@ gate against replica currents of 69 to 104 nA), Vth mismatch against the CMFB's 
 ss_cold (common-mode error -2.4 to +14.4 mV, within the range), the coupling loss in 20 seeds at ff_hot
 (0.254 to 0.336% against 0.4%), short EN glitches of 0.5 and 1.5 us, the first enable from a long EN-low,
 and an input common-mode step of 100 mV.
+
+Found by the long records
+-------------------------
+
+The long records (doc/records) are not a review. They found two faults that need a test or run, so the
+faults are listed here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim bench measured each trim bit alone and the model added them, but on the extracted stage a
+       selected bit's wiring couples to the floating units of the others, so the model's centre read 2.5 to
+       3.4% high at code 31. A part that trims near the top of the range would land up to three codes off.
+     - costs fc margin at the ends of the range
+     - the trim bench measures the bank at each of the 32 codes and the model reads it per code
+     - model test test_bank_is_read_at_each_code; the record of fc against code (make records-code), with
+       transistor replays at codes 0 and 31 at every corner
+   * - R2
+     - In the 30-sample mismatch record at ss_cold, the replays of samples 13, 24 and 27 stopped on a time
+       step too small on IREF, also after the retry without the largest step, and sample 28 lost its
+       operating point. Samples 1 to 10, which CI runs, all finished.
+     - risks a false fail in CI after any change that moves the samples
+     - none yet in the product; see doc/failures.md
+     - the mismatch record (make records-mismatch, doc/records/failures_mismatch.csv)

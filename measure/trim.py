@@ -19,8 +19,8 @@ from waveform import WaveformError, read_table  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 KIT_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-BLOCK_FIGURES = ["gm1", "g_in2", "c_in2", "ch_stage", "c_load2", "cr_fixed",
-                 "cr_bit0", "cr_bit1", "cr_bit2", "cr_bit3", "cr_bit4", "rout", "c_out"]
+BANK = [f"cr_code{code}" for code in range(32)]
+BLOCK_FIGURES = ["gm1", "g_in2", "c_in2", "ch_stage", "c_load2", *BANK, "rout", "c_out"]
 GAP_FIGURES = ["gap_min_ns", "gap_max_ns", "edge_ns"]
 FS = 64e6
 SAMPLE_LEAD = 0.1e-9
@@ -78,6 +78,19 @@ def spiceinit(folder):
         f"set num_threads=1\nset ng_nomodcheck\n{osdi}setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
+def failure(text, status):
+    """What voided an ngspice run, or None."""
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    if status == 0 and not errors:
+        return None
+
+    # a stalled transient ends with a netlist error that hides the stall, so the stall is named first
+    stall = re.search(r"Timestep too small; time = (\S+),.*?node \"(\S+)\"", text)
+    if stall:
+        return f"time step too small at {stall.group(1)} s on {stall.group(2)}"
+    return errors[0].strip() if errors else f"exit {status}"
+
+
 def simulate(deck_text, folder):
     """One ngspice run in its own folder; any error voids it."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -86,9 +99,9 @@ def simulate(deck_text, folder):
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if status != 0 or errors:
-        raise TrimError(f"{folder}/run.log: ngspice failed ({errors[0].strip() if errors else f'exit {status}'})")
+    cause = failure(text, status)
+    if cause:
+        raise TrimError(f"{folder}/run.log: ngspice failed ({cause})")
     return text
 
 
@@ -126,8 +139,7 @@ def characterise(header, netlist, folder):
         "c_out": blocks["c_out"],
         "ch_stage": blocks["ch_stage"],
         "c_load2": blocks["c_load2"],
-        "cr_fixed": blocks["cr_fixed"],
-        **{f"cr_bit{bit}": blocks[f"cr_bit{bit}"] for bit in range(5)},
+        **{name: blocks[name] for name in BANK},
         "amplitude": AMPLITUDE,
     }
 
@@ -176,6 +188,11 @@ def free_step(deck_text):
     return text
 
 
+def default_truncation(deck_text):
+    """The deck with ngspice's default truncation tolerance in place of the project's looser one."""
+    return deck_text.replace("\n.control\n", "\n.option trtol=7\n.control\n", 1)
+
+
 def code_params(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
 
@@ -193,14 +210,18 @@ def replay(code, header, netlist, folder, sample):
     text = with_nodesets(text, analog)
 
     # ngspice stops now and then with a time step too small on IREF, at points that move with any change
-    # of step control, so such a run is made once more without the deck's largest step
-    try:
-        simulate(text, folder)
-    except TrimError:
-        if "Timestep too small" not in (folder / "run.log").read_text(errors="replace"):
-            raise
-        (folder / "run.log").rename(folder / "stalled.log")
-        simulate(free_step(text), folder)
+    # of step control, so such a run is made again without the deck's largest step, and then once more
+    # with ngspice's own truncation tolerance as well
+    attempts = [(lambda: text, "stalled.log"), (lambda: free_step(text), "stalled_free_step.log"),
+                (lambda: default_truncation(free_step(text)), None)]
+    for deck, stalled in attempts:
+        try:
+            simulate(deck(), folder)
+            break
+        except TrimError:
+            if stalled is None or "Timestep too small" not in (folder / "run.log").read_text(errors="replace"):
+                raise
+            (folder / "run.log").rename(folder / stalled)
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.COLUMNS)
     if sample:

@@ -1,15 +1,16 @@
 // parameter file of the model: one "name = value" a line, SI units, # comments
 module model_parameters;
 
-  localparam integer COUNT = 19;
+  localparam integer CODES = 32;
+  localparam integer FIXED = 13;
+  localparam integer COUNT = FIXED + CODES;
   localparam integer STDERR = 32'h8000_0002;
 
-  string names [0:COUNT-1] = '{
+  // cr_code0 to cr_code31 follow these, the bank capacitance at each trim code
+  string fixed_names [0:FIXED-1] = '{
     "fs", "gap", "sample_lead", "gm1", "gm2", "rout1", "rout2", "g_in2", "c_in2", "c_out",
-    "ch_stage", "c_load2", "cr_fixed", "cr_bit0", "cr_bit1", "cr_bit2", "cr_bit3", "cr_bit4",
-    "amplitude"};
-  string capacitances [0:9] = '{
-    "c_in2", "c_out", "ch_stage", "c_load2", "cr_fixed", "cr_bit0", "cr_bit1", "cr_bit2", "cr_bit3", "cr_bit4"};
+    "ch_stage", "c_load2", "amplitude"};
+  string capacitances [0:3] = '{"c_in2", "c_out", "ch_stage", "c_load2"};
   real values [0:COUNT-1];
   integer given_on [0:COUNT-1];
 
@@ -37,9 +38,16 @@ module model_parameters;
     return text.substr(first, last);
   endfunction
 
+  function automatic string name_of(input integer k);
+    string name;
+    if (k < FIXED) name = fixed_names[k];
+    else name = $sformatf("cr_code%0d", k - FIXED);
+    return name;
+  endfunction
+
   function automatic integer index_of(input string name);
     for (int k = 0; k < COUNT; k++)
-      if (names[k] == name) return k;
+      if (name_of(k) == name) return k;
     return -1;
   endfunction
 
@@ -137,7 +145,7 @@ module model_parameters;
     $fclose(file);
 
     for (int k = 0; k < COUNT; k++)
-      if (given_on[k] == 0) fail($sformatf("%s: parameter %s is missing", path, names[k]));
+      if (given_on[k] == 0) fail($sformatf("%s: parameter %s is missing", path, name_of(k)));
 
     // ranges
     require("fs", get("fs") > 0, "the clock frequency must be positive");
@@ -146,6 +154,9 @@ module model_parameters;
             "the sampling instant must lie inside one clock");
     foreach (capacitances[k])
       require(capacitances[k], get(capacitances[k]) > 0, "a capacitance must be positive");
+    for (int code = 0; code < CODES; code++)
+      require($sformatf("cr_code%0d", code), get($sformatf("cr_code%0d", code)) > 0,
+              "a capacitance must be positive");
     require("gm1", get("gm1") > 0, "a transconductance must be positive");
     require("gm2", get("gm2") > 0, "a transconductance must be positive");
     require("rout1", get("rout1") > 0, "a resistance must be positive");

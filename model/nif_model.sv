@@ -53,14 +53,7 @@ module nif_model;
   integer taken [0:MAX_TONES+MAX_BINS-1];
 
   function automatic real bank_capacitance(input integer trim);
-    real capacitance;
-    capacitance = parameters.get("cr_fixed");
-    if (trim[0]) capacitance += parameters.get("cr_bit0");
-    if (trim[1]) capacitance += parameters.get("cr_bit1");
-    if (trim[2]) capacitance += parameters.get("cr_bit2");
-    if (trim[3]) capacitance += parameters.get("cr_bit3");
-    if (trim[4]) capacitance += parameters.get("cr_bit4");
-    return capacitance;
+    return parameters.get($sformatf("cr_code%0d", trim));
   endfunction
 
   function automatic real sinc(input real x);

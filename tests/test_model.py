@@ -133,6 +133,14 @@ def check_gains(figures, expected):
         assert abs(gain / expected(frequency) - 1) < 0.002, f"{frequency / 1e6:+.0f} MHz"
 
 
+# the drawn bank loses capacitance when bits are selected together, so the model reads its bank per code
+def test_bank_is_read_at_each_code(work, tmp_path):
+    short = 0.676e-12
+    params = variant(tmp_path, IDEAL, sample_lead=END_OF_SHARING, cr_code31=short)
+    figures = model.run_model(params, work, code=31, stages=1)
+    check_gains(figures, lambda f: cascade_gain(f, CH, CH, short, GM, GM, END_OF_SHARING, stages=1))
+
+
 @pytest.mark.parametrize("lead", [0.0, END_OF_SHARING, AFTER_SHARE])
 def test_single_pole(work, tmp_path, lead):
     params = variant(tmp_path, IDEAL, sample_lead=lead)

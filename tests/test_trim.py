@@ -99,3 +99,18 @@ def test_free_step_drops_the_largest_step():
     assert "tran 0.5n 1.52u\n" in trim.free_step(deck)
     with pytest.raises(trim.TrimError):
         trim.free_step("title\n.control\ntran 0.5n 1.52u\n.endc\n.end\n")
+
+
+def test_stalled_run_names_the_stall():
+    text = (ROOT / "tests" / "cases" / "run_stalled.log").read_text()
+    assert trim.failure(text, 1) == "time step too small at 7.98075e-10 s on iref"
+
+
+def test_clean_run_has_no_failure():
+    assert trim.failure("Circuit: * deck\nNo. of Data Rows : 1\n", 0) is None
+    assert trim.failure("Error: unknown subckt: xdut\n", 1) == "Error: unknown subckt: xdut"
+
+
+def test_default_truncation_goes_ahead_of_the_control_block():
+    deck = "title\nx1 a b c\n.control\ntran 0.5n 1.52u\n.endc\n.end\n"
+    assert trim.default_truncation(deck) == "title\nx1 a b c\n.option trtol=7\n.control\ntran 0.5n 1.52u\n.endc\n.end\n"

@@ -13,7 +13,7 @@ import model  # noqa: E402
 
 TYPICAL = ROOT / "tests" / "cases" / "model_tt.params"
 FS = 64e6
-BANK = ["cr_fixed", "cr_bit0", "cr_bit1", "cr_bit2", "cr_bit3", "cr_bit4"]
+BANK = [f"cr_code{code}" for code in range(32)]
 
 
 @pytest.fixture(scope="module")

@@ -53,7 +53,7 @@ SystemVerilog model of the two stages (model/) finds the trim code, which is the
 The trim bench (measure/trim.py) runs at each corner as one command. It first characterises the blocks
 at the corner with benches/trim_blocks.sp and benches/gap.sp: the Gm cell's transconductance from the
 source, its output resistance and capacitance, the next Gm's input admittance, the stage's history
-capacitance with every phase off, the bank capacitance at code 0 and each trim bit's step (all from the
+capacitance with every phase off, the bank capacitance at every code (all from the
 extracted stage), the balance and SAR capacitors, and the non-overlap gap. The history capacitance of
 each stage is built from its own loads (CH1 carries the next Gm's input, CH2 the balance and SAR caps).
 The model then applies tones at 2 and 4 MHz and searches the five bits, MSB first, for the code whose two
@@ -65,8 +65,9 @@ own, and only the replay runs on the sample's header. The sample's replay drives
 cosine for 96 clocks, so +3 and -3 MHz share one window and the mirror that an I/Q mismatch makes enters
 both figures. Every replay starts its transient from a DC operating point found by Newton's method, whose
 node voltages, except the rotator's, are passed on as nodesets. A replay that ngspice stops with a time
-step too small is run once more without the deck's 2 ns largest step, and its run folder keeps the first
-log as stalled.log.
+step too small is run again without the deck's 2 ns largest step, and then once more with ngspice's
+default truncation tolerance (trtol 7) as well. Its run folder keeps each stalled log (stalled.log,
+stalled_free_step.log).
 
 ## Results
 
@@ -204,7 +205,7 @@ included from signoff/blocks.inc, and simulates the extracted cs_stage, and sign
 Only a run that ends in SIGNOFF PASS is signed off. What is not met or not built yet is listed, each with
 its reason, in signoff/pending, which CI prints.
 
-Three planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
+Four planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
 the same whole run):
 
 | Fault | Slip | Caught by |
@@ -212,6 +213,7 @@ the same whole run):
 | startup_enable_polarity | the bias's start-up pull-up takes EN instead of its inverse | row bias_startup (5.50 us at ss_cold) |
 | gm_nmos_short_length | the Gm NMOS drawn at 1 um length instead of 3 um, which moves the gm and output resistance that the model takes | row gm_output_resistance (133 kOhm at tt, 83 kOhm at ff_hot) |
 | trim_unit_left_off | one trim unit of bank 2's bit 4 drawn as a dummy | LVS of the cs_stage configuration |
+| rotator_first_flop_nor | the ring's first flop takes NOR(S1, S2, S4) instead of NOR(S1, S2, S3) | row rotator_bench (542 failures, 271 on the RTL and 271 on the netlist) |
 
 ## Use
 
@@ -224,8 +226,16 @@ On a fresh clone, two commands do all the set-up:
 
 They need ngspice, Yosys, Icarus, Magic, KLayout, netgen, the signoff command and the IHP SG13G2 kit in
 $PDK_ROOT; Python packages come from requirements.txt into build/venv. `.ci/run` installs the rest and
-calls `make test`. `make crossings` runs the crossed corners (doc/crossings.md), and `make layout-picture`
-remakes the layout plot.
+calls `make test`. Other targets run outside CI:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | the crossed corners (doc/crossings.md) |
+| `make flow` | the rotator through the stock OpenROAD flow into build/flow (doc/flow.md) |
+| `make records` | the long records on the model and on transistors (doc/records/README.md) |
+| `make record-values` | copies spec/values.csv of the last whole `signoff run` into doc/records |
+| `make datasheet` | writes doc/datasheet.md and its plots from doc/records |
+| `make layout-picture`, `make flow-picture` | remake the layout plots |
 
 ## Simulation settings
 
@@ -244,6 +254,9 @@ and the tone decks cap the time step at 2 ns (doc/failures.md).
 | doc/design_review.rst | the findings of the plan's reviews and the test or run that covers each |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/crossings.md | the crossed corners, their figures and the repairs they needed |
+| doc/datasheet.md | the datasheet: every figure with its condition, limit, source and run, and the main curves |
 | doc/rotator.md | the rotator's Icarus testbench, its checks and its last results |
+| doc/flow.md | the rotator's stock OpenROAD flow, its constraints and timing |
+| doc/records/README.md | the long records, their commands, figures and failures |
 | model/README.md | the model's equations, parameter file and tests |
 | tests/ | tests of the measurement code, the trim driver and the model (pytest), and the planted faults |

@@ -187,3 +187,15 @@ Passing every node voltage of the DC operating point on to the transient as node
 rotator's flip-flops, one of whose internal nodes the DC solution held at 0.66 V. Those samples stalled at
 the first clock edges. The rotator's nodes are left out of the nodesets, so the transient's own operating
 point settles them into a logic state.
+
+## Trim bank summed from its bits
+
+The record of fc against code put the model's centre 2.5 to 3.4% above the transistors' at code 31 at every
+corner, against 0.3 to 0.9% at code 0 and at code 16. The trim bench measured the bank at code 0 and with
+each bit alone, and the model added the bits. On the extracted stage the bits do not add. The wiring of a
+selected bit couples to the floating units of the unselected bits, and that coupling is lost once both are
+selected. At tt an AC run of the trim bench's stage gave 706 fF over code 0 at code 31 against 725 fF from the
+sum, 618 fF against 625 fF at code 15, and 74 fF rather than 80 fF for bits 2 and 3 together, while each bit
+alone matched within 0.05 fF. A share bench at codes 0 to 31 on the extracted stage showed the same steps.
+The trim bench now measures the bank at each of the 32 codes and the model reads it per code (cr_code0 to
+cr_code31). Code 16, where every corner trims, is bit 4 alone and did not move.

@@ -41,8 +41,7 @@ The file holds one `name = value` a line in SI units, and `#` starts a comment. 
 | c_out | output capacitance of a Gm cell per side (F) |
 | ch_stage | history capacitance of cs_stage per node with every phase off (F) |
 | c_load2 | capacitance on each stage 2 output node outside the stage (F) |
-| cr_fixed | bank capacitance at code 0 (F) |
-| cr_bit0 .. cr_bit4 | capacitance that each trim bit adds to a bank (F) |
+| cr_code0 .. cr_code31 | bank capacitance at each trim code (F) |
 | amplitude | amplitude of each complex input tone (V) |
 
 The stages are built from these as follows.
@@ -50,7 +49,7 @@ The stages are built from these as follows.
 | Quantity | Stage 1 | Stage 2 |
 |---|---|---|
 | CH | ch_stage + c_out + c_in2 | ch_stage + c_out + c_load2 |
-| CR | cr_fixed plus the selected cr_bit values | the same |
+| CR | cr_code at the trim code | the same |
 | g | 1/rout1 + g_in2 | 1/rout2 |
 
 ## Running
@@ -115,4 +114,4 @@ By the closed form of the ideal lossless cascade, the outputs balance where the 
 
 tests/test_model_tones.py runs one lossless stage without a gap on a single tone at frequencies from -15.75 to +16 MHz, and checks the gain against H(z) = k/(1 - p z^-1) with k = gm/(CH + CR) (1 - z^-1)/(jw) within 1e-4. It checks that tones run together match tones run alone, that the standard tones given as a list match the default run, that a linear table gives the linear gains within 1e-9, that a tanh table compresses one stage by its describing function within 0.01 dB, that a cubic table gives the third-order product (3/4) g3 A^3 of two tones within 1%, and that an input outside the table, a broken table and bad tone options are refused.
 
-tests/test_model.py compares the model with closed-form answers for the sampled steady state. For one stage (+stages=1) and for the cascade, lossless and without a gap, the complex gains at all four tones agree within 0.2% at the end of sharing and just after the share, and so do the fitted fc and |p| with a + j(1 - a). The closed form of the cascade integrates stage 1's sawtooth, and a model that held stage 1's sample would read about 0.9 dB higher. Further cases cover loss with unequal stages, a gap with the sample inside it, a doubled gm1 or gm2 (6.02 dB), the reversed ring, a missing, repeated, unknown or garbled parameter, a missing file, bad plusargs, and the strict reading of the output. tests/test_trim_search.py trims banks 10% small, 7% large, nominal and 16% large back to within one code step of 3 MHz, checks the code against both neighbours, and checks that banks 14% small and 21% large fail as out of range while 12% small and 19% large still trim.
+tests/test_model.py compares the model with closed-form answers for the sampled steady state. For one stage (+stages=1) and for the cascade, lossless and without a gap, the complex gains at all four tones agree within 0.2% at the end of sharing and just after the share, and so do the fitted fc and |p| with a + j(1 - a). The closed form of the cascade integrates stage 1's sawtooth, and a model that held stage 1's sample would read about 0.9 dB higher. A bank that reads 20 fF short of the bits' sum at code 31 gives that code's closed-form gains, so the bank is taken at each code and never summed from bits. Further cases cover loss with unequal stages, a gap with the sample inside it, a doubled gm1 or gm2 (6.02 dB), the reversed ring, a missing, repeated, unknown or garbled parameter, a missing file, bad plusargs, and the strict reading of the output. tests/test_trim_search.py trims banks 10% small, 7% large, nominal and 16% large back to within one code step of 3 MHz, checks the code against both neighbours, and checks that banks 14% small and 21% large fail as out of range while 12% small and 19% large still trim.

@@ -80,17 +80,19 @@ code.csv holds the model's fc at every code from 0 to 31, fitted by the tone ben
 |---|---|---|---|---|
 | tt | 0 | 2.5356 MHz | 2.5206 MHz | +0.59% |
 | tt | 16 | 2.9916 MHz | 2.9764 MHz | +0.51% |
-| tt | 31 | 3.4387 MHz | 3.3415 MHz | +2.91% |
+| tt | 31 | 3.3562 MHz | 3.3415 MHz | +0.44% |
 | ss_cold | 0 | 2.5476 MHz | 2.5398 MHz | +0.31% |
 | ss_cold | 16 | 2.9957 MHz | 2.9875 MHz | +0.28% |
-| ss_cold | 31 | 3.4333 MHz | 3.3494 MHz | +2.51% |
-| ff_hot | 0 | 2.5228 MHz | 2.5003 MHz | +0.90% |
+| ss_cold | 31 | 3.3567 MHz | 3.3494 MHz | +0.22% |
+| ff_hot | 0 | 2.5228 MHz | 2.5002 MHz | +0.90% |
 | ff_hot | 16 | 2.9882 MHz | 2.9647 MHz | +0.79% |
-| ff_hot | 31 | 3.4463 MHz | 3.3338 MHz | +3.38% |
+| ff_hot | 31 | 3.3568 MHz | 3.3338 MHz | +0.69% |
 
 At ss_cold the code 31 figure comes from the trim bench's replay (records/replay.py), which starts the transient from a Newton operating point and repeats a stalled transient without the largest-step limit, because the tone bench's own run stalled.
 
-The model's fc error stays within the specification's 1% at code 0 and at the trim code, but reaches 2.5 to 3.4% at code 31, so the model overstates the trim range at the top. The model's fc also falls from code 15 to code 16 at every corner, because the extracted bit 4 adds less bank capacitance than bits 0 to 3 together (99.7 fF against 100.4 fF at tt).
+The model's fc error is 0.2 to 0.9% at every code that the transistors ran. The model's code steps range from 0.1% to 1.3% of fc, because the bits of the drawn bank do not add exactly, and the smallest steps lie where a carry reaches bit 2 or above.
+
+The first run of this record, with the model adding the bits that the trim bench had measured one at a time, read +2.91%, +2.51% and +3.38% at code 31 and put the model's fc at code 15 above code 16 at every corner. On the extracted stage a selected bit's wiring couples to the floating units of the unselected bits, so the bank at code 31 is 706 fF over code 0 at tt rather than the 725 fF that the bits sum to (Design failures, section Trim bank summed from its bits). The trim bench now measures the bank at every code, and the trim runs and the model figures above were made again with it. The transistor runs at codes 0 and 31 were kept, since the circuit did not change.
 
 ## Linearity
 

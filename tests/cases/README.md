@@ -33,3 +33,6 @@ two entries of the router's DRC report after its first iteration.
 The gm_*.table files are Gm transfer tables of the model. gm_linear is a straight line of 125 uS, and each
 other file is broken in the one way named on its first line. The tanh and cubic tables of the tests are
 written at test time.
+
+run_stalled.log is the end of a replay's log in which ngspice stopped on a time step too small and then
+reported an empty netlist. The trim driver must name the stall, not the later error.
