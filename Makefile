@@ -5,7 +5,7 @@ VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tone test measure-tests signoff pending clean layout layout-picture crossings
+.PHONY: all tone test measure-tests signoff pending clean layout layout-picture crossings record-values datasheet
 
 all: $(BUILD)/rotator.spice
 
@@ -35,6 +35,19 @@ layout-picture: layout
 # crossed corners, run once outside CI; figures in build/signoff/crossings/spec/table.md
 crossings: $(BUILD)/rotator.spice $(VENV)/ready layout
 	signoff run corners/crossings.toml $(CROSSINGS_FLAGS)
+
+# figures of the last whole signoff run, copied for the datasheet with the run that made them
+SIGNOFF_OUT ?= $(BUILD)/signoff
+SIGNOFF_RUN ?= signoff run of $(shell git rev-parse --short HEAD)
+record-values:
+	for config in native_if_filter cs_stage; do \
+		test -s $(SIGNOFF_OUT)/$$config/spec/values.csv || { echo "no $(SIGNOFF_OUT)/$$config/spec/values.csv" >&2; exit 1; }; \
+		cp $(SIGNOFF_OUT)/$$config/spec/values.csv doc/records/values_$$config.csv; done
+	printf 'configuration,run\nnative_if_filter,%s\ncs_stage,%s\n' "$(SIGNOFF_RUN)" "$(SIGNOFF_RUN)" > doc/records/signoff_runs.csv
+
+# datasheet and its plots, from the copied figures and the long records
+datasheet: $(VENV)/ready
+	$(PYTHON) doc/datasheet.py --records doc/records --out doc
 
 measure-tests: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
