@@ -30,7 +30,8 @@ layout:
 	test -s $(BUILD)/layout/cs_stage.gds
 
 layout-picture: layout
-	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/cs_stage.gds doc/cs_stage_layout.png
+	# outlines and fill layers stay out of the picture
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/cs_stage.gds doc/cs_stage_layout.png 560x1000 189/4 189/0 235/4
 
 # crossed corners, run once outside CI; figures in build/signoff/crossings/spec/table.md
 crossings: $(BUILD)/rotator.spice $(VENV)/ready layout

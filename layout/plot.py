@@ -1,11 +1,18 @@
-"""Render the drawn stage to a small PNG with the kit's layer colours."""
+"""Render a GDS to a small PNG with the kit's layer colours.
+
+Usage: python3 layout/plot.py GDS PNG WIDTHxHEIGHT [LAYER[/DATATYPE] ...]
+
+Each layer given is hidden, every datatype of it unless one is named.
+"""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-gds_path, png_path = sys.argv[1], sys.argv[2]
+gds_path, png_path, size, *hidden = sys.argv[1:]
+width, height = (int(side) for side in size.split("x"))
+hidden_layers = {tuple(int(part) for part in item.split("/")) for item in hidden}
 layer_properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = lay.LayoutView()
@@ -17,10 +24,8 @@ view.load_layer_props(layer_properties)
 view.max_hier()
 view.zoom_fit()
 
-# outlines and fill layers stay out of the picture
-hidden = {(189, 4), (189, 0), (235, 4)}
 for node in view.each_layer():
-    if (node.source_layer, node.source_datatype) in hidden:
+    if (node.source_layer,) in hidden_layers or (node.source_layer, node.source_datatype) in hidden_layers:
         node.visible = False
 
-view.save_image(png_path, 560, 1000)
+view.save_image(png_path, width, height)

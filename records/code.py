@@ -3,7 +3,6 @@
 Usage: python3 records/code.py [--runs FOLDER] [--out FOLDER]
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "records"), str(ROOT / "model"), str(ROOT / "measure")]
 
 import model  # noqa: E402
-from runs import CORNERS, Failures, RunError, figures, number, point_folder, relative, require, status, write_csv  # noqa: E402
+from runs import CORNERS, Failures, RunError, figures, number, parser, point_folder, relative, require, status, write_csv  # noqa: E402
 
 COLUMNS = ["corner", "code", "model_fc_mhz", "model_gain_db", "transistor_fc_mhz", "transistor_gain_db",
            "transistor_irr_db", "model_fc_error_pct", "trim_code", "transistor_bench", "run"]
@@ -32,10 +31,7 @@ def transistor_point(run, bench, point, log, failures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="code.py")
-    parser.add_argument("--runs", default=str(ROOT / "build" / "records"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "records"))
-    options = parser.parse_args(argv)
+    options = parser("code").parse_args(argv)
     runs = Path(options.runs)
     failures = Failures("code")
     rows = []

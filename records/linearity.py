@@ -3,7 +3,6 @@
 Usage: python3 records/linearity.py [--runs FOLDER] [--out FOLDER]
 """
 
-import argparse
 import math
 import re
 import sys
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "records"), str(ROOT / "model"), str(ROOT / "measure")]
 
 import model  # noqa: E402
-from runs import CORNERS, Failures, RunError, figures, number, point_folder, relative, require, status, write_csv  # noqa: E402
+from runs import CORNERS, Failures, RunError, figures, number, parser, point_folder, relative, require, status, write_csv  # noqa: E402
 from waveform import WaveformError, read_table  # noqa: E402
 
 DECK = ROOT / "benches" / "gm_transfer.sp"
@@ -225,10 +224,7 @@ def corner_record(corner, runs, out_rows, failures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="linearity.py")
-    parser.add_argument("--runs", default=str(ROOT / "build" / "records"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "records"))
-    options = parser.parse_args(argv)
+    options = parser("linearity").parse_args(argv)
     runs = Path(options.runs)
     failures = Failures("linearity")
     rows = {"summary": [], "sweep": [], "transfer": []}

@@ -3,7 +3,6 @@
 Usage: python3 records/mismatch.py [--runs FOLDER] [--out FOLDER] [--samples N]
 """
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "records")]
 
-from runs import Failures, RunError, figures, number, relative, require, status, write_csv  # noqa: E402
+from runs import Failures, RunError, figures, number, parser, relative, require, status, write_csv  # noqa: E402
 
 CORNER = "ss_cold"
 STALL = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"(\S+)\"")
@@ -39,11 +38,9 @@ def error_line(log):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="mismatch.py")
-    parser.add_argument("--runs", default=str(ROOT / "build" / "records"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "records"))
-    parser.add_argument("--samples", type=int, default=30)
-    options = parser.parse_args(argv)
+    arguments = parser("mismatch")
+    arguments.add_argument("--samples", type=int, default=30)
+    options = arguments.parse_args(argv)
     run = Path(options.runs) / "mismatch"
     failures = Failures("mismatch")
 

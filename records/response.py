@@ -3,7 +3,6 @@
 Usage: python3 records/response.py [--runs FOLDER] [--out FOLDER]
 """
 
-import argparse
 import cmath
 import math
 import sys
@@ -14,7 +13,7 @@ sys.path[:0] = [str(ROOT / "records"), str(ROOT / "model"), str(ROOT / "measure"
 
 import model  # noqa: E402
 import tone  # noqa: E402
-from runs import CORNERS, Failures, RunError, figures, number, point_folder, relative, require, status, write_csv  # noqa: E402
+from runs import CORNERS, Failures, RunError, figures, number, parser, point_folder, relative, require, status, write_csv  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 # 0.25 MHz grid, so a 256-clock window holds whole periods of every tone
@@ -33,10 +32,7 @@ def rows_of(source, gains, corner, code, run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="response.py")
-    parser.add_argument("--runs", default=str(ROOT / "build" / "records"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "records"))
-    options = parser.parse_args(argv)
+    options = parser("response").parse_args(argv)
     runs = Path(options.runs)
     failures = Failures("response")
     rows = []

@@ -1,5 +1,6 @@
 """Reading of the signoff run folders behind the long records."""
 
+import argparse
 import csv
 import re
 from pathlib import Path
@@ -11,6 +12,14 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 
 class RunError(Exception):
     pass
+
+
+def parser(name):
+    """Command-line options of a record script: the run folders and the folder of the CSV files."""
+    options = argparse.ArgumentParser(prog=f"{name}.py")
+    options.add_argument("--runs", default=str(ROOT / "build" / "records"))
+    options.add_argument("--out", default=str(ROOT / "doc" / "records"))
+    return options
 
 
 def relative(path):

@@ -3,7 +3,6 @@
 Usage: python3 records/waveforms.py [--runs FOLDER] [--out FOLDER]
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "records"), str(ROOT / "measure")]
 
-from runs import CORNERS, Failures, RunError, number, point_folder, relative, status, write_csv  # noqa: E402
+from runs import CORNERS, Failures, RunError, number, parser, point_folder, relative, status, write_csv  # noqa: E402
 from waveform import WaveformError, read_table  # noqa: E402
 
 POINTS = 400
@@ -74,10 +73,7 @@ def checked(run, failures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="waveforms.py")
-    parser.add_argument("--runs", default=str(ROOT / "build" / "records"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "records"))
-    options = parser.parse_args(argv)
+    options = parser("waveforms").parse_args(argv)
     runs, out = Path(options.runs), Path(options.out)
     failures = Failures("waveforms")
 

@@ -9,9 +9,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "model"), str(ROOT / "measure")]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "measure"), str(ROOT / "tests")]
 
 import model  # noqa: E402
+from parameter_files import variant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 IDEAL = CASES / "model_ideal.params"
@@ -30,19 +31,6 @@ def work(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     model.compile_model(folder)
     return folder
-
-
-def variant(tmp_path, base, **changes):
-    lines = []
-    for line in base.read_text().splitlines():
-        name = line.split("=")[0].strip()
-        if name in changes:
-            line = f"{name} = {changes.pop(name)!r}"
-        lines.append(line)
-    assert not changes
-    path = tmp_path / f"{base.stem}_variant.params"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def write_table(path, function, limit=1.0, points=401):

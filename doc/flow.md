@@ -15,7 +15,7 @@ rotator_hold_slack and rotator_route_violations hold.
 | flow/tracks.tcl, flow/fastroute.tcl | routing tracks and global routing layers |
 | flow/post_cts.tcl | reads the SDC again after the clock tree is built, then repairs timing |
 | flow/timing.tcl | times one corner of the routed result and counts unrouted nets and cells |
-| flow/plot.py | draws the routed layout to a PNG |
+| layout/plot.py | draws the routed layout to a PNG (`make flow-picture`) |
 | measure/flow.py | the flow bench |
 
 ## Constraints
