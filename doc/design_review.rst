@@ -257,5 +257,8 @@ faults are listed here in the same form.
        step too small on IREF, also after the retry without the largest step, and sample 28 lost its
        operating point. Samples 1 to 10, which CI runs, all finished.
      - risks a false fail in CI after any change that moves the samples
-     - none yet in the product; see doc/failures.md
-     - the mismatch record (make records-mismatch, doc/records/failures_mismatch.csv)
+     - a third attempt at ngspice's default truncation tolerance, which finished samples 13, 24 and 27;
+       sample 28's operating-point search is not mended
+     - the mismatch record (make records-mismatch: 29 of 30 samples, doc/records/failures_mismatch.csv);
+       trim driver tests test_stalled_run_names_the_stall and
+       test_default_truncation_goes_ahead_of_the_control_block

@@ -112,6 +112,10 @@ Read the same way on the nominal part, the I-alone drive gave 16.78 dB at ss_col
 complex tones of the tone bench gave 17.21 dB (both on the first cut of the Gm cell and the schematic stage),
 so the nominal cascade itself carries a small I/Q imbalance that the complex tones do not see.
 
+The long record runs 30 samples at ss_cold in the same way (doc/records/README.md). Its 29 measured
+samples give 13.78 to 20.01 dB of image rejection (mean 16.78 dB, sigma 1.51 dB), and sample 28 failed to
+simulate, because its operating-point search stalled.
+
 ### At code 16 and block figures
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
@@ -137,6 +141,27 @@ figure is an estimate, because ngspice has no periodic noise analysis: .noise of
 as a static load, plus the kT/C charge that each sharing event leaves on a history node, referred to the
 input (measure/noise.py). The crossed corners (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs
 passives, sf and fs at both ends) are in doc/crossings.md.
+
+### Rotator
+
+| Figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| Failures of the Icarus testbench and its reset test (failures) | 0 (0 on the RTL, 0 on the netlist) | 0 max | RTL and synthesised netlist | rotator |
+| Worst setup slack, slow and fast, 5% derate (setup_slack_ns) | 1.267 ns (slow) | 0 min | routed rotator | flow |
+| Worst hold slack, slow and fast, 5% derate (hold_slack_ns) | 0.105 ns (fast) | 0 min | routed rotator | flow |
+| Routing, DRC and antenna violations and unrouted nets (violations) | 0 | 0 max | routed rotator | flow |
+
+The testbench and the flow are described in doc/rotator.md and doc/flow.md.
+
+### Long records and datasheet
+
+The records too long for CI are make targets whose results are committed in doc/records with the
+commands that made them (doc/records/README.md): the response from -16 to +16 MHz and fc against every
+code at the three corners on the model with transistor points on it, linearity on the model from the Gm
+cell's transfer curve, and 30 mismatch samples at ss_cold on transistors. With the bank read per code the
+model's centre is within 0.2 to 0.9% of the transistors' at codes 0, 16 and 31 at every corner, and the
+trim range on transistors is 2.50 to 3.36 MHz. doc/datasheet.md gives every figure with its condition,
+limits, source and run, with the main curves.
 
 ### Run time
 

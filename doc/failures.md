@@ -199,3 +199,13 @@ sum, 618 fF against 625 fF at code 15, and 74 fF rather than 80 fF for bits 2 an
 alone matched within 0.05 fF. A share bench at codes 0 to 31 on the extracted stage showed the same steps.
 The trim bench now measures the bank at each of the 32 codes and the model reads it per code (cr_code0 to
 cr_code31). Code 16, where every corner trims, is bit 4 alone and did not move.
+
+## Replays stalled in the long mismatch record
+
+In the first 30-sample mismatch record at ss_cold the replays of samples 13, 24 and 27 stopped with a time
+step too small on IREF, and so did their retries without the 2 ns step limit. The log then ended with
+"incomplete or empty netlist", which the trim driver reported in place of the stall. The driver now names
+the stall, and a replay that stalls twice is run a third time with ngspice's default truncation tolerance
+(trtol 7 in place of the project's 20), on which all three finished. Sample 28 still fails, because its
+operating-point search falls back to a transient search that stalls in the clock buffer. That sample is
+outside the ten that CI runs, and it is listed in the record's failures.

@@ -26,7 +26,7 @@ The runs are the following commands, each with `--out build/records/NAME` and it
 | startup | `signoff sim signoff/native_if_filter.toml startup -j 1` |
 | settle | `signoff sim signoff/native_if_filter.toml settle --corner ss_cold -j 1` |
 
-For the figures below, the trim, tone, settle, startup and mismatch runs were started outside make with these commands, three at a time, and their status files were written from the exit codes. make ran gm_transfer and the replays and wrote their status files, and `make -o layout records` then wrote every file here.
+For the figures below, the tone, settle and startup runs were started outside make with these commands, three at a time, and their status files were written from the exit codes. make ran gm_transfer and the replays and wrote their status files. After the trim bench began to measure the bank at every code, make ran the three trim runs again (`make -o layout -j3 records-response records-code records-linearity`) and the mismatch run (`make -o layout records-mismatch MISMATCH_CORES=4`), and wrote every file here.
 
 A whole-filter run takes 5 to 7 minutes on one core, a settle point about 9 minutes, and the mismatch run holds 31 whole-filter runs. Every simulation runs on one thread with signoff's fixed seeds. `make records` runs one command at a time, and `make -j3 records` three, while the mismatch run takes MISMATCH_CORES cores of its own. While a long run is going, `make -o layout records-...` keeps the layout from being rebuilt under it.
 
@@ -135,16 +135,18 @@ linearity_sweep.csv holds every model run of the two sweeps: corner, test (one_t
 
 mismatch.csv holds the trim bench in 30 mismatch samples at ss_cold, each at the code that the model finds from the nominal block parameters, with the replay driving I alone for one window (benches/tone_i.sp). Its columns are sample, trim_code, gain_db, image_db and irr_db on transistors, model_gain_db and model_error_db (model minus transistors), status (measured, or failed with the reason) and run. mismatch_summary.csv gives min, mean, max and sigma (sample standard deviation, n - 1) of trim_code, gain_db, image_db and irr_db over the measured samples, with their number.
 
-The run (build/records/mismatch) gave figures in 26 of the 30 samples, and the four others are listed below. Every sample took code 16, since the search runs on the nominal block parameters. The run ran with `-j 3`, which leaves the samples and their seeds unchanged.
+The run (build/records/mismatch) gave figures in 29 of the 30 samples, and sample 28 is listed below. Every sample took code 16, since the search runs on the nominal block parameters. It was made with `make -o layout records-mismatch MISMATCH_CORES=4` after the trim bench had gained its per-code bank and its third replay attempt.
 
-| Statistic (26 samples) | Gain at +3 MHz | Image at -3 MHz | Image rejection |
+| Statistic (29 samples) | Gain at +3 MHz | Image at -3 MHz | Image rejection |
 |---|---|---|---|
 | min | 15.41 dB | -2.86 dB | 13.78 dB (sample 23) |
-| mean | 17.24 dB | 0.40 dB | 16.83 dB |
+| mean | 17.24 dB | 0.46 dB | 16.78 dB |
 | max | 18.65 dB | 4.52 dB | 20.01 dB |
-| sigma | 0.76 dB | 1.91 dB | 1.53 dB |
+| sigma | 0.73 dB | 1.84 dB | 1.51 dB |
 
 Every measured sample holds the specification's 12 dB of the irr_mismatch row, and samples 1 to 10, which CI runs, range from 15.10 to 20.01 dB. The same run repeated the nominal point at ss_cold with the figures of trim_ss_cold (17.28 dB of image rejection).
+
+Seven replays needed more than one attempt. Samples 1, 14, 25 and 30 stalled on iref with the 2 ns step limit and finished without it. Samples 13, 24 and 27 stalled on iref in both of those attempts (13 at 0.80 ns twice, 24 at 31.7 ns and 180.5 ns, 27 at 141.5 ns twice) and finished at ngspice's default truncation tolerance, giving 14.73, 16.54 and 17.66 dB. The first run of this record, before the third attempt existed, lost those three samples.
 
 ## Start-up and settling waveforms
 
@@ -164,9 +166,9 @@ The startup run measured t_start of 0.120, 0.100 and 0.145 us at tt, ss_cold and
 |---|---|
 | tone_code31_ss_cold | ngspice stopped at 16.5 ns with a time step too small on node iref, so the tone bench gave no figure. replay_code31_ss_cold stands in. Its first transient stalled in the same way at 0.907 us and its retry without the largest-step limit finished (stalled.log in its replay folder). |
 | replay_code31_ss_cold | run twice with the same command, first outside make and then by make, because the status file of the failed tone run was written again after the first; both finished with the same figures, and code.csv reads the second. |
-| mismatch, samples 13, 24 and 27 | the replay's transient stopped with a time step too small on node iref (sample 13 at 0.80 ns, sample 24 at 31.7 ns, sample 27 at 141.5 ns), and its retry without the largest-step limit stopped in the same way (sample 24 at 180.5 ns), so the samples have no figures. |
-| mismatch, sample 28 | the replay's operating-point search fell back to ngspice's transient search, which stopped with a time step too small on node xclk.net1, so the sample has no figures. |
-| mismatch | signoff sim exited with status 1, because irr_mismatch was not measured in those four samples. |
+| mismatch, samples 13, 24 and 27 | in the first run the replay's transient stopped with a time step too small on node iref in both attempts, so the samples had no figures. The trim bench now makes a third attempt at ngspice's default truncation tolerance, and in the second run all three finished on it. |
+| mismatch, sample 28 | in both runs the replay's operating-point search fell back to ngspice's transient search, which stopped with a time step too small on node xclk.net1, so the sample has no figures. |
+| mismatch | signoff sim exited with status 1 in both runs, because irr_mismatch was not measured in the samples that failed. |
 | all runs | a first start of the runs, four at a time, was stopped after about 3 minutes and its folders emptied, and the runs were started again three at a time. |
 
 Every stall met was at ss_cold, on the reference node iref or, in one operating-point search, inside the clock buffer.
