@@ -40,11 +40,13 @@ crossings: $(BUILD)/rotator.spice $(VENV)/ready layout
 # figures of the last whole signoff run, copied for the datasheet with the run that made them
 SIGNOFF_OUT ?= $(BUILD)/signoff
 SIGNOFF_RUN ?= signoff run of $(shell git rev-parse --short HEAD)
+SIGNOFF_LABEL ?= sign-off run
 record-values:
 	for config in native_if_filter cs_stage; do \
 		test -s $(SIGNOFF_OUT)/$$config/spec/values.csv || { echo "no $(SIGNOFF_OUT)/$$config/spec/values.csv" >&2; exit 1; }; \
 		cp $(SIGNOFF_OUT)/$$config/spec/values.csv doc/records/values_$$config.csv; done
-	printf 'configuration,run\nnative_if_filter,%s\ncs_stage,%s\n' "$(SIGNOFF_RUN)" "$(SIGNOFF_RUN)" > doc/records/signoff_runs.csv
+	printf 'configuration,label,run\nnative_if_filter,%s,%s\ncs_stage,%s,%s\n' "$(SIGNOFF_LABEL)" "$(SIGNOFF_RUN)" \
+		"$(SIGNOFF_LABEL)" "$(SIGNOFF_RUN)" > doc/records/signoff_runs.csv
 
 # datasheet and its plots, from the copied figures and the long records
 datasheet: $(VENV)/ready

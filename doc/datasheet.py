@@ -46,6 +46,13 @@ SOURCES = {
 }
 
 
+# commands that no corner bears on, whose figures signoff files under tt
+CONDITIONS = {
+    "flow": "slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 64 MHz",
+    "rotator": "logic simulation, 64 MHz",
+}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -149,7 +156,8 @@ def characteristics(config, values_path, run):
     for name, row in rows.items():
         entries = values[name]
         figures = [value for _, value in entries]
-        typical = [value for where, value in entries if where == "tt"]
+        bench = row["figure"].split(".")[0]
+        typical = [value for where, value in entries if where == "tt" and bench not in CONDITIONS]
         samples = [value for where, value in entries if " sample " in where]
         if typical:
             typical_text = figure_format(typical[0])
@@ -157,8 +165,8 @@ def characteristics(config, values_path, run):
             typical_text = f"{figure_format(statistics.mean(samples))} (mean)"
         else:
             typical_text = ""
-        line = [row["about"], condition(entries), figure_format(min(figures)), typical_text,
-                figure_format(max(figures)), row.get("unit", ""), limit_text(row), source(row), run]
+        line = [row["about"], CONDITIONS.get(bench, condition(entries)), figure_format(min(figures)), typical_text,
+                figure_format(max(figures)), row.get("unit", ""), limit_text(row), source(row), f"{bench} bench, {run}"]
         table["specification" if row["locked"] else "own"].append(line)
     return table
 
@@ -341,7 +349,8 @@ def save(figure, path):
 
 def read_runs(records):
     path = records / "signoff_runs.csv"
-    return {line["configuration"]: line["run"] for line in read_csv(path, ["configuration", "run"])}
+    return {line["configuration"]: (line["label"], line["run"])
+            for line in read_csv(path, ["configuration", "label", "run"])}
 
 
 def read_flow(values):
@@ -440,7 +449,7 @@ def document(tables, runs, response, code, linearity, mismatch, flow):
         "![cs_stage](cs_stage_layout.png) ![rotator](rotator_layout.png)",
         "cs_stage (113.8 x 227.2 um, layout/cs_stage.tcl) and the routed rotator (95 x 95 um, flow/).",
         "## Runs",
-        markdown_table(["Configuration", "Run"], [[name, run] for name, run in runs.items()]),
+        markdown_table(["Run", "Configuration", "Made by"], [[label, name, run] for name, (label, run) in runs.items()]),
         "The long records and the commands that made them are listed in doc/records/README.md.",
     ]
     return "\n\n".join(parts) + "\n"
@@ -455,7 +464,7 @@ def main(argv=None):
     try:
         runs = read_runs(records)
         values = load_values(records / "values_native_if_filter.csv")
-        tables = {config: characteristics(config, records / f"values_{config}.csv", runs[config])
+        tables = {config: characteristics(config, records / f"values_{config}.csv", runs[config][0])
                   for config in CONFIGS}
         text = document(tables, runs, response_plot(records, out), code_plot(records, out), linearity_table(records),
                         mismatch_plot(records, values, out), read_flow(values))

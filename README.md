@@ -71,9 +71,9 @@ stalled_free_step.log).
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of both configurations on a clean clone, as CI
-makes it (`.ci/run`, build/signoff/native_if_filter/spec/values.csv, and the trim bench's command.log at
-each corner and sample). In every whole-filter run (trim, tone, settle) both stages simulate the extracted
+Every figure below comes from the release run, `signoff run --release` of both configurations on a clean
+clone (spec/values.csv, copied to doc/records/values_native_if_filter.csv and values_cs_stage.csv, and the
+trim bench's command.log at each corner and sample), unless it names a long record. In every whole-filter run (trim, tone, settle) both stages simulate the extracted
 cs_stage and the other blocks are schematic, with junction areas and estimated wire loads. The block
 benches run their blocks on the schematic, and those that load a block with a stage (share, noise, cmfb,
 gap, headroom, enable) load it with the extracted stage. Model figures come from the real-number model with the parameters that the same
@@ -165,13 +165,12 @@ limits, source and run, with the main curves.
 
 ### Run time
 
-The whole `.ci/run` took 13.4 minutes on 8 cores on a clean clone, of which the whole-filter sign-off
-run is about 12.5 minutes (three trim runs with 195-clock replays, ten 96-clock mismatch replays, three tone
-runs and two settle runs). In that run the tt tone bench took 1.43 CPU seconds per clock and the tt trim
-replay 1.45. Measured alone on one trim replay at tt while other simulations shared the machine, the
-cascade took 1.55 CPU seconds per clock with the schematic stage and 1.81 with the extracted stage (an
-earlier cut of the Gm cell, `signoff sim ... trim --corner tt`). The extracted stage has 214 MIM
-instances, 58 of them dummies.
+`signoff run --release` of both configurations took 12.4 minutes on 8 cores on a clean clone of the
+design as released (725 s for signoff/native_if_filter.toml and 17 s for signoff/cs_stage.toml), against
+the aim of 30 minutes. The whole-filter run holds three trim runs with 195-clock replays, ten 96-clock
+mismatch replays, three tone runs, two settle runs, the rotator's Icarus bench (about 2 s) and its stock
+flow with timing (about 1 minute on 3 cores). In that run the tt tone bench took 1.46 CPU seconds per clock
+and the tt trim replay 1.42. The extracted stage has 214 MIM instances, 58 of them dummies.
 
 ## Layout
 
@@ -228,7 +227,16 @@ models) holds every row of the whole filter, with the block benches and the proj
 included from signoff/blocks.inc, and simulates the extracted cs_stage, and signoff/cs_stage.toml
 (kind analog) runs KLayout's DRC, netgen's LVS and Magic's extraction of the drawn stage with one row on it.
 Only a run that ends in SIGNOFF PASS is signed off. What is not met or not built yet is listed, each with
-its reason, in signoff/pending, which CI prints.
+its reason, in signoff/pending, which CI prints. The list is empty: every row of the specification and
+every own row is met.
+
+The release check, `signoff run --release` on each configuration on a clean clone of the design as
+released, ended with these last lines:
+
+```
+SIGNOFF PASS native_if_filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS cs_stage: 6 passed; not applicable: lef, rebuilt, goals
+```
 
 Four planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
 the same whole run):

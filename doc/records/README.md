@@ -30,6 +30,14 @@ For the figures below, the tone, settle and startup runs were started outside ma
 
 A whole-filter run takes 5 to 7 minutes on one core, a settle point about 9 minutes, and the mismatch run holds 31 whole-filter runs. Every simulation runs on one thread with signoff's fixed seeds. `make records` runs one command at a time, and `make -j3 records` three, while the mismatch run takes MISMATCH_CORES cores of its own. While a long run is going, `make -o layout records-...` keeps the layout from being rebuilt under it.
 
+## Sign-off figures
+
+values_native_if_filter.csv and values_cs_stage.csv are copies of spec/values.csv of a whole `signoff run`
+of each configuration, and signoff_runs.csv names that run. `make record-values SIGNOFF_OUT=FOLDER
+SIGNOFF_LABEL=LABEL SIGNOFF_RUN=TEXT` copies them from FOLDER (build/signoff by default), and doc/datasheet.py
+reads them with the records. The copies here are from the release run on a clean clone named in
+signoff_runs.csv.
+
 ## Sources of the figures
 
 | Source | Meaning |
