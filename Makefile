@@ -29,8 +29,8 @@ layout:
 		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cs_stage.tcl < /dev/null
 	test -s $(BUILD)/layout/cs_stage.gds
 
+# outlines and fill layers stay out of the picture
 layout-picture: layout
-	# outlines and fill layers stay out of the picture
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/cs_stage.gds doc/cs_stage_layout.png 560x1000 189/4 189/0 235/4
 
 # crossed corners, run once outside CI; figures in build/signoff/crossings/spec/table.md
@@ -48,8 +48,8 @@ record-values:
 	printf 'configuration,label,run\nnative_if_filter,%s,%s\ncs_stage,%s,%s\n' "$(SIGNOFF_LABEL)" "$(SIGNOFF_RUN)" \
 		"$(SIGNOFF_LABEL)" "$(SIGNOFF_RUN)" > doc/records/signoff_runs.csv
 
-# datasheet and its plots, from the copied figures and the long records
-datasheet: $(VENV)/ready
+# datasheet and its plots, from the copied figures and the long records, with the core's layout
+datasheet: $(VENV)/ready layout-picture
 	$(PYTHON) doc/datasheet.py --records doc/records --out doc
 
 measure-tests: $(VENV)/ready

@@ -170,7 +170,8 @@ design as released (725 s for signoff/native_if_filter.toml and 17 s for signoff
 the aim of 30 minutes. The whole-filter run holds three trim runs with 195-clock replays, ten 96-clock
 mismatch replays, three tone runs, two settle runs, the rotator's Icarus bench (about 2 s) and its stock
 flow with timing (about 1 minute on 3 cores). In that run the tt tone bench took 1.46 CPU seconds per clock
-and the tt trim replay 1.42. The extracted stage has 214 MIM instances, 58 of them dummies.
+and the tt trim replay 1.42. The whole `.ci/run` (packages, the build, 188 tests and both sign-off runs)
+took 16.6 minutes on 8 cores on a clean clone with an empty HOME. The extracted stage has 214 MIM instances, 58 of them dummies.
 
 ## Layout
 

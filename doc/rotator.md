@@ -71,8 +71,9 @@ rotator_bench.
 
 The last run of `signoff sim signoff/native_if_filter.toml rotator --corner tt --out build/sim_rotator`
 took 1.6 s of wall time and met the row. The fault's figures are from the same command in a copy of the
-project with the patch applied. The fault was not run through `signoff run --only faults`, which runs
-every planted fault of the configuration.
+project with the patch applied. In the release run (`signoff run --release` of
+signoff/native_if_filter.toml on a clean clone) signoff applied the patch itself and reported the fault
+caught by rotator_bench with 542 failures.
 
 | RTL | Checks on each run | rtl_failures | netlist_failures | failures | Row rotator_bench |
 |---|---|---|---|---|---|
