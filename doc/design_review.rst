@@ -68,8 +68,8 @@ the later part that will.
      - Twenty-one 9 us whole-circuit transients may exceed the CI limit.
      - costs time
      - tone runs start from an operating point with EN high; settling has its own bench
-     - tone bench figure cpu_s_per_clock (about 2.0 s at tt, recorded in the README, above the planned
-       budget); the timed whole run in CI
+     - tone bench figure cpu_s_per_clock (1.46 s at tt in the release run, recorded in the README); the
+       timed release run of both configurations (12.4 minutes on 8 cores on a clean clone)
    * - 9
      - The charge-loss budget leaves out the gap and the next Gm's coupling network.
      - costs margin
@@ -127,7 +127,9 @@ Review of the revised plan
      - CH1 and CH2 apart in the model, each from its real load: the stage's own capacitance with every
        phase off, the next Gm's input admittance, and the balance and SAR caps, all at the corner
        (benches/trim_blocks.sp)
-     - row model_centre (trim bench model_fc_error_pct within 1% at every corner)
+     - row model_centre (trim bench model_fc_error_pct within 1% at every corner); the record of fc
+       against code, where the model's centre is within 0.2 to 0.9% of the transistors' at codes 0, 16
+       and 31 at every corner once the bank is read per code (R1 below)
    * - 12
      - Mismatch samples characterised and replayed as different parts, at a code other than the
        corner's, and read with a -3 MHz tone alone, which hides the I/Q mirror.
@@ -135,13 +137,15 @@ Review of the revised plan
      - in a sample the block decks run on the kit's nominal sections, so the code is the corner's; the
        replay alone runs on the sample's header and drives I alone, so +3 and -3 MHz share one window
      - trim_code printed by every sample; tests test_nominal_header_drops_every_mismatch_section,
-       test_i_alone_read_matches_the_complex_tones and test_i_alone_read_sees_a_q_gain_error
+       test_i_alone_read_matches_the_complex_tones and test_i_alone_read_sees_a_q_gain_error; the
+       30-sample record at ss_cold (make records-mismatch), every measured sample at code 16
    * - 13
      - Thirteen trim runs and the settle runs push the whole sign-off run past 30 minutes.
      - costs time
      - mismatch replays of 96 clocks, settle with EN at 0.2 us, trim decks one after another inside one
        command, dummy units with both plates on VSS
-     - the timed whole `signoff run` on a clean clone, recorded in the README
+     - the timed release run of both configurations on a clean clone, 12.4 minutes on 8 cores, recorded
+       in the README
 
 Review of the first landing
 ---------------------------

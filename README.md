@@ -71,27 +71,28 @@ stalled_free_step.log).
 
 ## Results
 
-Every figure below comes from the release run, `signoff run --release` of both configurations on a clean
-clone (spec/values.csv, copied to doc/records/values_native_if_filter.csv and values_cs_stage.csv, and the
-trim bench's command.log at each corner and sample), unless it names a long record. In every whole-filter run (trim, tone, settle) both stages simulate the extracted
-cs_stage and the other blocks are schematic, with junction areas and estimated wire loads. The block
-benches run their blocks on the schematic, and those that load a block with a stage (share, noise, cmfb,
-gap, headroom, enable) load it with the extracted stage. Model figures come from the real-number model with the parameters that the same
-trim run measured.
+Every figure below comes from the release run, `signoff run --release` of both configurations on a
+clean clone (spec/values.csv, copied to doc/records/values_native_if_filter.csv and values_cs_stage.csv,
+and the trim bench's command.log at each corner and sample), unless it names a long record. The Run
+column names the bench of that run. In every whole-filter run (trim, tone, settle) both stages simulate
+the extracted cs_stage and the other blocks are schematic, with junction areas and estimated wire loads.
+The block benches run their blocks on the schematic, and those that load a block with a stage (share,
+noise, cmfb, gap, headroom, enable) load it with the extracted stage. Model figures come from the
+real-number model with the parameters that the same trim run measured.
 
 ### After trim
 
-| Figure | tt | ss_cold | ff_hot | Limit | Source |
-|---|---|---|---|---|---|
-| Trim code found on the model | 16 | 16 | 16 | | model |
-| Gain at +3 MHz (gain_db) | 20.85 dB | 16.64 dB | 24.28 dB | 14 dB min | extracted core |
-| Image rejection (irr_db) | 16.92 dB | 17.28 dB | 16.53 dB | 14 dB min, 16 dB stretch at tt | extracted core |
-| Centre (fc_mhz) | 2.976 MHz | 2.987 MHz | 2.965 MHz | | extracted core |
-| Centre error (fc_error_pct) | -0.79% | -0.42% | -1.18% | within 3% | extracted core |
-| Model gain at +3 MHz (model_gain_db) | 20.80 dB | 16.59 dB | 24.22 dB | | model |
-| Model minus transistors (model_error_db) | -0.05 dB | -0.06 dB | -0.05 dB | within 1 dB | model, extracted core |
-| Model centre (model_fc_mhz) | 2.992 MHz | 2.996 MHz | 2.988 MHz | | model |
-| Model centre against transistors (model_fc_error_pct) | +0.51% | +0.28% | +0.79% | within 1% (own row) | model, extracted core |
+| Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Trim code found on the model | 16 | 16 | 16 | | model | trim |
+| Gain at +3 MHz (gain_db) | 20.85 dB | 16.64 dB | 24.28 dB | 14 dB min | extracted core | trim |
+| Image rejection (irr_db) | 16.91 dB | 17.28 dB | 16.53 dB | 14 dB min, 16 dB stretch at tt | extracted core | trim |
+| Centre (fc_mhz) | 2.976 MHz | 2.987 MHz | 2.965 MHz | | extracted core | trim |
+| Centre error (fc_error_pct) | -0.79% | -0.42% | -1.18% | within 3% | extracted core | trim |
+| Model gain at +3 MHz (model_gain_db) | 20.80 dB | 16.59 dB | 24.22 dB | | model | trim |
+| Model minus transistors (model_error_db) | -0.05 dB | -0.06 dB | -0.05 dB | within 1 dB | model, extracted core | trim |
+| Model centre (model_fc_mhz) | 2.992 MHz | 2.996 MHz | 2.988 MHz | | model | trim |
+| Model centre against transistors (model_fc_error_pct) | +0.51% | +0.28% | +0.79% | within 1% (own row) | model, extracted core | trim |
 
 The model's search lands on code 16 at every corner, because the drawn stage centres within 1.2% of
 3 MHz at code 16 and a code step moves fc by about 0.9%. The transistors read 0.3 to 0.8% below the model's
@@ -103,10 +104,10 @@ Ten fixed-seed samples at ss_cold, each at the corner's code (16, printed by eve
 alone. The replay of sample 1 stopped once on a time step too small and ran to the end without the
 largest step:
 
-| Figure | Least | Greatest | Limit | Source |
-|---|---|---|---|---|
-| Image rejection (irr_db) | 15.10 dB | 20.01 dB | 12 dB min in every sample | extracted core |
-| Gain at +3 MHz (gain_db) | 15.41 dB | 18.43 dB | | extracted core |
+| Figure | Least | Greatest | Limit | Source | Run |
+|---|---|---|---|---|---|
+| Image rejection (irr_db) | 15.10 dB | 20.01 dB | 12 dB min in every sample | extracted core | trim, ten samples |
+| Gain at +3 MHz (gain_db) | 15.41 dB | 18.43 dB | | extracted core | trim, ten samples |
 
 Read the same way on the nominal part, the I-alone drive gave 16.78 dB at ss_cold and code 16 where the
 complex tones of the tone bench gave 17.21 dB (both on the first cut of the Gm cell and the schematic stage),
@@ -146,7 +147,7 @@ passives, sf and fs at both ends) are in doc/crossings.md.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Failures of the Icarus testbench and its reset test (failures) | 0 (0 on the RTL, 0 on the netlist) | 0 max | RTL and synthesised netlist | rotator |
+| Failures of the Icarus testbench and its reset test (failures) | 0 (0 on the RTL, 0 on the netlist) | 0 max | RTL and synthesised netlist (logic) | rotator |
 | Worst setup slack, slow and fast, 5% derate (setup_slack_ns) | 1.267 ns (slow) | 0 min | routed rotator | flow |
 | Worst hold slack, slow and fast, 5% derate (hold_slack_ns) | 0.105 ns (fast) | 0 min | routed rotator | flow |
 | Routing, DRC and antenna violations and unrouted nets (violations) | 0 | 0 max | routed rotator | flow |

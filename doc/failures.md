@@ -209,3 +209,33 @@ the stall, and a replay that stalls twice is run a third time with ngspice's def
 (trtol 7 in place of the project's 20), on which all three finished. Sample 28 still fails, because its
 operating-point search falls back to a transient search that stalls in the clock buffer. That sample is
 outside the ten that CI runs, and it is listed in the record's failures.
+
+## Stock power grid on a small rotator core
+
+The first flow run of the rotator stopped in the power grid (PDN-0185), because the stock grid's pair of
+TopMetal1 straps needs a core at least 54 um wide. The die is fixed at 95 x 95 um with a 60 um core.
+
+## Output drivers removed by placement
+
+Timing-driven global placement starts with remove_buffers, which took out the four sg13g2_buf_2 drivers
+of S1 to S4 that the transistor netlist keeps. GPL_TIMING_DRIVEN is 0, only the inputs get port buffers,
+and the timing script fails if any of drive1 to drive4 is no longer an sg13g2_buf_2.
+
+## Gm transfer curve out of reach of a DC sweep
+
+The Gm cell's inputs are AC-coupled, so a DC sweep never reaches its gates. A long triangle sweep moved
+the slope at zero from 128.7 to 141.9 uS at tt, because the gate bias drifts after a large swing. The
+gm_transfer bench ramps from the operating point to each end in runs of their own at two rates, and the
+record takes the rate to zero, which removes the displacement current.
+
+## Loop counter lost between analyses in ngspice
+
+The first per-code loop of the trim bench's deck kept its counter in a vector, which each `ac` left behind
+in the previous plot, so the loop stopped with "no such variable". The counter is now a control variable
+(`set`), and the next value is taken before each analysis.
+
+## String array in a conditional in Icarus
+
+A conditional expression that chose between an element of a string array and a formatted string stopped
+the model at run time (get_word not implemented for vvp_darray_string). The parameter names are now picked
+with an if and an else.
