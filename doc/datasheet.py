@@ -185,7 +185,22 @@ def by_corner(rows, path):
         if row["corner"] not in CORNERS:
             raise DatasheetError(f"{path}: unknown corner {row['corner']!r}")
         grouped.setdefault(row["corner"], []).append(row)
+    missing = [corner for corner in CORNERS if corner not in grouped]
+    if missing:
+        raise DatasheetError(f"{path}: no rows at {', '.join(missing)}")
     return grouped
+
+
+def finish(figure, axes, xlabel, ylabel, path, where="best"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc=where)
+    save(figure, path)
+
+
+def limit(row_name, bound):
+    return load_rows("native_if_filter")[row_name][bound]
 
 
 def response_plot(records, out):
@@ -194,9 +209,7 @@ def response_plot(records, out):
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
     summary = []
     for corner in CORNERS:
-        rows = grouped.get(corner)
-        if not rows:
-            raise DatasheetError(f"{path}: no rows at {corner}")
+        rows = grouped[corner]
         model = [row for row in rows if row["source"] == "model"]
         points = [row for row in rows if row["source"] == "transistors"]
         if not model or not points:
@@ -216,12 +229,8 @@ def response_plot(records, out):
                         f"{gains[3.0] - gains[-3.0]:.2f} / {measured[3.0] - measured[-3.0]:.2f}",
                         f"{min(gains.values()):.2f}"])
     axes.plot([], [], "o", color="grey", markerfacecolor="none", label="transistors (trim bench replay)")
-    axes.set_xlabel("input frequency (MHz)")
-    axes.set_ylabel("gain (dB)")
     axes.set_xlim(-16, 16)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, out / "datasheet_response.png")
+    finish(figure, axes, "input frequency (MHz)", "gain (dB)", out / "datasheet_response.png")
     return summary
 
 
@@ -231,8 +240,8 @@ def code_plot(records, out):
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
     summary = []
     for corner in CORNERS:
-        rows = grouped.get(corner)
-        if not rows or len(rows) != 32:
+        rows = grouped[corner]
+        if len(rows) != 32:
             raise DatasheetError(f"{path}: {corner} does not hold the 32 codes")
         codes = numbers(rows, "code", path)
         model = numbers(rows, "model_fc_mhz", path)
@@ -247,14 +256,12 @@ def code_plot(records, out):
         summary.append([corner, f"{model[0]:.3f}", f"{model[-1]:.3f}", f"{min(steps):.2f} to {max(steps):.2f}",
                         trimmed[0],
                         ", ".join(f"{row['code']}: {number(row['transistor_fc_mhz'], path):.3f}" for row in measured)])
+    low, high = limit("fc_error", "min"), limit("fc_error", "max")
     axes.axhline(3.0, color="grey", linewidth=0.8)
-    axes.axhspan(2.91, 3.09, color="grey", alpha=0.12, label="3 MHz within 3%")
+    axes.axhspan(3.0 * (1 + low / 100), 3.0 * (1 + high / 100), color="grey", alpha=0.12,
+                 label=f"3 MHz {low:+g}% to {high:+g}%")
     axes.plot([], [], "o", color="grey", markerfacecolor="none", label="transistors (tone replays)")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("centre frequency (MHz)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, out / "datasheet_fc_code.png")
+    finish(figure, axes, "trim code", "centre frequency (MHz)", out / "datasheet_fc_code.png")
     return summary
 
 
@@ -285,13 +292,11 @@ def mismatch_plot(records, values, out):
         axes.axvline(int(sample), color="grey", linewidth=0.8, linestyle=":")
     if failed:
         axes.plot([], [], ":", color="grey", label="failed to simulate")
-    axes.axhline(12, color="tab:red", linewidth=1, label="limit 12 dB")
-    axes.set_xlabel("mismatch sample at ss_cold")
-    axes.set_ylabel("image rejection (dB)")
-    axes.set_ylim(10, 22)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
-    save(figure, out / "datasheet_mismatch.png")
+    floor = limit("irr_mismatch", "min")
+    axes.axhline(floor, color="tab:red", linewidth=1, label=f"limit {floor:g} dB")
+    axes.set_ylim(floor - 2, floor + 10)
+    finish(figure, axes, "mismatch sample at ss_cold", "image rejection (dB)", out / "datasheet_mismatch.png",
+           "lower right")
     label = f"{len(long_run)} of {len(rows)} (long record)"
     if failed:
         label += f", samples {', '.join(failed)} failed to simulate"
@@ -311,9 +316,7 @@ def waveform_plot(records, out):
     figure, (left, middle, right) = plt.subplots(1, 3, figsize=(9.6, 3.2))
     for corner in CORNERS:
         for axes, grouped, path in ((left, enable, enable_path), (middle, ramp, ramp_path)):
-            rows = grouped.get(corner)
-            if not rows:
-                raise DatasheetError(f"{path}: no rows at {corner}")
+            rows = grouped[corner]
             axes.plot(numbers(rows, "time_us", path), numbers(rows, "imirror_ua", path), color=COLOURS[corner],
                       label=corner)
     left.set_title("bias after EN rises", fontsize=9)
@@ -427,7 +430,7 @@ def document(tables, runs, response, code, linearity, mismatch, flow):
         "![mismatch](datasheet_mismatch.png)",
         "Image rejection at ss_cold in fixed-seed mismatch samples at the corner's trim code, replayed with I "
         "alone for one window (doc/records/mismatch.csv and the sign-off run, whose ten samples are the first "
-        "ten of the record). The specification's limit is 12 dB in every sample.",
+        f"ten of the record). The specification's limit is {limit('irr_mismatch', 'min'):g} dB in every sample.",
         markdown_table(["Samples", "Min (dB)", "Mean (dB)", "Sigma (dB)", "Max (dB)"], mismatch),
         "## Start-up and common-mode settling",
         "![start-up](datasheet_startup.png)",

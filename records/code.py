@@ -10,7 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "records"), str(ROOT / "model"), str(ROOT / "measure")]
 
 import model  # noqa: E402
-from runs import CORNERS, Failures, RunError, figures, number, parser, point_folder, relative, require, status, write_csv  # noqa: E402
+from runs import (  # noqa: E402
+    CORNERS, Failures, RunError, checked, figures, number, parser, point_folder, relative, require,
+    trim_point, write_csv)
 
 COLUMNS = ["corner", "code", "model_fc_mhz", "model_gain_db", "transistor_fc_mhz", "transistor_gain_db",
            "transistor_irr_db", "model_fc_error_pct", "trim_code", "transistor_bench", "run"]
@@ -19,10 +21,9 @@ TONE_FIGURES = ["fc_mhz", "gain_db", "irr_db"]
 
 def transistor_point(run, bench, point, log, failures):
     """fc, gain and rejection of one transistor run, or None when it failed."""
+    if not checked(run, failures):
+        return None
     try:
-        code = status(run)
-        if code != 0:
-            failures.add(run, f"signoff sim exited with status {code}; figures are read where they exist")
         folder = point_folder(run, bench, point)
         return dict(zip(TONE_FIGURES, require(figures(folder / log), TONE_FIGURES, relative(folder / log))))
     except RunError as error:
@@ -39,12 +40,10 @@ def main(argv=None):
     for corner in CORNERS:
         trim_run = runs / f"trim_{corner}"
         try:
-            folder = point_folder(trim_run, "trim", corner)
-            (trim_code,) = require(figures(folder / "command.log"), ["trim_code"], relative(folder / "command.log"))
+            folder, trim_code = trim_point(trim_run, corner)
         except RunError as error:
             failures.add(trim_run, error)
             continue
-        trim_code = int(trim_code)
 
         # transistor runs: the trim replay, and the tone bench at the end codes
         measured = {trim_code: ("trim", trim_run, transistor_point(trim_run, "trim", corner, "command.log", failures))}

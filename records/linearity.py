@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "records"), str(ROOT / "model"), str(ROOT / "measure")]
 
 import model  # noqa: E402
-from runs import CORNERS, Failures, RunError, figures, number, parser, point_folder, relative, require, status, write_csv  # noqa: E402
+from runs import (  # noqa: E402
+    CORNERS, Failures, RunError, checked, figures, number, parser, point_folder, relative, require,
+    trim_point, write_csv)
 from waveform import WaveformError, read_table  # noqa: E402
 
 DECK = ROOT / "benches" / "gm_transfer.sp"
@@ -170,9 +172,7 @@ def corner_record(corner, runs, out_rows, failures):
     gm_run, trim_run = runs / "gm_transfer", runs / f"trim_{corner}"
     folder = point_folder(gm_run, "gm_transfer", corner)
     gm_ac, _ = require(figures(folder / "run.log"), ["gm_ac", "vcm_history"], relative(folder / "run.log"))
-    trim_folder = point_folder(trim_run, "trim", corner)
-    (code,) = require(figures(trim_folder / "command.log"), ["trim_code"], relative(trim_folder / "command.log"))
-    code = int(code)
+    trim_folder, code = trim_point(trim_run, corner)
     params = trim_folder / "model.params"
     (gm1,) = require(figures(params), ["gm1"], relative(params))
 
@@ -229,12 +229,7 @@ def main(argv=None):
     failures = Failures("linearity")
     rows = {"summary": [], "sweep": [], "transfer": []}
 
-    try:
-        code = status(runs / "gm_transfer")
-        if code != 0:
-            failures.add(runs / "gm_transfer", f"signoff sim exited with status {code}; figures are read where they exist")
-    except RunError as error:
-        failures.add(runs / "gm_transfer", error)
+    checked(runs / "gm_transfer", failures)
     for corner in CORNERS:
         try:
             corner_record(corner, runs, rows, failures)

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "records")]
 
-from runs import Failures, RunError, figures, number, parser, relative, require, status, write_csv  # noqa: E402
+from runs import Failures, RunError, checked, figures, number, parser, relative, require, write_csv  # noqa: E402
 
 CORNER = "ss_cold"
 STALL = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"(\S+)\"")
@@ -44,12 +44,7 @@ def main(argv=None):
     run = Path(options.runs) / "mismatch"
     failures = Failures("mismatch")
 
-    try:
-        code = status(run)
-        if code != 0:
-            failures.add(run, f"signoff sim exited with status {code}; samples are read where they exist")
-    except RunError as error:
-        failures.add(run, error)
+    checked(run, failures, "samples")
 
     rows, measured = [], []
     for sample in range(1, options.samples + 1):

@@ -13,7 +13,7 @@ sys.path[:0] = [str(ROOT / "records"), str(ROOT / "model"), str(ROOT / "measure"
 
 import model  # noqa: E402
 import tone  # noqa: E402
-from runs import CORNERS, Failures, RunError, figures, number, parser, point_folder, relative, require, status, write_csv  # noqa: E402
+from runs import CORNERS, Failures, RunError, checked, number, parser, relative, trim_point, write_csv  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 # 0.25 MHz grid, so a 256-clock window holds whole periods of every tone
@@ -39,12 +39,10 @@ def main(argv=None):
 
     for corner in CORNERS:
         run = runs / f"trim_{corner}"
+        if not checked(run, failures):
+            continue
         try:
-            if status(run) != 0:
-                failures.add(run, f"signoff sim exited with status {status(run)}; figures are read where they exist")
-            folder = point_folder(run, "trim", corner)
-            (code,) = require(figures(folder / "command.log"), ["trim_code"], relative(folder / "command.log"))
-            code = int(code)
+            folder, code = trim_point(run, corner)
             sweep = model.run_model(folder / "model.params", runs / "model", code=code, tones=GRID, window=WINDOW,
                                     settle=SETTLE)
         except (RunError, model.ModelError) as error:

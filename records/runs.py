@@ -59,6 +59,25 @@ def status(run):
     return int(text)
 
 
+def checked(run, failures, what="figures"):
+    """Whether a run was made; one that signoff ended with a failure is recorded and still read."""
+    try:
+        code = status(run)
+    except RunError as error:
+        failures.add(run, error)
+        return False
+    if code != 0:
+        failures.add(run, f"signoff sim exited with status {code}; {what} are read where they exist")
+    return True
+
+
+def trim_point(run, corner):
+    """The folder of a trim run at its corner, and the code that its search found."""
+    folder = point_folder(run, "trim", corner)
+    (code,) = require(figures(folder / "command.log"), ["trim_code"], relative(folder / "command.log"))
+    return folder, int(code)
+
+
 def point_folder(run, bench, point):
     """The folder of one point of a bench in a run, e.g. spec/trim/tt or spec/settle/ss_cold_temp=-40."""
     folder = Path(run) / "spec" / bench / point

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "records"), str(ROOT / "measure")]
 
-from runs import CORNERS, Failures, RunError, number, parser, point_folder, relative, status, write_csv  # noqa: E402
+from runs import CORNERS, Failures, RunError, checked, number, parser, point_folder, write_csv  # noqa: E402
 from waveform import WaveformError, read_table  # noqa: E402
 
 POINTS = 400
@@ -61,17 +61,6 @@ def record(out, name, keys, spec, sources, failures):
     write_csv(out / name, keys + ["time_us"] + [column[0] for column in columns], rows)
 
 
-def checked(run, failures):
-    try:
-        code = status(run)
-        if code != 0:
-            failures.add(run, f"signoff sim exited with status {code}; tables are read where they exist")
-        return True
-    except RunError as error:
-        failures.add(run, error)
-        return False
-
-
 def main(argv=None):
     options = parser("waveforms").parse_args(argv)
     runs, out = Path(options.runs), Path(options.out)
@@ -79,7 +68,7 @@ def main(argv=None):
 
     startup, settle = runs / "startup", runs / "settle"
     enable_sources, ramp_sources, settle_sources = [], [], []
-    if checked(startup, failures):
+    if checked(startup, failures, "tables"):
         for corner in CORNERS:
             try:
                 folder = point_folder(startup, "startup", corner)
@@ -88,7 +77,7 @@ def main(argv=None):
                 continue
             enable_sources.append(({"corner": corner}, folder / "startup_enable.dat", startup))
             ramp_sources.append(({"corner": corner}, folder / "startup_ramp.dat", startup))
-    if checked(settle, failures):
+    if checked(settle, failures, "tables"):
         for temperature in SETTLE_TEMPERATURES:
             try:
                 folder = point_folder(settle, "settle", f"ss_cold_temp_{temperature}")

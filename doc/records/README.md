@@ -44,7 +44,7 @@ signoff_runs.csv.
 |---|---|
 | transistors | `signoff sim` of signoff/native_if_filter.toml. Both stages are the extraction of the drawn cs_stage (build/layout/cs_stage.gds), the rotator is the synthesised netlist and the other cells are schematics, so signoff's own tables label these runs "schematic". |
 | model | the real-number model (Real-number model, section Running), run on model.params of the corner's trim run at the code that the run found |
-| transistor Gm transfer | the gm_transfer bench of records/records.toml on the schematics of bias and gm_cell, at the specification's three corners, whose definitions that file copies |
+| transistor Gm transfer | the gm_transfer bench of records/records.toml on the schematics of bias and gm_cell, at the specification's three corners. records/records.toml includes signoff/native_if_filter.toml and adds the gm_transfer and replay benches |
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 85 C). The trim search found code 16 at every corner.
 
