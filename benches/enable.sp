@@ -14,7 +14,7 @@ cref refd vsup 2p
 * enable through a kit buffer, which also holds phase 1
 xen en en_src vsup 0 sg13g2_buf_1
 
-xbias vsup 0 en iref vbn vbc vcm bias
+xbias vsup 0 en iref vbn vbc vcm settle settleb bias
 cwvbn vbn 0 50f
 cwvbc vbc 0 50f
 cwvcm vcm 0 50f
@@ -24,13 +24,13 @@ rinp insrc inp 1k
 rinn insrc inn 1k
 
 * stage 1, trim code 16
-xgm_i1 vsup 0 en inp inn ip1 in1 vbn vbc vcm gm_cell
-xgm_q1 vsup 0 en insrc insrc qp1 qn1 vbn vbc vcm gm_cell
+xgm_i1 vsup 0 en settle settleb inp inn ip1 in1 vbn vbc vcm gm_cell
+xgm_q1 vsup 0 en settle settleb insrc insrc qp1 qn1 vbn vbc vcm gm_cell
 xstage1 0 ip1 qp1 in1 qn1 en 0 0 0 0 0 0 0 vsup cs_stage
 
 * stage 2 with its balance caps and the SAR load
-xgm_i2 vsup 0 en ip1 in1 ip2 in2 vbn vbc vcm gm_cell
-xgm_q2 vsup 0 en qp1 qn1 qp2 qn2 vbn vbc vcm gm_cell
+xgm_i2 vsup 0 en settle settleb ip1 in1 ip2 in2 vbn vbc vcm gm_cell
+xgm_q2 vsup 0 en settle settleb qp1 qn1 qp2 qn2 vbn vbc vcm gm_cell
 xstage2 0 ip2 qp2 in2 qn2 en 0 0 0 0 0 0 0 vsup cs_stage
 xbalance_ip ip2 0 cap_cmim w=17.5u l=17.5u
 xbalance_qp qp2 0 cap_cmim w=17.5u l=17.5u
@@ -69,7 +69,7 @@ xreenable vsup2 en_src2 insrc2 chain
 
 .control
 set num_threads=1
-save vsup0 vsup1 xreenable.en xramp.xgm_i1.xcore.settle xreenable.xgm_i1.xcore.settle
+save vsup0 vsup1 xreenable.en xramp.settle xreenable.settle
 foreach case run ramp reenable
   save x{$case}.vcm x{$case}.ip1 x{$case}.in1 x{$case}.qp1 x{$case}.qn1
   save x{$case}.ip2 x{$case}.in2 x{$case}.qp2 x{$case}.qn2
@@ -164,7 +164,7 @@ foreach case ramp reenable
   echo "t_gate_{$case}_us = $&value"
 
   * bypass pulse of one cell after the start
-  let falling = (time lt start) or (v(x{$case}.xgm_i1.xcore.settle) gt level)
+  let falling = (time lt start) or (v(x{$case}.settle) gt level)
   let pulse_{$case}_us = 1e6 * (vecmin(time + 1 * falling) - start)
   let value = pulse_{$case}_us
   echo "pulse_{$case}_us = $&value"

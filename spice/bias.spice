@@ -1,4 +1,4 @@
-.subckt bias VDD VSS EN IREF VBN VBC VCM
+.subckt bias VDD VSS EN IREF VBN VBC VCM SETTLE SETTLEB
 
 * enable buffers
 xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -47,5 +47,16 @@ xmx top enh track VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrt track VCM VSS rppd w=0.5u l=2608u
 xrg VCM VSS VSS rppd w=0.5u l=364u
 xcv VCM VSS cap_cmim w=26u l=26u
+
+* settle pulse for the gm cells' gate bypass
+xrdly EN delayed VSS rppd w=0.5u l=2920u
+xcdly delayed VSS cap_cmim w=36.5u l=36.5u
+xdis delayed enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdlyp late delayed VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdlyn late delayed VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsetbp SETTLEB late VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsetbn SETTLEB late VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsetp SETTLE SETTLEB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsetn SETTLE SETTLEB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias

@@ -1,31 +1,8 @@
-.subckt gm_core VDD VSS EN INP INN OUTP OUTN VBN CMC
+.subckt gm_core VDD VSS EN SETTLE SETTLEB INP INN OUTP OUTN VBN CMC
 
-* enable and settle pulse
-* the gate resistors are bypassed while EN is low and for about 2 us after enable. the gate networks
-* would otherwise charge through them with time constants near 7 us, and while EN is low the MOS
-* resistors are off, so only the bypass holds the gates at the clamped bias.
+* enable
 xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenbn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrdly EN delayed VSS rppd w=0.5u l=2920u
-xcdly delayed VSS cap_cmim w=36.5u l=36.5u
-* the delay cap is emptied while EN is low, so that every enable gets the whole pulse
-xdis delayed enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* supply ramp detector
-* the supply slope through xcram is mirrored onto the delay cap, which holds the pulse on while VDD is
-* still rising with EN tied high and restarts it when the ramp ends. xsram copies the replica sink twice
-* (about half the current of a 10 us ramp), so that the mirror lets go soon after the ramp ends.
-xcram VDD ramp cap_cmim w=36.5u l=36.5u
-xdram ramp ramp VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmram delayed ramp VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsram ramp nbias VSS VSS sg13_lv_nmos w=2u l=25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* long gates keep the crowbar current small on the slow edge
-xdlyp late delayed VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdlyn late delayed VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsetbp settleb late VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsetbn settleb late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsetp settle settleb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsetn settle settleb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * local gate bias, so that each cell charges its own gate networks at enable
 xnb pbias VBN VSS VSS sg13_lv_nmos w=5u l=3u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
@@ -53,9 +30,9 @@ xrpp gpp ctrlp pbias VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 * the top plate is on VSS, so the cap's series node stays off the gate
 xcgnp VSS gnp cap_cmim w=10.4u l=10.4u
 xcgpp VSS gpp cap_cmim w=12.8u l=12.8u
-xsnp gnp settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsnp gnp SETTLE nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * wide, because pbias leaves the switch near its threshold at ss_cold
-xspp gpp settleb pbias VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xspp gpp SETTLEB pbias VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * wide for a low Vdsat, so that 50 mV of headroom is left at ff, 1.08 V and 85 C, where VCM follows the
 * supply down while Vdsat is highest
 xmnp OUTP gnp VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
@@ -72,8 +49,8 @@ xrnn gnn ctrln nbias VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 xrpn gpn ctrlp pbias VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcgnn VSS gnn cap_cmim w=10.4u l=10.4u
 xcgpn VSS gpn cap_cmim w=12.8u l=12.8u
-xsnn gnn settle nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xspn gpn settleb pbias VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsnn gnn SETTLE nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xspn gpn SETTLEB pbias VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnn OUTN gnn VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 xmpn OUTN gpn VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
 xmcmn OUTN CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
@@ -123,7 +100,7 @@ xclc CMC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 .ends gm_cmfb
 
-.subckt gm_cell VDD VSS EN INP INN OUTP OUTN VBN VBC VCM
-xcore VDD VSS EN INP INN OUTP OUTN VBN cmc gm_core
+.subckt gm_cell VDD VSS EN SETTLE SETTLEB INP INN OUTP OUTN VBN VBC VCM
+xcore VDD VSS EN SETTLE SETTLEB INP INN OUTP OUTN VBN cmc gm_core
 xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc gm_cmfb
 .ends gm_cell
