@@ -1,0 +1,1 @@
+# gm cell output offset in mismatch, the project's own rows

@@ -1,0 +1,1 @@
+# whole filter with a resetting SAR load, the project's own rows
