@@ -4,9 +4,16 @@ Usage: python3 measure/noise.py [FIGURES]   (under signoff: $SIGNOFF_DIR/noise.t
 
 ngspice has no periodic noise analysis, so this is an estimate. The Gm cell's own input-referred noise
 comes from .noise with its stage as a static load. Each clock, every history node takes one sharing event
-whose switch leaves a noise charge of variance kT CH CR/(CH + CR), and that charge is referred to the input
-through the signal charge gm vin Ts that the Gm delivers in the same clock. Stage 2 is referred through the
-gain of stage 1 at the centre, from the design pole a + j(1 - a).
+whose switch leaves a noise charge of variance kT CH CR/(CH + CR) on the node, and the arriving bank brings
+the equal and opposite charge that its previous switch left on it. Both are counted at full weight, which
+bounds the carried part from above, since only CH/(CH + CR) of it stays on the node. Each charge is referred
+to the input through the signal charge gm vin Ts that the Gm delivers in the same clock. Stage 2 is referred
+through the gain of stage 1 at the centre, from the design pole a + j(1 - a).
+
+The estimate is the differential noise of one path (I) referred to that path's input. It leaves out the
+complex filter's gain on the wanted side: the I and Q noise is uncorrelated and splits evenly between the
++3 and -3 MHz bands, while a wanted tone takes both paths' gain. It also leaves out the Gm noise that the
+sampling folds into the band from above fs/2, and the switches' resistance between sharing events.
 """
 
 import cmath
@@ -64,8 +71,9 @@ def estimate(gm, vn_gm, temp_c, ch=CH, cr=CR, fs=FS, band=BAND):
     """Differential input-referred noise in V rms over the band, with its parts."""
     kelvin = temp_c + 273.15
     series = ch * cr / (ch + cr)
-    # one noise charge per node per clock, two nodes per differential pair, white over fs/2
-    charge_variance = 2 * BOLTZMANN * kelvin * series
+    # per node and clock the switch's own charge and the one the bank carries in, two nodes per pair,
+    # white over fs/2
+    charge_variance = 2 * 2 * BOLTZMANN * kelvin * series
     ktc = math.sqrt(charge_variance / (gm / fs) ** 2 * band / (fs / 2))
     stage = math.hypot(vn_gm, ktc)
     gain = stage_gain(gm, ch, cr, fs)

@@ -15,12 +15,19 @@ SCRIPT = ROOT / "measure" / "noise.py"
 
 
 def test_ktc_part_by_hand():
-    # 2 k T Cs / (gm Ts)^2 over 1 MHz of 32 MHz, Cs = 2.00 pF in series with 0.606 pF, T = 300.15 K
+    # 4 k T Cs / (gm Ts)^2 over 1 MHz of 32 MHz: two nodes, each with its own and the carried charge,
+    # Cs = 2.00 pF in series with 0.606 pF, T = 300.15 K
     series = 2.00e-12 * 0.606e-12 / 2.606e-12
-    expected = math.sqrt(2 * 1.380649e-23 * 300.15 * series / (125e-6 / 64e6) ** 2 / 32)
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * series / (125e-6 / 64e6) ** 2 / 32)
     result = noise.estimate(125e-6, 1e-12, 27.0)
     assert result["ktc_uvrms"] == pytest.approx(expected * 1e6, rel=1e-6)
-    assert result["ktc_uvrms"] == pytest.approx(5.62, abs=0.01)
+    assert result["ktc_uvrms"] == pytest.approx(7.95, abs=0.01)
+
+
+def test_carried_charge_doubles_the_ktc_power():
+    # the switch's own charge alone would give 5.62 uVrms at 27 C, 125 uS
+    result = noise.estimate(125e-6, 1e-12, 27.0)
+    assert result["ktc_uvrms"] == pytest.approx(5.62 * math.sqrt(2), abs=0.01)
 
 
 def test_stage_gain_by_hand():
@@ -58,7 +65,7 @@ def test_command_prints_the_figure(tmp_path):
     result = run(tmp_path, "gm_us = 125\nvn_gm_uvrms = 13\n")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["vn_uvrms"]) == pytest.approx(14.649, abs=0.01)
+    assert float(figures["vn_uvrms"]) == pytest.approx(15.760, abs=0.01)
 
 
 @pytest.mark.parametrize("text", [None, "", "gm_us = 125\n", "gm_us = 125\nvn_gm_uvrms = nan\n",

@@ -183,7 +183,10 @@ cs_stage is drawn in Magic by layout/cs_stage.tcl from the kit's cap_cmim and sg
 units in which every row and column holds each node once, mirrored between I and Q. The 16 fixed bank
 units are a common centroid across the four banks, and each bank's binary trim units form a group of
 their own beside its trim switches, centred within the group, with the small bits nearest the switches.
-Dummy units with both plates on VSS ring the arrays. The cell is 113.8 x 227.2 um with 214 MIM instances
+Dummy units with both plates on VSS ring the history array and close three sides of every trim group. The
+fixed bank array has no dummies, and banks 0 and 3 reach the switches on Metal3 tracks twice as long as
+banks 1 and 2 (about 6 fF, 1% of a bank), which the shared trim cannot remove. Both are repaired when the
+other blocks are drawn. The cell is 113.8 x 227.2 um with 214 MIM instances
 (156 units and 58 dummies) and 36 NMOS.
 
 The extraction adds about 66 to 71 fF to VSS on each history node and 19 to 25 fF on each bank node, so
