@@ -19,7 +19,8 @@ SCALE = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k
 GM_PARTS = {
     "gate bias network (MOS resistors, replicas, their currents)": re.compile(r"^x(r[np][np]|rep[np]|srcn|snkp)$"),
     "gate load caps": re.compile(r"^xcg[np][np]$"),
-    "enable delay RC": re.compile(r"^x(rdly|cdly)$"),
+    "gate bypass switches": re.compile(r"^x(sn[pn]|sp[pn]|tn[pn])$"),
+    "cross-coupled pair with its coupling and bias": re.compile(r"^x(x[pn]|cx[pn]|rx[pn])$"),
 }
 
 

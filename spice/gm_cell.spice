@@ -29,10 +29,13 @@ xrpp gpp ctrlp pbias VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 * gate load, which keeps the input near 0.55 pF of stage 1's history capacitance
 * the top plate is on VSS, so the cap's series node stays off the gate
 xcgnp VSS gnp cap_cmim w=10.4u l=10.4u
-xcgpp VSS gpp cap_cmim w=12.8u l=12.8u
-xsnp gnp SETTLE nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* wide, because pbias leaves the switch near its threshold at ss_cold
-xspp gpp SETTLEB pbias VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcgpp VSS gpp cap_cmim w=12.65u l=12.65u
+* gate bypass
+* near 0.8 V both bias nodes sit close to mid-supply, where neither switch polarity is fully on, so the
+* pmos gate gets an nmos and a pmos switch, the pmos in its own well on pbias to remove the body effect
+xsnp gnp SETTLE nbias VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtnp gpp SETTLE pbias VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xspp gpp SETTLEB pbias pbias sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * wide for a low Vdsat, so that 50 mV of headroom is left at ff, 1.08 V and 85 C, where VCM follows the
 * supply down while Vdsat is highest
 xmnp OUTP gnp VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
@@ -48,15 +51,27 @@ xccpn INN gpn cap_cmim w=27u l=27u
 xrnn gnn ctrln nbias VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrpn gpn ctrlp pbias VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcgnn VSS gnn cap_cmim w=10.4u l=10.4u
-xcgpn VSS gpn cap_cmim w=12.8u l=12.8u
-xsnn gnn SETTLE nbias VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xspn gpn SETTLEB pbias VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcgpn VSS gpn cap_cmim w=12.65u l=12.65u
+xsnn gnn SETTLE nbias VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtnn gpn SETTLE pbias VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xspn gpn SETTLEB pbias pbias sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnn OUTN gnn VSS VSS sg13_lv_nmos w=14u l=3u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 xmpn OUTN gpn VDD VDD sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
 xmcmn OUTN CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 * overlap neutralization
 xnenn OUTP gnn cap_cmim w=1.4u l=1.4u
 xnepn OUTP gpn cap_cmim w=2.4u l=2.4u
+
+* cross-coupled pair
+* the core nmos has a gm/gds near 35, and twice its length gained under 20%, so about half of the output
+* conductance is cancelled here instead. the gates are ac-coupled and biased from nbias, so the pair gives
+* no positive feedback at dc. 0.4 um wide, because that width keeps rout flat over the corners
+xxp OUTP gxp VSS VSS sg13_lv_nmos w=0.4u l=3u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xxn OUTN gxn VSS VSS sg13_lv_nmos w=0.4u l=3u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcxp OUTN gxp cap_cmim w=8.2u l=8.2u
+xcxn OUTP gxn cap_cmim w=8.2u l=8.2u
+xrxp gxp ctrln nbias VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrxn gxn ctrln nbias VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * estimated wire load
 cwcmc CMC VSS 10f
