@@ -71,8 +71,43 @@ def window_samples(instants, start, plan):
     return chosen
 
 
-def phasor(values, instants, frequency):
-    return np.sum(values * np.exp(-2j * math.pi * frequency * instants)) / len(values)
+def fit_phasors(times, values, frequencies):
+    """Complex amplitudes of the tones at frequencies (and at their mirrors) in sampled complex values.
+
+    The tones are fitted by least squares jointly with an offset and a linear drift, because the outputs
+    drift by several mV per microsecond in the window and a constant alone lets the drift into the bins.
+    """
+    terms = sorted(set(frequencies) | {-frequency for frequency in frequencies})
+    span = times[-1] - times[0] if len(times) > 1 else 0.0
+    if span <= 0:
+        raise WaveformError("the tone window holds no span of time")
+    ramp = (times - 0.5 * (times[0] + times[-1])) / span
+    design = np.column_stack([np.ones_like(ramp), ramp] + [np.exp(2j * math.pi * f * times) for f in terms])
+    if len(times) < 2 * design.shape[1]:
+        raise WaveformError(f"{len(times)} samples are too few to fit {design.shape[1]} terms")
+    coefficients, _, rank, singular = np.linalg.lstsq(design, values, rcond=None)
+    if rank < design.shape[1] or singular[-1] < 1e-6 * singular[0]:
+        raise WaveformError("the tone fit is singular")
+    return dict(zip(terms, coefficients[2:]))
+
+
+def window_record(table, plan, start):
+    """Sampling instants of one window with the complex output and stimulus sampled at them."""
+    clock = table["clk"]
+    if clock.max() - clock.min() < 0.2:
+        raise WaveformError("no clock swing in the record")
+    level = 0.5 * (clock.max() + clock.min())
+    edges = rising_crossings(table["time"], clock, level)
+    instants = edges - plan.sample_lead
+    instants = instants[instants > table["time"][0]]
+    times = instants[window_samples(instants, start, plan)]
+
+    def sampled(positive, negative):
+        return sample(table["time"], table[positive] - table[negative], times)
+
+    output = sampled("outip", "outin") + 1j * sampled("outqp", "outqn")
+    source = sampled("srcip", "srcin") + 1j * sampled("srcqp", "srcqn")
+    return times, output, source
 
 
 def complex_gains(table, plan):
@@ -85,34 +120,21 @@ def file_gains(path, plan=TonePlan()):
     return complex_gains(read_table(path, COLUMNS), plan)
 
 
-def i_alone_gains(table, plan):
-    """Gains at +3 and -3 MHz from one window in which I alone carries a cosine, so both tones share it."""
+def shared_window_gains(table, plan):
+    """Gains at +3 and -3 MHz from one window whose drive holds both tones."""
     return window_gains(table, plan, [(plan.first_window, (plan.centre, plan.image))])
 
 
 def window_gains(table, plan, windows):
-    clock = table["clk"]
-    level = 0.5 * (clock.max() + clock.min())
-    if clock.max() - clock.min() < 0.2:
-        raise WaveformError("no clock swing in the record")
-    edges = rising_crossings(table["time"], clock, level)
-    instants = edges - plan.sample_lead
-    instants = instants[instants > table["time"][0]]
-
-    output = (table["outip"] - table["outin"]) + 1j * (table["outqp"] - table["outqn"])
-    source = (table["srcip"] - table["srcin"]) + 1j * (table["srcqp"] - table["srcqn"])
-
     gains = {}
     for start, frequencies in windows:
-        chosen = window_samples(instants, start, plan)
-        times = instants[chosen]
-        sampled_out = sample(table["time"], output.real, times) + 1j * sample(table["time"], output.imag, times)
-        sampled_in = sample(table["time"], source.real, times) + 1j * sample(table["time"], source.imag, times)
+        times, output, source = window_record(table, plan, start)
+        stimulus = fit_phasors(times, source, frequencies)
+        response = fit_phasors(times, output, frequencies)
         for frequency in frequencies:
-            stimulus = phasor(sampled_in, times, frequency)
-            if abs(stimulus) < 1e-9:
+            if abs(stimulus[frequency]) < 1e-9:
                 raise WaveformError(f"no stimulus at {frequency / 1e6:+.1f} MHz")
-            gains[frequency] = phasor(sampled_out, times, frequency) / stimulus
+            gains[frequency] = response[frequency] / stimulus[frequency]
     return gains
 
 
@@ -174,9 +196,9 @@ def measure(table, plan=TonePlan()):
     )
 
 
-def measure_i_alone(table, plan=TonePlan()):
-    """Gain, image and rejection from an I-only drive, in which a Q-path mismatch mirrors one tone onto the other."""
-    gains = i_alone_gains(table, plan)
+def measure_shared_window(table, plan=TonePlan()):
+    """Gain, image and rejection from one window driven at +3 and -3 MHz at once, as in the mismatch replay."""
+    gains = shared_window_gains(table, plan)
     gain_db = db(gains[plan.centre])
     image_db = db(gains[plan.image])
     return {"gain_db": gain_db, "image_db": image_db, "irr_db": gain_db - image_db}

@@ -154,17 +154,17 @@ def node_voltages(text):
             re.findall(r"^([a-z_][\w.]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", text, re.M | re.I)}
 
 
-def operating_point(deck_text, folder):
+def operating_point(deck_text, folder, seed=None):
     """The deck's DC operating point, which must be found by Newton's method in the end.
 
     Where ngspice falls back to a transient search, its result only seeds a second DC search, which
-    must then converge without the fallback.
+    must then converge without the fallback. seed holds node voltages to start the first search from.
     """
     control = ".control\nset num_threads=1\nop\nprint all\n.endc"
     text, count = re.subn(r"^\.control$.*?^\.endc$", control, deck_text, flags=re.M | re.S)
     if count != 1:
         raise TrimError("the deck has no single .control block")
-    voltages = {}
+    voltages = dict(seed or {})
     for attempt in ("first", "seeded"):
         log = simulate(with_nodesets(text, voltages), folder / attempt)
         voltages = node_voltages(log)
@@ -197,15 +197,28 @@ def code_params(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def replay(code, header, netlist, folder, sample):
-    """The tone deck at the code on transistors; a mismatch sample drives I alone for one window."""
-    deck = "benches/tone_i.sp" if sample else "benches/tone.sp"
+def replay(code, header, netlist, folder, sample, nominal=None):
+    """The tone deck at the code on transistors; a mismatch sample drives I and Q in phase for one window.
+
+    nominal is the header of the sample's corner without mismatch, which a sample needs.
+    """
+    deck = "benches/tone_inphase.sp" if sample else "benches/tone.sp"
     text = compose(deck, header, netlist, code_params(code))
 
     # the transient starts from the DC operating point, because its own search for one fails in some
     # samples; the rotator's latches are left out, because a DC solution can hold one near mid-rail and
     # the transient then stalls at the first clock edge
-    voltages = operating_point(text, folder / "op")
+    try:
+        voltages = operating_point(text, folder / "op")
+    except TrimError:
+        if not sample:
+            raise
+
+        # some samples fail even the transient search from the deck's nodesets, so the same deck is
+        # solved on the nominal sections first and its node voltages start the sample's search
+        (folder / "op").rename(folder / "op_failed")
+        seed = operating_point(compose(deck, nominal, netlist, code_params(code)), folder / "op_nominal")
+        voltages = operating_point(text, folder / "op", seed)
     analog = {name: value for name, value in voltages.items() if not name.startswith("xdut.xrotator.")}
     text = with_nodesets(text, analog)
 
@@ -225,7 +238,7 @@ def replay(code, header, netlist, folder, sample):
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.COLUMNS)
     if sample:
-        figures = tone.measure_i_alone(table)
+        figures = tone.measure_shared_window(table)
     else:
         result = tone.measure(table)
         figures = {"gain_db": result.gain_db, "image_db": result.image_db, "irr_db": result.irr_db,
@@ -248,7 +261,7 @@ def trim(folder, header_path, netlist_path):
     code = search["trim_code"]
     lines = {"trim_code": code, "model_gain_db": search["model_gain_db"],
              "model_fc_mhz": model.fit_fc(search) / 1e6}
-    measured = replay(code, header_path, netlist_path, folder / "replay", sample)
+    measured = replay(code, header_path, netlist_path, folder / "replay", sample, nominal)
     lines.update(measured)
     lines["model_error_db"] = lines["model_gain_db"] - lines["gain_db"]
     if "fc_mhz" in lines:

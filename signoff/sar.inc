@@ -1,1 +1,20 @@
 # whole filter with a resetting SAR load, the project's own rows
+
+[[bench]]
+name = "sar"
+deck = "benches/sar.sp"
+post = "python3 measure/tone.py"
+
+[[spec]]
+name = "sar_gain"
+about = "Gain at +3 MHz at code 16 with the SAR capacitor tracked, sampled and reset to VCM every clock"
+figure = "sar.gain_db"
+min = 14
+unit = "dB"
+
+[[spec]]
+name = "sar_irr"
+about = "Image rejection at code 16 with the SAR capacitor tracked, sampled and reset to VCM every clock"
+figure = "sar.irr_db"
+min = 14
+unit = "dB"

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -114,3 +115,23 @@ def test_clean_run_has_no_failure():
 def test_default_truncation_goes_ahead_of_the_control_block():
     deck = "title\nx1 a b c\n.control\ntran 0.5n 1.52u\n.endc\n.end\n"
     assert trim.default_truncation(deck) == "title\nx1 a b c\n.option trtol=7\n.control\ntran 0.5n 1.52u\n.endc\n.end\n"
+
+
+def test_mismatch_replay_drives_i_and_q_in_phase_from_a_zero_crossing(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    deck = trim.compose("benches/tone_inphase.sp", header, netlist, trim.code_params(16))
+    drive = re.search(r"^bi si 0 v = (.*)$", deck, re.M).group(1)
+    assert "sin(" in drive and "cos(" not in drive
+    legs = {name: re.search(rf"^b{name} src{name} 0 v = (.*)$", deck, re.M).group(1) for name in ("ip", "qp")}
+    assert legs["ip"] == legs["qp"]
+    assert ".subckt sg13g2_buf_2" in deck
+
+
+def test_seeded_operating_point_starts_from_the_seed(tmp_path):
+    deck = "seeded\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n"
+    voltages = trim.operating_point(deck, tmp_path / "op", {"b": 0.5})
+    assert ".nodeset v(b)=0.5\n" in (tmp_path / "op" / "first" / "deck.sp").read_text()
+    assert voltages["b"] == pytest.approx(0.5)

@@ -1,4 +1,4 @@
-* tone_i: whole filter driven on I alone, so +3 and -3 MHz share one window
+* tone_inphase: whole filter with I and Q driven by one 3 MHz tone in phase, so +3 and -3 MHz share one window
 
 .param code0=0 code1=0 code2=0 code3=0 code4=1
 .param amp = 2m
@@ -6,15 +6,18 @@
 .param pi2 = 6.283185307179586
 
 .include benches/harness.inc
+.include benches/running_start.inc
 
 ven en_src 0 {vdd}
 
-* I = 2 amp cos(wt) holds +3 MHz and -3 MHz at amp each, Q stays at its common mode
-bi si 0 v = 2*amp*cos(pi2*3meg*time)
+* I = Q = 2 sqrt(2) amp sin(wt) puts amp at +3 MHz and at -3 MHz, so every Gm carries signal
+* the drive starts at a zero crossing, because a value held in the operating point would charge the
+* Gm coupling caps and relax over 5 to 13 us inside the window
+bi si 0 v = 2.828427*amp*sin(pi2*3meg*time)
 bip srcip 0 v = incm + 0.5*v(si)
 bin srcin 0 v = incm - 0.5*v(si)
-vqp srcqp 0 {incm}
-vqn srcqn 0 {incm}
+bqp srcqp 0 v = incm + 0.5*v(si)
+bqn srcqn 0 v = incm - 0.5*v(si)
 
 * largest time step 2 ns, as in the settle bench
 .control
