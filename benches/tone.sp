@@ -7,6 +7,7 @@
 .param pi2 = 6.283185307179586
 
 .include benches/harness.inc
+.include benches/running_start.inc
 
 * enable high from the operating point on
 ven en_src 0 {vdd}

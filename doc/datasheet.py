@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = "signoff/native_if_filter.limits.toml"
 CONFIGS = {
-    "native_if_filter": [LIMITS, "signoff/blocks.inc", "signoff/native_if_filter.toml"],
+    "native_if_filter": ["signoff/native_if_filter.toml"],
     "cs_stage": ["signoff/cs_stage.toml"],
 }
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -33,12 +33,13 @@ HEADER = ["Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Sourc
 PLOT_SIZE = (6.4, 3.6)
 
 # benches whose decks hold the whole filter or a stage, so they simulate the drawn stage's extraction
-EXTRACTED = {"tone", "trim", "noise", "settle", "enable", "cmfb", "headroom", "gap", "share"}
+EXTRACTED = {"tone", "trim", "noise", "settle", "enable", "ramp", "offset", "sar", "pole", "cmfb", "headroom", "gap",
+             "share"}
 SOURCES = {
     "model_agreement": "model against transistors, cs_stage extracted",
     "model_centre": "model against transistors, cs_stage extracted",
     "noise": "estimate from .noise and kT/C, cs_stage extracted",
-    "stage_pole": "extracted layout of cs_stage alone",
+    "stage_pole": "extracted cs_stage with its schematic Gm cells and bias",
     "rotator_bench": "RTL and synthesised netlist in Icarus",
     "rotator_setup_slack": "routed rotator, OpenSTA",
     "rotator_hold_slack": "routed rotator, OpenSTA",
@@ -89,9 +90,13 @@ def numbers(rows, column, path):
 
 def load_rows(config):
     rows = {}
-    for name in CONFIGS[config]:
+    names = list(CONFIGS[config])
+    while names:
+        name = names.pop(0)
         with (ROOT / name).open("rb") as handle:
             table = tomllib.load(handle)
+        included = table.get("include", [])
+        names.extend([included] if isinstance(included, str) else included)
         for row in table.get("spec", []):
             rows[row["name"]] = dict(row, locked=name == LIMITS)
     return rows
