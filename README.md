@@ -61,13 +61,27 @@ outputs balance, and the tone deck is replayed on transistors at that code. A co
 outside the range, a missing or unreadable parameter, or a failed replay prints an error and no figure.
 
 In a mismatch sample the block decks run on the kit's nominal sections, so the code is the corner's
-own, and only the replay runs on the sample's header. The sample's replay drives I alone with a 3 MHz
-cosine for 96 clocks, so +3 and -3 MHz share one window and the mirror that an I/Q mismatch makes enters
-both figures. Every replay starts its transient from a DC operating point found by Newton's method, whose
-node voltages, except the rotator's, are passed on as nodesets. A replay that ngspice stops with a time
-step too small is run again without the deck's 2 ns largest step, and then once more with ngspice's
-default truncation tolerance (trtol 7) as well. Its run folder keeps each stalled log (stalled.log,
-stalled_free_step.log).
+own, and only the replay runs on the sample's header. The sample's replay (benches/tone_inphase.sp)
+drives I and Q with one 3 MHz tone in phase, I = Q = 2 sqrt(2) A sin(wt) with A = 2 mV, for 96 clocks.
+This puts A at +3 MHz and at -3 MHz, so both share one 64-clock window from 0.5 us, every Gm cell carries
+signal, and the mirror that an I/Q mismatch makes enters both figures. The drive starts at a zero
+crossing, so the operating point holds no input that the coupling capacitors would release inside the
+window.
+
+Every whole-filter read fits an offset and a linear drift of each differential output by least squares,
+jointly with the phasors of the window's tones and their mirrors. A read whose fit cannot be made prints
+an error and no figure. The whole-filter decks hold the eight history nodes at 0.29 V while the operating
+point is found and let them go at the start (benches/running_start.inc). A DC solution holds the ring
+still, so each output would rest on the Gm's output resistance instead of the rotating ring's DC
+impedance of about 13 kOhm. Stage 2's coupling capacitors would then keep stage 1's static offset (up to
+265 mV in a sample) and release it inside the windows, while the running offset is a few mV.
+
+Every replay starts its transient from a DC operating point found by Newton's method, whose node
+voltages, except the rotator's, are passed on as nodesets. Where a sample's own search fails, the same
+deck is solved on the nominal sections and its node voltages start the sample's search. A replay that
+ngspice stops with a time step too small is run again without the deck's 2 ns largest step, and then
+once more with ngspice's default truncation tolerance (trtol 7) as well. Its run folder keeps each
+stalled log (stalled.log, stalled_free_step.log).
 
 ## Results
 
@@ -195,9 +209,14 @@ whose own capacitance plus its extracted tab makes one 6.06 fF step. The trim be
 step from the extracted stage at each corner, and every code step adds capacitance.
 
 signoff/cs_stage.toml runs KLayout's DRC (zero errors), netgen's LVS against spice/cs_stage.spice
-(match) and the share bench on the extracted stage alone, whose row holds the pole magnitude at code 16
-at 0.78 or more at every corner. The planted layout fault (tests/faults/trim_unit_left_off.patch, one
-trim unit left off bank 2's bit 4) is caught by LVS.
+(match) and the pole bench (benches/pole.sp). In that bench the extracted stage at code 16 is driven
+through the phase driver by its own schematic Gm cells and bias and loaded by the next stage's Gm inputs.
+A one-clock kick at the I Gm's input sets the stage ringing, and measure/pole.py fits x[n+1] = p x[n] + c
+to the complex differential state before clocks 6 to 36. The row holds |p| at 0.78 or more at every
+corner. The deck runs at reltol 1e-4 and trtol 7, because the configuration's tolerances read the pole
+0.004 high. The planted Gm fault (tests/faults/gm_nmos_short_length.patch) fails the row at tt and
+ff_hot, and the planted layout fault (tests/faults/trim_unit_left_off.patch, one trim unit left off bank
+2's bit 4) is caught by LVS.
 
 ## Device area
 

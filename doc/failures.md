@@ -239,3 +239,64 @@ in the previous plot, so the loop stopped with "no such variable". The counter i
 A conditional expression that chose between an element of a string array and a formatted string stopped
 the model at run time (get_word not implemented for vvp_darray_string). The parameter names are now picked
 with an if and an else.
+
+## Output offset read from a static ring
+
+The mismatch replays read a stage 2 differential offset of 16 to 220 mV in the ten ss_cold samples, and a
+two-cell bench gave an output offset sigma of 69 mV. Both came from runs that start at a DC operating
+point, where the ring does not rotate and each output sees the Gm's output resistance (300 to 470 kOhm)
+instead of the ring's DC impedance of about 13 kOhm. The per-cell differential current mismatch at ss_cold
+has a sigma of 0.10 to 0.13 uA, which gives about 70 mV on 2 x 335 kOhm and about 1.5 mV on the running
+ring. Stage 2's coupling capacitors then hold stage 1's operating-point offset and release it over their
+13 us time constant, which is the drift seen in the windows. The offset bench now holds the gate bypass for
+1 us while the ring rotates and reads the offset after it: 1.10 to 2.56 mV in the ten samples.
+
+## Longer core devices do not raise the output resistance
+
+At 5 uA and 0.3 V the core NMOS has a gds of 3.67, 2.65, 2.14 and 1.72 uS at lengths of 1, 3, 6 and 12 um,
+nearly independent of Vds (gm/gds about 34), and a 28/6 um NMOS gave only 341, 396 and 303 kOhm at tt,
+ss_cold and ff_hot. Widening the overlap neutralisation capacitors to 4 um raised rout to 509 kOhm but
+made the coupling loss negative (-0.27%), a reverse coupling into the driving stage. A small cross-coupled
+NMOS pair, its gates AC-coupled from the opposite output and biased from nbias, now cancels about half of
+the output conductance above its coupling corner and has no positive feedback at DC. Its shape sets how
+well rout tracks the corners (0.3/3 um gave 531/555/504 kOhm, 1/10 um 513/802/386 kOhm, 0.5/3 um
+824/729/857 kOhm), and 0.4/3 um gives 647/631/637 kOhm.
+
+## Gate bypass without drive at 0.8 V
+
+At VDD 0.8 V and -40 C on ss the PMOS bypass switch measured 2.1 GOhm and the NMOS 2.7 MOhm, because pbias
+sits near mid-supply there and neither polarity has threshold drive. Each PMOS gate now has an NMOS switch
+on SETTLE beside a PMOS switch on SETTLEB whose well is on pbias (no body effect), and the NMOS gate switches
+are 2 um wide: 863 kOhm and 107 kOhm at 0.8 V, 6.7 kOhm and 1.46 kOhm at 1.08 V.
+
+## Offset bench lost its operating point
+
+Without a nodeset on VCM the offset bench's operating point failed, and six of the ten ss_cold samples
+still fall back to a transient operating point with it. The bench holds the bypass for its first
+microsecond and fails unless every history node ends within 25 mV of VCM and the offset has stopped
+drifting (0.23 mV/us at most between the halves of its window).
+
+## Drift read as a tone
+
+The whole-filter read removed a constant from each output, so the drift of the outputs leaked into the
+-3 MHz bin, and a mismatch sample's figure moved by up to 1.5 dB with its window (sample 8 read 15.43 dB
+against 16.94 dB with the drift fitted). Every read now fits an offset and a linear drift jointly with the
+tones of its window.
+
+## Static offset released inside the windows
+
+Even with the drift fitted, the mismatch replays carried up to 265 mV of offset drifting by up to
+28 mV/us, because they start from a DC operating point with the ring still (see the static ring above).
+The whole-filter decks now hold the history nodes at 0.29 V while the operating point is found and let
+them go at the start. The first two ss_cold samples then carried 1 to 9 mV of offset in the window.
+
+## Stage pole read high on loose tolerances
+
+At reltol 1e-3 and trtol 20 the pole bench read the decay 0.0036 high. The deck sets reltol 1e-4 and
+trtol 7, and a ten times tighter setting gives the same value.
+
+## Mismatch operating point lost on the reference
+
+Samples 5 and 8 of the in-phase replay failed even the transient operating-point search on IREF. The
+sample's search now starts from the node voltages of the same deck solved on the nominal sections, and
+must still converge by Newton's method.
