@@ -11,7 +11,7 @@ iref refd 0 5u
 xrefd refd refd refsup refsup sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xbias vddb 0 en iref vbn vbc vcm settle settleb bias
+xbias vddb 0 en iref vbn vbc vcm settle settleb boost bias
 
 * estimated wire loads
 cwvbn vbn 0 50f
@@ -24,7 +24,7 @@ vinn srcn 0 dc 0.3 ac -0.5
 rinp srcp inp 1k
 rinn srcn inn 1k
 
-xdut vdd 0 en settle settleb inp inn outp outn vbn vbc vcm gm_cell
+xdut vdd 0 en settle settleb boost inp inn outp outn vbn vbc vcm gm_cell
 
 * ammeters and stage loads
 vmp outp loadp dc 0 ac 0

@@ -7,7 +7,7 @@
 
 vdd vdd 0 {vdd}
 .include benches/reference.inc
-xbias vdd 0 vdd iref vbn vbc vcm settle settleb bias
+xbias vdd 0 vdd iref vbn vbc vcm settle settleb boost bias
 
 * estimated wire loads
 cwvbn vbn 0 50f
@@ -22,7 +22,7 @@ vcm_in cm 0 {vdd/2}
 vsig sig 0 dc 0 ac 1 pwl(0 0 {tstart} 0 {tstart+ramp} {polarity*vmax})
 esrcp inp cm sig 0 0.5
 esrcn inn cm sig 0 -0.5
-xgm vdd 0 vdd settle settleb inp inn outp outn vbn vbc vcm gm_cell
+xgm vdd 0 vdd settle settleb boost inp inn outp outn vbn vbc vcm gm_cell
 
 * outputs held at vcm, the history common mode; the holding sources carry the output current
 vdrivep drivep 0 0

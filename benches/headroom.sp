@@ -11,7 +11,7 @@ iref refd 0 5u
 xrefd refd refd refsup refsup sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xbias vddb 0 en iref vbn vbc vcm settle settleb bias
+xbias vddb 0 en iref vbn vbc vcm settle settleb boost bias
 
 * estimated wire loads
 cwvbn vbn 0 50f
@@ -25,13 +25,13 @@ rinn src inn 1k
 
 * stage 1 with phase 1 held, trim code 16
 vph ph 0 {vdd}
-xgm_i vdd 0 en settle settleb inp inn ip in vbn vbc vcm gm_cell
-xgm_q vdd 0 en settle settleb src src qp qn vbn vbc vcm gm_cell
+xgm_i vdd 0 en settle settleb boost inp inn ip in vbn vbc vcm gm_cell
+xgm_q vdd 0 en settle settleb boost src src qp qn vbn vbc vcm gm_cell
 xstage1 0 ip qp in qn ph 0 0 0 0 0 0 0 ph cs_stage
 
 * stage 2 as the load of the history nodes
-xgm_i2 vdd 0 en settle settleb ip in ip2 in2 vbn vbc vcm gm_cell
-xgm_q2 vdd 0 en settle settleb qp qn qp2 qn2 vbn vbc vcm gm_cell
+xgm_i2 vdd 0 en settle settleb boost ip in ip2 in2 vbn vbc vcm gm_cell
+xgm_q2 vdd 0 en settle settleb boost qp qn qp2 qn2 vbn vbc vcm gm_cell
 xstage2 0 ip2 qp2 in2 qn2 ph 0 0 0 0 0 0 0 ph cs_stage
 xbalance_ip ip2 0 cap_cmim w=17.5u l=17.5u
 xbalance_qp qp2 0 cap_cmim w=17.5u l=17.5u

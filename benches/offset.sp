@@ -35,7 +35,7 @@ xbuf_t3 trim3 0 vbench 0 sg13g2_buf_2
 xbuf_t4 trim4 vbench vbench 0 sg13g2_buf_2
 
 * real bias, its settle outputs left open
-xbias vdd 0 en iref vbn vbc vcm bias_settle bias_settleb bias
+xbias vdd 0 en iref vbn vbc vcm bias_settle bias_settleb bias_boost bias
 
 * inputs at the mixer common mode through 1 kOhm per leg
 vin src 0 {incm}
@@ -45,11 +45,11 @@ rqp src inqp 1k
 rqn src inqn 1k
 
 * the two stages as in nif_top
-xgm_i1 vdd 0 en settle settleb inip inin ip1 in1 vbn vbc vcm gm_cell
-xgm_q1 vdd 0 en settle settleb inqp inqn qp1 qn1 vbn vbc vcm gm_cell
+xgm_i1 vdd 0 en settle settleb 0 inip inin ip1 in1 vbn vbc vcm gm_cell
+xgm_q1 vdd 0 en settle settleb 0 inqp inqn qp1 qn1 vbn vbc vcm gm_cell
 xstage1 0 ip1 qp1 in1 qn1 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
-xgm_i2 vdd 0 en settle settleb ip1 in1 ip2 in2 vbn vbc vcm gm_cell
-xgm_q2 vdd 0 en settle settleb qp1 qn1 qp2 qn2 vbn vbc vcm gm_cell
+xgm_i2 vdd 0 en settle settleb 0 ip1 in1 ip2 in2 vbn vbc vcm gm_cell
+xgm_q2 vdd 0 en settle settleb 0 qp1 qn1 qp2 qn2 vbn vbc vcm gm_cell
 xstage2 0 ip2 qp2 in2 qn2 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
 xbalance_ip ip2 0 cap_cmim w=17.5u l=17.5u
 xbalance_qp qp2 0 cap_cmim w=17.5u l=17.5u

@@ -34,7 +34,7 @@ xbuf_t4 trim4 vdd vdd 0 sg13g2_buf_2
 xbuf_on on vdd vdd 0 sg13g2_buf_2
 xbuf_settle settle 0 vdd 0 sg13g2_buf_2
 xbuf_settleb settleb vdd vdd 0 sg13g2_buf_2
-xbias vdd 0 on iref vbn vbc vcm bias_settle bias_settleb bias
+xbias vdd 0 on iref vbn vbc vcm bias_settle bias_settleb bias_boost bias
 cwvbn vbn 0 50f
 cwvbc vbc 0 50f
 cwvcm vcm 0 50f
@@ -49,14 +49,14 @@ rin srcin inin 1k
 rqp srcq inqp 1k
 rqn srcq inqn 1k
 
-xgm_i vdd 0 on settle settleb inip inin ip in vbn vbc vcm gm_cell
-xgm_q vdd 0 on settle settleb inqp inqn qp qn vbn vbc vcm gm_cell
+xgm_i vdd 0 on settle settleb 0 inip inin ip in vbn vbc vcm gm_cell
+xgm_q vdd 0 on settle settleb 0 inqp inqn qp qn vbn vbc vcm gm_cell
 xdriver vdd 0 en s1 s2 s3 s4 ph1 ph2 ph3 ph4 sw_driver
 xstage 0 ip qp in qn ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
 
 * the next stage's Gm cells as load, their outputs on a stand-in for stage 2's 1.98 pF history node
-xnext_i vdd 0 on settle settleb ip in nip nin vbn vbc vcm gm_cell
-xnext_q vdd 0 on settle settleb qp qn nqp nqn vbn vbc vcm gm_cell
+xnext_i vdd 0 on settle settleb 0 ip in nip nin vbn vbc vcm gm_cell
+xnext_q vdd 0 on settle settleb 0 qp qn nqp nqn vbn vbc vcm gm_cell
 xnode_ip nip 0 cap_cmim w=36.2u l=36.2u
 xnode_in nin 0 cap_cmim w=36.2u l=36.2u
 xnode_qp nqp 0 cap_cmim w=36.2u l=36.2u

@@ -21,6 +21,10 @@ bqn srcqn 0 v = incm - 0.5*v(sq)
 
 .control
 set num_threads=1
+op
+let reference = v(xdut.vcm)
+alterparam history_start = $&reference
+reset
 save clk outip outin outqp outqn srcip srcin srcqp srcqn track reset sar_vcm
 save xdut.ph1 xdut.ph2 xdut.ph3 xdut.ph4
 tran 0.5n 3.05u 0 2n

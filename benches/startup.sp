@@ -6,7 +6,7 @@ vref0 refsup0 0 {vdd}
 iref0 refd0 0 5u
 xrefd0 refd0 refd0 refsup0 refsup0 sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrefo0 iref0 refd0 refsup0 refsup0 sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbias0 vdd0 0 vdd0 iref0 vbn0 vbc0 vcm0 settle0 settleb0 bias
+xbias0 vdd0 0 vdd0 iref0 vbn0 vbc0 vcm0 settle0 settleb0 boost0 bias
 cwvbn0 vbn0 0 50f
 xmirror0 drain0 vbn0 0 0 sg13_lv_nmos w=7u l=3u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 vdrain0 drain0 0 0.3
@@ -20,7 +20,7 @@ xrefo1 refo1 refd1 refsup1 refsup1 sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8
 vpin1 refo1 iref1 0
 vstep step1 0 pwl(0 0 1u 0 1.05u {vdd})
 xbuf1 en1 step1 refsup1 0 sg13g2_buf_1
-xbias1 vdd1 0 en1 iref1 vbn1 vbc1 vcm1 settle1 settleb1 bias
+xbias1 vdd1 0 en1 iref1 vbn1 vbc1 vcm1 settle1 settleb1 boost1 bias
 cwvbn1 vbn1 0 50f
 xmirror1 drain1 vbn1 0 0 sg13_lv_nmos w=7u l=3u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 vdrain1 drain1 0 0.3
@@ -31,7 +31,7 @@ vref2 refsup2 0 pwl(0 0 1u 0 11u {vdd})
 iref2 refd2 0 5u
 xrefd2 refd2 refd2 refsup2 refsup2 sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrefo2 iref2 refd2 refsup2 refsup2 sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbias2 vdd2 0 vdd2 iref2 vbn2 vbc2 vcm2 settle2 settleb2 bias
+xbias2 vdd2 0 vdd2 iref2 vbn2 vbc2 vcm2 settle2 settleb2 boost2 bias
 cwvbn2 vbn2 0 50f
 xmirror2 drain2 vbn2 0 0 sg13_lv_nmos w=7u l=3u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 vdrain2 drain2 0 0.3

@@ -23,6 +23,10 @@ bqn srcqn 0 v = incm - 0.5*v(sq)
 * largest time step 2 ns, as in the settle bench
 .control
 set num_threads=1
+op
+let reference = v(xdut.vcm)
+alterparam history_start = $&reference
+reset
 save clk outip outin outqp outqn srcip srcin srcqp srcqn vdd#branch
 tran 0.5n 3.05u 0 2n
 meas tran idd_avg avg i(vdd) from=0.5u to=1.5u

@@ -22,6 +22,10 @@ bqn srcqn 0 v = incm - 0.5*v(si)
 * largest time step 2 ns, as in the settle bench
 .control
 set num_threads=1
+op
+let reference = v(xdut.vcm)
+alterparam history_start = $&reference
+reset
 save clk outip outin outqp outqn srcip srcin srcqp srcqn
 tran 0.5n 1.52u 0 2n
 set wr_singlescale

@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 .include benches/reference.inc
-xbias vdd 0 vdd iref vbn vbc vcm settle settleb bias
+xbias vdd 0 vdd iref vbn vbc vcm settle settleb boost bias
 
 * estimated wire loads
 cwvbn vbn 0 50f
@@ -16,7 +16,7 @@ esrcp srcp cm sig 0 0.5
 esrcn srcn cm sig 0 -0.5
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
-xgm1 vdd 0 vdd settle settleb inp inn outp outn vbn vbc vcm gm_cell
+xgm1 vdd 0 vdd settle settleb boost inp inn outp outn vbn vbc vcm gm_cell
 vdrivep drivep 0 dc 0 ac 0
 vdriven driven 0 dc 0 ac 0
 eholdp outp drivep vcm 0 1
@@ -25,7 +25,7 @@ eholdn outn driven vcm 0 1
 * input admittance of a second cell driven straight at its pins
 vpinp pinp cm dc 0 ac 0.5
 vpinn pinn cm dc 0 ac -0.5
-xgm2 vdd 0 vdd settle settleb pinp pinn out2p out2n vbn vbc vcm gm_cell
+xgm2 vdd 0 vdd settle settleb boost pinp pinn out2p out2n vbn vbc vcm gm_cell
 ehold2p out2p 0 vcm 0 1
 ehold2n out2n 0 vcm 0 1
 

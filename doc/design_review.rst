@@ -129,7 +129,7 @@ Review of the revised plan
        (benches/trim_blocks.sp)
      - row model_centre (trim bench model_fc_error_pct within 1% at every corner); the record of fc
        against code, where the model's centre is within 0.2 to 0.9% of the transistors' at codes 0, 16
-       and 31 at every corner once the bank is read per code (R1 below)
+       and 31 at every corner once the bank is read per code (T1 below)
    * - 12
      - Mismatch samples characterised and replayed as different parts, at a code other than the
        corner's, and read with a -3 MHz tone alone, which hides the I/Q mirror.
@@ -248,7 +248,7 @@ faults are listed here in the same form.
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - T1
      - The trim bench measured each trim bit alone and the model added them, but on the extracted stage a
        selected bit's wiring couples to the floating units of the others, so the model's centre read 2.5 to
        3.4% high at code 31. A part that trims near the top of the range would land up to three codes off.
@@ -256,7 +256,7 @@ faults are listed here in the same form.
      - the trim bench measures the bank at each of the 32 codes and the model reads it per code
      - model test test_bank_is_read_at_each_code; the record of fc against code (make records-code), with
        transistor replays at codes 0 and 31 at every corner
-   * - R2
+   * - T2
      - In the 30-sample mismatch record at ss_cold, the replays of samples 13, 24 and 27 stopped on a time
        step too small on IREF, also after the retry without the largest step, and sample 28 lost its
        operating point. Samples 1 to 10, which CI runs, all finished.
@@ -266,3 +266,84 @@ faults are listed here in the same form.
      - the mismatch record (make records-mismatch: 29 of 30 samples, doc/records/failures_mismatch.csv);
        trim driver tests test_stalled_run_names_the_stall and
        test_default_truncation_goes_ahead_of_the_control_block
+
+Review of the built design
+--------------------------
+
+Both configurations signed off, one reviewer worked the built design through with whole-filter and
+block runs at the corners and in mismatch, a held-out least-squares read of every nominal tone waveform,
+and the model with one non-ideality switched off at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With EN tied high, a supply ramp of 50 us at ss_cold ends each cell's bypass pulse before the
+       bias is up, and the history common modes sit near the rails for about 150 us.
+     - breaks start-up on silicon
+     - RAMP_FIX
+     - RAMP_COVER
+   * - R2
+     - Stage 2's differential output offset reads 16 to 220 mV in the ten ss_cold samples, and no row
+       bounds it or adds it to the headroom.
+     - costs margin
+     - the figure was a static-ring artefact of runs that start at a DC operating point, where each
+       output rests on the Gm's output resistance instead of the ring's 13 kOhm (doc/failures.md); with
+       the ring rotating the offset is a few mV and no area or servo was needed
+     - offset bench (ring rotating, bypass held for 1 us) in ten ss_cold samples: rows output_offset
+       (30 mV max), gm_headroom_offset and switch_overdrive_offset (each node at its own running level
+       plus 50 mV); the whole-filter decks hold the history nodes at their common mode in the operating
+       point (benches/running_start.inc)
+   * - R3
+     - The mismatch read removes a constant alone, so the offset's drift leaks into the image bin
+       (sample 6 reads 15.1 to 19.6 dB as its window moves), and the I-alone drive leaves stage 1's Q Gm
+       without signal.
+     - the mismatch figures are untrue by up to 2.9 dB
+     - every whole-filter read fits an offset and a linear drift per output jointly with the tones; the
+       mismatch replay drives I and Q in phase from a zero crossing
+     - tests test_drifting_offset_leaves_the_rejection (within 0.05 dB),
+       test_constant_alone_misreads_a_drifting_offset (0.93 dB off the old way),
+       test_drifting_offset_leaves_the_in_phase_read, test_in_phase_read_sees_a_q_error_at_stage_1,
+       test_i_alone_read_is_blind_to_a_q_error_at_stage_1, test_singular_fit_fails; row irr_mismatch on
+       the new drive; the 30-sample record made again
+   * - R4
+     - The stage pole row is taken on MIM stand-ins and reads the lossless 0.801 whatever the Gm's
+       output resistance.
+     - the row cannot fail on loss
+     - pole bench: the drawn stage on its own Gm cells and bias, loaded by the next stage's Gm inputs,
+       read from the decay after a one-clock kick
+     - row stage_pole in the cs_stage configuration (pole.pole_mag); the planted fault
+       gm_nmos_short_length fails it (0.741 at ff_hot); tests/test_pole.py
+   * - R5
+     - The SAR capacitor stays on the output, while a SAR takes it away to convert and brings it back
+       reset, about 1.1 dB of gain and image rejection at one conversion a clock.
+     - figures about 1 dB optimistic
+     - sar bench: a kit NMOS track switch through kit cells closes while CLK is low and opens at its
+       rising edge, and the 100 fF capacitor is reset to VCM while CLK is high
+     - rows sar_gain and sar_irr (14 dB min at every corner); the SAR interface in the datasheet
+   * - R6
+     - Banks 0 and 3 carry about 6 fF more than banks 1 and 2 from longer Metal3 tracks, the fixed bank
+       array has no dummies, and the README said dummies ring every array.
+     - costs margin
+     - README corrected; the layout repairs come with the drawing of the other blocks
+     - none yet (the cs_stage layout is unchanged)
+   * - R7
+     - The Gm output resistance costs 1.16 dB of image rejection at tt and 1.54 dB at ff_hot.
+     - costs margin
+     - a small cross-coupled NMOS pair, AC-coupled from the opposite outputs, cancels about half of the
+       output conductance (longer core devices gained under 20%, doc/failures.md)
+     - row gm_output_resistance (gm bench rout_kohm); stretch row irr_margin_stretch (17.5 dB at every
+       corner); rows irr and function_corners
+   * - R8
+     - The kT/C part of the noise estimate leaves out the charge that each bank carries on to the next
+       node, and the estimate does not say that it leaves out the complex gain on the wanted side.
+     - small
+     - the carried charge is counted at full weight (an upper bound), and measure/noise.py states what
+       the estimate leaves out
+     - tests test_ktc_part_by_hand and test_carried_charge_doubles_the_ktc_power; row noise

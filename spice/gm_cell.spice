@@ -1,4 +1,4 @@
-.subckt gm_core VDD VSS EN SETTLE SETTLEB INP INN OUTP OUTN VBN CMC
+.subckt gm_core VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN CMC
 
 * enable
 xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -20,6 +20,24 @@ xrepn ctrln ctrln nbias VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.816p ad=0.816p ps
 xsrcn ctrln pbias VDD VDD sg13_lv_pmos w=1u l=2.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrepp ctrlp ctrlp pbias VDD sg13_lv_pmos w=2.4u l=2u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
 xsnkp ctrlp nbias VSS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* boost
+* while BOOST is high, a device on the same gate voltage with 15 (nmos) and 28 (pmos) times the
+* conductance parallels each gate bias resistor, so that the gates follow a rising supply. its gate is
+* switched rather than its channel, because a series switch conducts poorly on the bias nodes while the
+* supply is low. the cross-coupled pair's gates keep up without one, and a junction there would lower rout
+xbinvp boostb BOOST VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbinvn boostb BOOST VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbtnn boostn BOOST ctrln VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbtnp boostn boostb ctrln VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbton boostn boostb VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbtpn boostp BOOST ctrlp VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbtpp boostp boostb ctrlp VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbtop boostp BOOST VDD VDD sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbnp gnp boostn nbias VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbnn gnn boostn nbias VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbpp gpp boostp pbias VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xbpn gpn boostp pbias VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * positive half
 xccnp INP gnp cap_cmim w=31u l=31u
@@ -115,7 +133,7 @@ xclc CMC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 .ends gm_cmfb
 
-.subckt gm_cell VDD VSS EN SETTLE SETTLEB INP INN OUTP OUTN VBN VBC VCM
-xcore VDD VSS EN SETTLE SETTLEB INP INN OUTP OUTN VBN cmc gm_core
+.subckt gm_cell VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN VBC VCM
+xcore VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN cmc gm_core
 xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc gm_cmfb
 .ends gm_cell

@@ -141,7 +141,7 @@ linearity_sweep.csv holds every model run of the two sweeps: corner, test (one_t
 
 ## Mismatch at ss_cold
 
-mismatch.csv holds the trim bench in 30 mismatch samples at ss_cold, each at the code that the model finds from the nominal block parameters, with the replay driving I alone for one window (benches/tone_i.sp). Its columns are sample, trim_code, gain_db, image_db and irr_db on transistors, model_gain_db and model_error_db (model minus transistors), status (measured, or failed with the reason) and run. mismatch_summary.csv gives min, mean, max and sigma (sample standard deviation, n - 1) of trim_code, gain_db, image_db and irr_db over the measured samples, with their number.
+mismatch.csv holds the trim bench in 30 mismatch samples at ss_cold, each at the code that the model finds from the nominal block parameters, with the replay driving I and Q in phase for one window (benches/tone_inphase.sp) and read with the offset and a linear drift fitted out. Its columns are sample, trim_code, gain_db, image_db and irr_db on transistors, model_gain_db and model_error_db (model minus transistors), status (measured, or failed with the reason) and run. mismatch_summary.csv gives min, mean, max and sigma (sample standard deviation, n - 1) of trim_code, gain_db, image_db and irr_db over the measured samples, with their number.
 
 The run (build/records/mismatch) gave figures in 29 of the 30 samples, and sample 28 is listed below. Every sample took code 16, since the search runs on the nominal block parameters. It was made with `make -o layout records-mismatch MISMATCH_CORES=4` after the trim bench had gained its per-code bank and its third replay attempt.
 
