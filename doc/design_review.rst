@@ -287,8 +287,14 @@ and the model with one non-ideality switched off at a time.
      - With EN tied high, a supply ramp of 50 us at ss_cold ends each cell's bypass pulse before the
        bias is up, and the history common modes sit near the rails for about 150 us.
      - breaks start-up on silicon
-     - RAMP_FIX
-     - RAMP_COVER
+     - one settle generator in the bias: SETTLE holds the gate bypass while EN is low, while the bias
+       current is below about 80%, for 2 us after it, and while VDD rises fast; BOOST lowers every gate
+       bias resistor while VDD rises slowly (a generator timed from the bias alone failed every ramp,
+       doc/failures.md); NMOS and PMOS bypass switches that conduct at 0.8 V and -40 C
+     - enable bench (10 and 50 us ramps, EN low for 1 and 4 us) and ramp bench (200 us and 1 ms ramps),
+       rows enable_ramp10 to enable_ramp1000 and reenable, common mode and gates, 5 us max at every
+       corner, a gate counting as unsettled while SETTLE is high; the 50 us ramp on the per-cell
+       bypass read 302.5 us at ss_cold (doc/failures.md)
    * - R2
      - Stage 2's differential output offset reads 16 to 220 mV in the ten ss_cold samples, and no row
        bounds it or adds it to the headroom.
@@ -347,3 +353,32 @@ and the model with one non-ideality switched off at a time.
      - the carried charge is counted at full weight (an upper bound), and measure/noise.py states what
        the estimate leaves out
      - tests test_ktc_part_by_hand and test_carried_charge_doubles_the_ktc_power; row noise
+
+Found while mending the built design
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A supply step of 100 mV upward with EN high is below both slope thresholds at tt and ss_cold, so
+       the gates are not held and the history common mode moves by 0.50 and 0.78 V, settling in 26 and
+       86 us.
+     - costs time after a supply step
+     - none yet; a standing current of about a third of the slow threshold in the slow diode might
+       catch it and was not tried. The specification sets no supply step
+     - none; a run of the enable chain outside the rows
+   * - B2
+     - In a mismatch sample the enable chain, whose ring is held still, swings stage 2 by 0.4 to 0.7 V
+       differentially when the bypass lets go, because each output rests on the Gm's output resistance
+       (t_cm 260 us in ss_cold seed 1).
+     - none found with the ring rotating; the chain's rows hold at nominal only
+     - none; the offset bench lets the bypass go with the ring rotating in ten ss_cold samples, and every
+       history node ends within 25 mV of VCM with the offset settled
+     - offset bench rows in ten ss_cold samples; a whole-filter start-up in mismatch was not run

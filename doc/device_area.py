@@ -20,6 +20,7 @@ GM_PARTS = {
     "gate bias network (MOS resistors, replicas, their currents)": re.compile(r"^x(r[np][np]|rep[np]|srcn|snkp)$"),
     "gate load caps": re.compile(r"^xcg[np][np]$"),
     "gate bypass switches": re.compile(r"^x(sn[pn]|sp[pn]|tn[pn])$"),
+    "gate bias boost": re.compile(r"^xb(inv[pn]|t[np][np]|to[np]|n[pn]|p[pn])$"),
     "cross-coupled pair with its coupling and bias": re.compile(r"^x(x[pn]|cx[pn]|rx[pn])$"),
 }
 

@@ -29,8 +29,8 @@ SystemVerilog model of the two stages (model/) finds the trim code, which is the
 | Block | Source | Function |
 |---|---|---|
 | nif_top | spice/nif_top.spice | top level, included by the whole-filter testbenches |
-| bias | spice/bias.spice | beta-multiplier constant-gm bias with start-up, CMFB tail bias from IREF, VCM reference, off with EN low |
-| gm_cell | spice/gm_cell.spice | pseudo-differential inverter Gm with AC-coupled gates biased through weak-inversion MOS resistors, and a gate-sensing CMFB, used four times |
+| bias | spice/bias.spice | beta-multiplier constant-gm bias with start-up, CMFB tail bias from IREF, VCM reference, the settle generator of the Gm gates (SETTLE, SETTLEB, BOOST), off with EN low |
+| gm_cell | spice/gm_cell.spice | pseudo-differential inverter Gm with AC-coupled gates biased through weak-inversion MOS resistors, a gate bypass and boost for start-up, a cross-coupled pair that raises its output resistance, and a gate-sensing CMFB, used four times |
 | cs_stage | spice/cs_stage.spice, drawn in layout/cs_stage.tcl | four history nodes, four trimmed CR banks, 16 rotation and 20 trim switches, used twice |
 | sw_driver | spice/sw_driver.spice | break-before-make phases from the rotator state, self-timed gap |
 | rotator | rtl/rotator.sv, built to build/rotator.spice | self-correcting one-hot ring with synchronised enable release |
@@ -47,6 +47,33 @@ SystemVerilog model of the two stages (model/) finds the trim code, which is the
 | INIP, ININ, INQP, INQN | input | differential I and Q from the mixer, AC-coupled inside the Gm cells |
 | OUTIP, OUTIN, OUTQP, OUTQN | output | history voltages of stage 2, sampled by the SAR before each CLK rising edge |
 | TRIM0..TRIM4 | input | CR trim code, 16 at the centre of the range |
+
+## Start-up and enable
+
+The Gm gates are AC-coupled and biased through weak-inversion MOS resistors of 2.7 to 6.7 MOhm, whose
+time constants of 7 to 17 us are far too slow to follow an enable or a supply ramp. One settle generator
+in the bias drives two signals into all four Gm cells:
+
+| Signal | High while | Effect in each Gm cell |
+|---|---|---|
+| SETTLE (SETTLEB its inverse) | EN is low, the bias current is below about 80% of its running value, for a fixed 2 us after it reaches it, or VDD rises faster than 13, 28 and 48 mV/us (ss_cold, tt, ff_hot) | every gate is switched onto its bias node, so the filter passes no signal |
+| BOOST | EN is low, or VDD rises faster than 0.47, 0.58 and 0.78 mV/us | a wide device parallels each gate bias resistor, which lowers it 15 (NMOS gates) and 28 (PMOS gates) times, so the gates follow the supply while the filter passes signal |
+
+The slopes are sensed by two MIM capacitors from VDD into diode-connected NMOS, whose mirrored currents
+are compared with copies of the bias current. The fast-slope hold does not restart the 2 us delay, and its
+small diode stays in weak inversion, so SETTLE lets go 1 to 2 us after a fast ramp ends. BOOST lets go 80
+to 210 us after a slow ramp, and while it is high each stage loses about 3.5% of its charge per clock
+into the coupling networks instead of 0.15 to 0.29% (gm bench with BOOST forced high), which lowers the gain
+and the image rejection for that time. Its end moves no gate, since the gates are at their bias already.
+
+The rows count a gate as settled only once SETTLE has let go and the gate is within 5 mV of its bias. The
+enable bench (benches/enable.sp) runs the 10 us and 50 us ramps with EN tied to VDD and EN low for 1 us and
+4 us with the supply up; the ramp bench (benches/ramp.sp) runs the 200 us and 1 ms ramps. Both use the
+bias, the four Gm cells and both stages held on phase 1, without the clock (benches/enable_chain.inc),
+because rotation moves charge only between nodes at the same common mode. A supply step of 100 mV upward
+is below both slope thresholds at tt and ss_cold and is not detected; the history common mode then moves by
+0.50 and 0.78 V and settles in 26 and 86 us (a run outside the rows). A step downward keeps the common mode
+within 29 mV.
 
 ## Production trim
 
@@ -226,21 +253,25 @@ is 25,853 um2. The rotator's standard cells are not counted.
 
 | Block, one instance | MOS gate | MOS diffusion | MIM | rppd | Total |
 |---|---:|---:|---:|---:|---:|
-| bias | 90 | 31 | 676 | 1,636 | 2,433 |
-| gm_cell | 398 | 163 | 6,604 | 1,460 | 8,625 |
+| bias | 268 | 56 | 2,094 | 1,816 | 4,234 |
+| gm_cell | 367 | 180 | 4,066 | 0 | 4,613 |
 | cs_stage | 11 | 56 | 5,189 | 0 | 5,256 |
 | sw_driver | 14 | 70 | 0 | 0 | 84 |
 | nif_top, own devices (balance caps) | 0 | 0 | 1,225 | 0 | 1,225 |
-| whole IP (nif_top) | 1,716 | 866 | 38,695 | 7,476 | 48,753 |
+| whole IP (nif_top) | 1,772 | 957 | 29,963 | 1,816 | 34,507 |
 
 | Part of gm_cell | MOS gate | MOS diffusion | MIM | rppd | Total | Share of gm_cell | Four cells |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| gate bias network (MOS resistors, replicas, their currents) | 39 | 5 | 0 | 0 | 45 | 0.5% | 179 |
-| gate load caps | 0 | 0 | 544 | 0 | 544 | 6.3% | 2,176 |
-| enable delay RC | 0 | 0 | 1,332 | 1,460 | 2,792 | 32.4% | 11,169 |
+| gate bias network (MOS resistors, replicas, their currents) | 39 | 5 | 0 | 0 | 45 | 1.0% | 179 |
+| gate load caps | 0 | 0 | 536 | 0 | 536 | 11.6% | 2,145 |
+| gate bypass switches | 2 | 11 | 0 | 0 | 13 | 0.3% | 52 |
+| gate bias boost | 23 | 15 | 0 | 0 | 38 | 0.8% | 152 |
+| cross-coupled pair with its coupling and bias | 4 | 1 | 134 | 0 | 139 | 3.0% | 556 |
 
-The enable delay of every Gm cell (an rppd of 2,920 um by 0.5 um and a 36.5 um MIM) is now the largest
-resistor in the IP, since the gate bias uses MOS resistors.
+The IP's device area fell from 48,753 um2 to 34,507 um2 in this release. Each Gm cell had its own
+enable delay (an rppd of 2,920 by 0.5 um and a 36.5 um MIM) and a supply-ramp detector (another 36.5 um
+MIM), 16,770 um2 for the four cells, and one settle generator of 1,776 um2 in the bias replaces them. The
+largest resistors left are the bias's own rppd (the beta multiplier's degeneration and the VCM divider).
 
 ## Sign-off
 

@@ -300,3 +300,61 @@ trtol 7, and a ten times tighter setting gives the same value.
 Samples 5 and 8 of the in-phase replay failed even the transient operating-point search on IREF. The
 sample's search now starts from the node voltages of the same deck solved on the nominal sections, and
 must still converge by Newton's method.
+
+## Bypass pulse of each cell on a slow supply ramp
+
+Each Gm cell ended its gate bypass on an RC delay of its own and a supply-slope detector. With EN tied to
+VDD, a 50 us ramp ended the pulse before the bias was up and left the history common modes near the rails.
+The ramp bench run on a copy of the design with the per-cell bypass gave, for the 50 us ramp, t_cm and
+t_gate of 302.5 us at ss_cold (never inside the 300 us record), 195.9 and 205.6 us at tt and 128.5 and
+134.7 us at ff_hot, and for the 200 us ramp 300.9 and 306.9 us at ss_cold. One settle generator in the
+bias now drives all four cells.
+
+## Settle timed from the bias alone
+
+A generator that held the bypass until the bias current reached about 80% of its running value and for a
+fixed 2 us after it failed every ramp from 10 us to 1 ms. The bias is ready at a VDD of 0.55 to 0.7 V, and
+the gate bias MOS resistors, in weak inversion, slew at about UT/R (5 nA) onto about 2.5 pF, so the gates
+lag the rest of the ramp (80 to 90 mV behind pbias on a 200 us ramp at tt, with stage 1's common mode at
++0.83 V). Holding the delay in reset while VDD rose passed every row, but only because the bypass then
+stayed on for 35 to 220 us after the ramp ended, which is the detector's tail of about n UT over its
+slope threshold, and the filter passes no signal while bypassed. The generator now holds the bypass only
+for fast slopes, with a small weak-inversion detector whose tail is 1 to 2 us, and for slow slopes raises
+BOOST, which lowers every gate bias resistor by 15 (NMOS) and 28 (PMOS) times while the filter keeps
+working. The rows count the gates as unsettled while the bypass is on.
+
+## Boost current fed into the replicas
+
+Raising the replica currents 30 times to lower the gate bias resistors returned that current into nbias
+and pbias, which moved by +88 and -42 mV at tt, and gm rose from 126 to 235 uS. A wide device on the same
+gate voltage, switched in parallel with each resistor by its gate, replaced it.
+
+## One diode for both slope thresholds
+
+A single narrow diode sensing both thresholds was in strong inversion at the fast one and decayed as
+1/t^2, so the bypass let go 8.4 us (tt) and 14.6 us (ss_cold) after VDD reached 95% on the 10 us ramp.
+The fast threshold has its own small capacitor and a diode that stays in weak inversion.
+
+## Leakage held the settle outputs at 85 C
+
+At ff_hot the delay's reset devices and the slope mirror leaked 19 to 69 nA against about 86 nA of
+charging current, and a wide slope diode's mirror leaked more than its reference, so SETTLE or BOOST
+stayed high. The resets and the slow diode are long and narrow (0.15/4 um, 0.15/80 um).
+
+## Comparator replicas too narrow
+
+Comparator replicas at a quarter of the beta multiplier's width put the ready threshold at 98% of the
+running current, through the narrow-width threshold shift, and SETTLE stayed high. The replicas have the
+multiplier's own geometry.
+
+## BOOST released too fast
+
+BOOST falling in a few ns kicked nbias in every cell by 6.7 mV through the boost devices' gates, and the
+gates took 183 us to settle again. Long pull-offs (0.15/8 um) and a weak last stage slow the edge.
+
+## Time step stalled at the detector's edges
+
+About one ramp record in twelve stopped on a time step too small at the reference mirror when a detector
+output switched. The enable chain runs at reltol 1e-4, and two 5 um MIM capacitors on the detector's
+inner nodes slow their edges; none of the runs since has stalled. The cause was not found, so this is a
+workaround.
