@@ -396,6 +396,21 @@ def document(tables, runs, response, code, linearity, mismatch, flow):
             ["ss_cold", "slow", "1.08 V", "-40 C", "worst case"],
             ["ff_hot", "fast", "1.32 V", "85 C", "best case"],
         ]),
+        "## SAR interface",
+        "Each output (OUTIP, OUTIN, OUTQP, OUTQN) is a history node of stage 2 and is read by a SAR whose sampling "
+        "capacitor the rows sar_gain and sar_irr assume as follows. The timings are those printed by the sar bench (a kit "
+        "NMOS track switch and reset switch per output, driven through kit cells from CLK) in the sign-off run "
+        "named under Runs, over its three corners.",
+        markdown_table(["Item", "Value"], [
+            ["Sampling capacitor", "100 fF (cap_cmim) per output"],
+            ["Track", "capacitor on the output while CLK is low (7.50 to 7.69 ns of each 15.625 ns clock)"],
+            ["Sample", "track switch open at the CLK rising edge (-0.01 to +0.07 ns), before the ring's phases "
+                       "move (0.36 ns at ff_hot to 0.84 ns at ss_cold after the edge)"],
+            ["Reset", "capacitor reset to VCM while CLK is high, closed from 0.39 to 0.64 ns after the rising edge "
+                      "to 0.07 to 0.17 ns after the falling edge"],
+            ["Conversion rate", "one conversion every clock, 64 MS/s complex"],
+            ["Cost against a capacitor held on the output", "about 1.4 dB of gain and 1.2 dB of image rejection"],
+        ]),
         "## Electrical characteristics",
         "Min and max are taken over every corner, temperature and sample in the condition column. Typ is the "
         "figure at tt, or the mean where the row holds mismatch samples only. Trimmed rows are at the code that "
@@ -433,9 +448,10 @@ def document(tables, runs, response, code, linearity, mismatch, flow):
         markdown_table(["Corner", "Small-signal gain (dB)", "1 dB gain change", "Direction", "IIP3"], linearity),
         "## Mismatch",
         "![mismatch](datasheet_mismatch.png)",
-        "Image rejection at ss_cold in fixed-seed mismatch samples at the corner's trim code, replayed with I "
-        "alone for one window (doc/records/mismatch.csv and the sign-off run, whose ten samples are the first "
-        f"ten of the record). The specification's limit is {limit('irr_mismatch', 'min'):g} dB in every sample.",
+        "Image rejection at ss_cold in fixed-seed mismatch samples at the corner's trim code, replayed with I and "
+        "Q driven in phase for one window and read with an offset and a linear drift fitted out "
+        "(doc/records/mismatch.csv and the sign-off run, whose ten samples are the first ten of the record). The "
+        f"specification's limit is {limit('irr_mismatch', 'min'):g} dB in every sample.",
         markdown_table(["Samples", "Min (dB)", "Mean (dB)", "Sigma (dB)", "Max (dB)"], mismatch),
         "## Start-up and common-mode settling",
         "![start-up](datasheet_startup.png)",

@@ -112,77 +112,85 @@ stalled log (stalled.log, stalled_free_step.log).
 
 ## Results
 
-Every figure below comes from the release run, `signoff run --release` of both configurations on a
-clean clone (spec/values.csv, copied to doc/records/values_native_if_filter.csv and values_cs_stage.csv,
-and the trim bench's command.log at each corner and sample), unless it names a long record. The Run
-column names the bench of that run. In every whole-filter run (trim, tone, settle) both stages simulate
-the extracted cs_stage and the other blocks are schematic, with junction areas and estimated wire loads.
-The block benches run their blocks on the schematic, and those that load a block with a stage (share,
-noise, cmfb, gap, headroom, enable) load it with the extracted stage. Model figures come from the
-real-number model with the parameters that the same trim run measured.
+Every figure below comes from the sign-off run of .ci/run on a clean clone of the design as committed,
+`signoff run` of both configurations ending in SIGNOFF PASS (spec/values.csv, copied to
+doc/records/values_native_if_filter.csv and values_cs_stage.csv, and the trim bench's command.log at each
+corner and sample), unless it names a long record. The Run column names the bench of that run. In every
+whole-filter run (trim, tone, sar, settle) both stages simulate the extracted cs_stage and the other blocks
+are schematic, with junction areas and estimated wire loads. The block benches run their blocks on the
+schematic, and those that load a block with a stage (share, noise, cmfb, gap, headroom, enable, ramp,
+offset, pole) load it with the extracted stage. Model figures come from the real-number model with the
+parameters that the same trim run measured.
 
 ### After trim
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | Trim code found on the model | 16 | 16 | 16 | | model | trim |
-| Gain at +3 MHz (gain_db) | 20.85 dB | 16.64 dB | 24.28 dB | 14 dB min | extracted core | trim |
-| Image rejection (irr_db) | 16.91 dB | 17.28 dB | 16.53 dB | 14 dB min, 16 dB stretch at tt | extracted core | trim |
-| Centre (fc_mhz) | 2.976 MHz | 2.987 MHz | 2.965 MHz | | extracted core | trim |
-| Centre error (fc_error_pct) | -0.79% | -0.42% | -1.18% | within 3% | extracted core | trim |
-| Model gain at +3 MHz (model_gain_db) | 20.80 dB | 16.59 dB | 24.22 dB | | model | trim |
-| Model minus transistors (model_error_db) | -0.05 dB | -0.06 dB | -0.05 dB | within 1 dB | model, extracted core | trim |
-| Model centre (model_fc_mhz) | 2.992 MHz | 2.996 MHz | 2.988 MHz | | model | trim |
-| Model centre against transistors (model_fc_error_pct) | +0.51% | +0.28% | +0.79% | within 1% (own row) | model, extracted core | trim |
+| Gain at +3 MHz (gain_db) | 21.28 dB | 16.70 dB | 25.06 dB | 14 dB min | extracted core | trim |
+| Image rejection (irr_db) | 17.40 dB | 17.45 dB | 17.31 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted core | trim |
+| Centre (fc_mhz) | 2.974 MHz | 2.978 MHz | 2.981 MHz | | extracted core | trim |
+| Centre error (fc_error_pct) | -0.88% | -0.75% | -0.63% | within 3% | extracted core | trim |
+| Model gain at +3 MHz (model_gain_db) | 21.34 dB | 16.71 dB | 25.15 dB | | model | trim |
+| Model minus transistors (model_error_db) | +0.06 dB | +0.01 dB | +0.09 dB | within 1 dB | model, extracted core | trim |
+| Model centre (model_fc_mhz) | 2.989 MHz | 2.988 MHz | 3.001 MHz | | model | trim |
+| Model centre against transistors (model_fc_error_pct) | +0.53% | +0.34% | +0.67% | within 1% (own row) | model, extracted core | trim |
 
-The model's search lands on code 16 at every corner, because the drawn stage centres within 1.2% of
-3 MHz at code 16 and a code step moves fc by about 0.9%. The transistors read 0.3 to 0.8% below the model's
-centre, which is less than one step.
+The model's search lands on code 16 at every corner, because the drawn stage centres within 0.9% of
+3 MHz at code 16 and a code step moves fc by about 0.9%. The Gm cell's cross-coupled pair doubled its
+output resistance (335, 468 and 271 kOhm before at tt, ss_cold and ff_hot), which raised the image rejection
+by 0.5 dB at tt and 0.8 dB at ff_hot. The stretch row of 17.5 dB at every corner is still missed by 0.1 to
+0.2 dB.
 
 ### Mismatch at ss_cold
 
-Ten fixed-seed samples at ss_cold, each at the corner's code (16, printed by every sample), driving I
-alone. The replay of sample 1 stopped once on a time step too small and ran to the end without the
-largest step:
+Ten fixed-seed samples at ss_cold, each at the corner's code (16, printed by every sample), driving I and
+Q in phase and read with the offset and a linear drift fitted out:
 
 | Figure | Least | Greatest | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Image rejection (irr_db) | 15.10 dB | 20.01 dB | 12 dB min in every sample | extracted core | trim, ten samples |
-| Gain at +3 MHz (gain_db) | 15.41 dB | 18.43 dB | | extracted core | trim, ten samples |
+| Image rejection (irr_db) | 17.04 dB | 18.18 dB | 12 dB min in every sample | extracted core | trim, ten samples |
+| Gain at +3 MHz (gain_db) | 15.04 dB | 18.16 dB | | extracted core | trim, ten samples |
+| Output offset of each stage, I and Q, worst (offset_worst_mv) | 0.81 mV | 2.82 mV | 30 mV max (own row) | schematic Gm, extracted stage | offset, ten samples |
+| Gm Vds - Vdsat at the running node plus 50 mV (gm_margin_mv) | 114 mV | 143 mV | 50 mV min (own row) | schematic Gm, extracted stage | offset, ten samples |
+| Switch overdrive at the highest running node plus 50 mV (overdrive_v) | 0.201 V | 0.233 V | 0.15 V min (own row) | schematic Gm, extracted stage | offset, ten samples |
 
-Read the same way on the nominal part, the I-alone drive gave 16.78 dB at ss_cold and code 16 where the
-complex tones of the tone bench gave 17.21 dB (both on the first cut of the Gm cell and the schematic stage),
-so the nominal cascade itself carries a small I/Q imbalance that the complex tones do not see.
-
-The long record runs 30 samples at ss_cold in the same way (doc/records/README.md). Its 29 measured
-samples give 13.78 to 20.01 dB of image rejection (mean 16.78 dB, sigma 1.51 dB), and sample 28 failed to
-simulate, because its operating-point search stalled.
+The offset bench rotates the ring from pulse sources through kit buffers and the phase driver, holds the
+Gm gate bypass for the first microsecond, and reads the mean of each differential history voltage over the
+last 64 clocks. The long record runs 30 samples at ss_cold in the same way as the trim bench
+(doc/records/README.md).
 
 ### At code 16 and block figures
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Image rejection at code 16 (irr_db) | 16.91 dB | 17.27 dB | 16.53 dB | 14 dB min | extracted core | tone |
-| Supply current (idd_ma) | 0.236 mA | | | 0.55 mA max at tt | extracted core | tone |
-| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 21.8 uVrms | 20.5 uVrms | 23.0 uVrms | 60 uVrms max | schematic, extracted stage | noise |
-| Common mode settled after enable (t_cm_us) | | 1.79 us at -40 C, 0.89 us at 85 C | | 5 us max | extracted core | settle |
-| Common mode settled after a 10 us supply ramp with EN high | 0 us | 2.80 us | 0 us | 5 us max (own row) | schematic, extracted stage | enable |
-| Common mode settled after a 4 us disable | 0.85 us | 2.48 us | 0.45 us | 5 us max (own row) | schematic, extracted stage | enable |
-| CMFB phase margin (pm_deg) | 76.2 deg | 74.9 deg | 76.5 deg | 60 deg min | schematic Gm, extracted stage | cmfb |
-| Bias start-up (t_start_us) | 0.12 us | 0.10 us | 0.15 us | 2 us max | schematic | startup |
+| Image rejection at code 16 (irr_db) | 17.40 dB | 17.45 dB | 17.31 dB | 14 dB min | extracted core | tone |
+| Supply current (idd_ma) | 0.243 mA | | | 0.55 mA max at tt | extracted core | tone |
+| Gain with a resetting SAR, one conversion a clock (gain_db) | 19.86 dB | 15.27 dB | 23.66 dB | 14 dB min (own row) | extracted core | sar |
+| Image rejection with a resetting SAR (irr_db) | 16.22 dB | 16.24 dB | 16.14 dB | 14 dB min (own row) | extracted core | sar |
+| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.8 uVrms | 21.5 uVrms | 24.0 uVrms | 60 uVrms max | schematic, extracted stage | noise |
+| Common mode settled after enable (t_cm_us) | | 1.52 us at -40 C, 0.88 us at 85 C | | 5 us max | extracted core | settle |
+| Gates released and settled after a 10 us supply ramp with EN high | 1.72 us | 2.64 us | 1.19 us | 5 us max (own row) | schematic, extracted stage | enable |
+| Gates released and settled after a 50 us supply ramp with EN high | 0 us | 3.49 us | 0 us | 5 us max (own row) | schematic, extracted stage | enable |
+| Gates and common mode settled after 200 us and 1 ms supply ramps | 0 us | 0 us | 0 us | 5 us max (own rows) | schematic, extracted stage | ramp |
+| Gates released and settled after EN low for 1 us and for 4 us | 1.87, 1.89 us | 3.18, 3.19 us | 1.37, 1.37 us | 5 us max (own rows) | schematic, extracted stage | enable |
+| CMFB phase margin (pm_deg) | 77.8 deg | 75.6 deg | 78.8 deg | 60 deg min | schematic Gm, extracted stage | cmfb |
+| Bias start-up (t_start_us) | 0.18 us | 0.11 us | 0.22 us | 2 us max | schematic | startup |
 | Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.31 ns | 0.2 to 1.5 ns (own row) | schematic, extracted stage | gap |
-| Gm output resistance per side (rout_kohm) | 335 kOhm | 467 kOhm | 271 kOhm | 200 kOhm min (own row) | schematic | gm |
-| Coupling loss per clock (loss_pct) | 0.21% | 0.15% | 0.30% | 0.4% max (own row) | schematic | gm |
-| Switch overdrive with 50 mV swing (overdrive_v) | 0.36 V | 0.21 V | 0.54 V | 0.15 V min (own row) | schematic, extracted stage | headroom |
-| Gm Vds - Vdsat with 50 mV swing (gm_margin_mv) | 129 mV | 137 mV | 112 mV, 75 mV at 1.08 V | 50 mV min (own row) | schematic, extracted stage | headroom |
+| Gm output resistance per side (rout_kohm) | 647 kOhm | 630 kOhm | 642 kOhm | 200 kOhm min (own row) | schematic | gm |
+| Coupling loss per clock (loss_pct) | 0.21% | 0.15% | 0.29% | 0.4% max (own row) | schematic | gm |
+| Switch overdrive with 50 mV swing (overdrive_v) | 0.37 V | 0.21 V | 0.54 V | 0.15 V min (own row) | schematic, extracted stage | headroom |
+| Gm Vds - Vdsat with 50 mV swing (gm_margin_mv) | 128 mV | 136 mV | 110 mV, 73 mV at 1.08 V | 50 mV min (own row) | schematic, extracted stage | headroom |
 | Rotation switch on-resistance (ron_kohm) | 0.30 kOhm | 0.61 kOhm | 0.23 kOhm | 1 kOhm max (own row) | extracted stage | share |
-| Stage pole magnitude at code 16 (pole_mag) | 0.802 | 0.803 | 0.801 | 0.78 min (own row) | extracted stage | share, cs_stage configuration |
+| Stage pole magnitude at code 16 on its own Gm cells (pole_mag) | 0.795 | 0.794 | 0.794 | 0.78 min (own row) | extracted stage, schematic Gm and bias | pole, cs_stage configuration |
 
-The supply current counts the 5 uA reference, which the bench draws from the IP's supply. The noise
-figure is an estimate, because ngspice has no periodic noise analysis: .noise of the Gm cell with its stage
-as a static load, plus the kT/C charge that each sharing event leaves on a history node, referred to the
-input (measure/noise.py). The crossed corners (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs
-passives, sf and fs at both ends) are in doc/crossings.md.
+A ramp figure of 0 means that the gates and the common mode were settled and SETTLE released when VDD
+reached 95%. The supply current counts the 5 uA reference, which the bench draws from the IP's supply. The
+noise figure is an estimate, because ngspice has no periodic noise analysis: .noise of the Gm cell with
+its stage as a static load, plus the kT/C charge that each sharing event leaves on a history node and the
+equal charge that the arriving bank carries in, referred to the input (measure/noise.py). The crossed
+corners (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, sf and fs at both ends) are in
+doc/crossings.md.
 
 ### Rotator
 

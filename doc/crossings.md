@@ -39,6 +39,7 @@ one leaks most and has its highest Vdsat.
 | cs_stage | share | 15.3 s |
 | sw_driver | gap | 23.1 s |
 | rotator | ring | 15.1 s |
+| bias and gm_cell start-up | enable, ramp | about 75 s and 70 s |
 
 The times are wall seconds of one `signoff sim` run on a shared machine. The gm bench is the shortest
 of the gm cell's benches. The headroom (3.7 s) and cmfb (6.0 s) benches are run as well, because the
@@ -47,31 +48,41 @@ load with them.
 
 ## Results
 
-The table is from the last run, `make crossings CROSSINGS_FLAGS="-j 6"`, on the Gm cell as it stands
-after the CMFB's balance and the enable pulse were repaired and on the drawn cs_stage (its extraction). It
-took 1.0 minute on six cores. Every row was met. The figures of the other blocks are from the schematic
-(build/signoff/crossings/spec/values.csv). gm_us, ugf_mhz and fc_mhz are printed for reference and have no
-row here.
+The table is from the last run, `make crossings CROSSINGS_FLAGS="-j 3"`, on the Gm cell with its
+cross-coupled pair, bypass and boost, on the bias with its settle generator, and on the drawn cs_stage
+(its extraction), made while other simulations shared the machine (about 20 minutes). The start-up
+benches of signoff/enable.inc (enable and ramp) now run at the crossed corners too, because the settle
+generator's slope thresholds follow the bias current and move about 3.7 times over the corners. Every row
+was met, except that the ramp bench at ss_bcs_cold stopped on a time step too small at the reference
+mirror 338 us into its 200 us ramp, so the 200 us and 1 ms ramps have no figure there (listed below).
+gm_us and fc_mhz are printed for reference and have no row here (build/signoff/crossings/spec/values.csv).
 
 | Figure (bench) | Limit | ff_low_hot | ss_bcs_cold | ff_wcs_hot | sf_low_cold | sf_high_hot | fs_low_cold | fs_high_hot |
 |---|---|---|---|---|---|---|---|---|
-| t_start_us (startup) | 2 us max | 0.170 | 0.115 | 0.145 | 0.080 | 0.140 | 0.085 | 0.155 |
-| rout_kohm (gm) | 200 kOhm min | 281 | 360 | 341 | 376 | 316 | 376 | 318 |
+| t_start_us (startup) | 2 us max | 0.273 | 0.162 | 0.219 | 0.080 | 0.221 | 0.062 | 0.242 |
+| rout_kohm (gm) | 200 kOhm min | 624 | 480 | 1020 | 561 | 582 | 794 | 745 |
 | gm_us (gm) |  | 129 | 119 | 128 | 120 | 129 | 122 | 129 |
-| loss_pct (gm) | 0.4 % max | 0.276 | 0.233 | 0.201 | 0.222 | 0.218 | 0.210 | 0.212 |
-| gm_margin_mv (headroom) | 50 mV min | 75.5 | 98.5 | 162.0 | 128.4 | 125.1 | 132.2 | 129.3 |
-| pm_deg (cmfb) | 60 deg min | 77.2 | 73.3 | 77.9 | 74.5 | 77.1 | 74.9 | 77.3 |
-| ugf_mhz (cmfb) |  | 5.09 | 6.07 | 4.64 | 5.81 | 4.96 | 5.66 | 4.87 |
-| overdrive_v (headroom) | 0.15 V min | 0.346 | 0.245 | 0.494 | 0.234 | 0.456 | 0.278 | 0.502 |
+| loss_pct (gm) | 0.4 % max | 0.271 | 0.229 | 0.196 | 0.218 | 0.215 | 0.207 | 0.209 |
+| gm_margin_mv (headroom) | 50 mV min | 72.8 | 97.9 | 159.8 | 127.8 | 123.3 | 131.3 | 127.1 |
+| pm_deg (cmfb) | 60 deg min | 79.5 | 74.2 | 79.9 | 75.5 | 78.7 | 76.4 | 79.3 |
+| overdrive_v (headroom) | 0.15 V min | 0.349 | 0.246 | 0.497 | 0.235 | 0.458 | 0.280 | 0.505 |
 | ron_kohm (share) | 1 kOhm max | 0.380 | 0.614 | 0.229 | 0.542 | 0.254 | 0.426 | 0.235 |
 | fc_mhz (share, code 16) |  | 3.015 | 3.018 | 2.964 | 2.988 | 2.989 | 2.988 | 2.987 |
-| gap_min_ns (gap) | 0.2 ns min | 0.435 | 0.607 | 0.314 | 0.483 | 0.351 | 0.514 | 0.369 |
-| gap_max_ns (gap) | 1.5 ns max | 0.435 | 0.607 | 0.314 | 0.484 | 0.351 | 0.514 | 0.370 |
+| gap_min_ns (gap) | 0.2 ns min | 0.435 | 0.607 | 0.314 | 0.484 | 0.351 | 0.514 | 0.369 |
+| gap_max_ns (gap) | 1.5 ns max | 0.435 | 0.607 | 0.314 | 0.484 | 0.352 | 0.515 | 0.370 |
 | edge_ns (gap) | 0.3 ns max | 0.145 | 0.178 | 0.125 | 0.142 | 0.132 | 0.166 | 0.137 |
-| en_low_ok (gap) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| onehot_ok (ring) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| cycles_ok (ring) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| reset_ok (ring) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| en_low_ok, onehot_ok, cycles_ok, reset_ok (gap, ring) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| t_gate, 10 us ramp (enable) | 5 us max | 1.10 | 1.88 | 1.74 | 1.88 | 1.64 | 1.71 | 1.60 |
+| t_gate, 50 us ramp (enable) | 5 us max | 0 | 0.80 | 2.48 | 0 | 0 | 2.52 | 0 |
+| t_cm, 10 and 50 us ramps (enable) | 5 us max | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| t_cm and t_gate, 200 us and 1 ms ramps (ramp) | 5 us max | 0 | no figure | 0 | 0 | 0 | 0 | 0 |
+| t_cm, EN low for 1 us and 4 us (enable) | 5 us max | 0.53, 0.51 | 1.25, 1.25 | 0.54, 0.51 | 1.18, 1.20 | 0.62, 0.62 | 1.12, 1.13 | 0.60, 0.60 |
+| t_gate, EN low for 1 us and 4 us (enable) | 5 us max | 1.32, 1.32 | 2.12, 2.14 | 1.99, 1.98 | 2.34, 2.35 | 1.76, 1.76 | 2.17, 2.17 | 1.70, 1.70 |
+
+The ramp bench's stall at ss_bcs_cold is the solver fragility at the slope detector's edges that the
+enable chain's tighter reltol and the detector's edge capacitors reduced but did not remove
+(doc/failures.md). The run was not repeated, so that crossing of the 200 us and 1 ms ramps is not shown
+to hold.
 
 ## Failures and repairs
 

@@ -358,3 +358,16 @@ About one ramp record in twelve stopped on a time step too small at the referenc
 output switched. The enable chain runs at reltol 1e-4, and two 5 um MIM capacitors on the detector's
 inner nodes slow their edges; none of the runs since has stalled. The cause was not found, so this is a
 workaround.
+
+## Ramp bench stalled at a crossed corner
+
+In the crossed corners the ramp bench at ss_bcs_cold stopped on a time step too small at the reference
+mirror 338 us into its 200 us ramp, after the reltol and edge-capacitor workaround above. The run was not
+repeated, and doc/crossings.md lists that crossing without a figure.
+
+## Operating point of the whole filter lost at ss_cold
+
+With the settle generator in the bias, the tone bench's operating point at ss_cold fell back to a
+transient search, which its measurement refuses, while the trim replay found it only on its second,
+seeded search. Nodesets for the generator's logic nodes and the Gm cells' boost switches at their running
+levels (benches/running_start.inc) let Newton's method find it directly.
