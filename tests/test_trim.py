@@ -44,23 +44,23 @@ def test_code_sets_every_trim_bit():
     assert trim.code_params(11) == {"code0": 1, "code1": 1, "code2": 0, "code3": 1, "code4": 0}
 
 
-def test_replay_deck_carries_the_code(tmp_path):
-    header = tmp_path / "header.spice"
+def composed(folder, deck, params, cells=""):
+    header = folder / "header.spice"
     header.write_text(SAMPLE_HEADER)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
-    deck = trim.compose("benches/tone.sp", header, netlist, trim.code_params(11))
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells)
+    return trim.compose(deck, header, netlist, params)
+
+
+def test_replay_deck_carries_the_code(tmp_path):
+    deck = composed(tmp_path, "benches/tone.sp", trim.code_params(11), ".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
     assert ".param code0=1 code1=1 code2=0 code3=1 code4=0" in deck
     assert deck.splitlines()[0].startswith("* tone")
 
 
 def test_unknown_deck_parameter_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(SAMPLE_HEADER)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
     with pytest.raises(trim.TrimError):
-        trim.compose("benches/tone.sp", header, netlist, {"code7": 1})
+        composed(tmp_path, "benches/tone.sp", {"code7": 1})
 
 
 def test_simulator_error_fails(tmp_path):
@@ -118,11 +118,7 @@ def test_default_truncation_goes_ahead_of_the_control_block():
 
 
 def test_mismatch_replay_drives_i_and_q_in_phase_from_a_zero_crossing(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(SAMPLE_HEADER)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
-    deck = trim.compose("benches/tone_inphase.sp", header, netlist, trim.code_params(16))
+    deck = composed(tmp_path, "benches/tone_inphase.sp", trim.code_params(16))
     drive = re.search(r"^bi si 0 v = (.*)$", deck, re.M).group(1)
     assert "sin(" in drive and "cos(" not in drive
     legs = {name: re.search(rf"^b{name} src{name} 0 v = (.*)$", deck, re.M).group(1) for name in ("ip", "qp")}
