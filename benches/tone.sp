@@ -8,6 +8,7 @@
 
 .include benches/harness.inc
 .include benches/running_start.inc
+.include benches/running_nodesets.inc
 
 * enable high from the operating point on
 ven en_src 0 {vdd}

@@ -7,6 +7,7 @@
 
 .include benches/harness.inc
 .include benches/running_start.inc
+.include benches/running_nodesets.inc
 
 ven en_src 0 {vdd}
 

@@ -215,13 +215,17 @@ limits, source and run, with the main curves.
 
 ### Run time
 
-`signoff run --release` of both configurations took 12.4 minutes on 8 cores on a clean clone of the
-design as released (725 s for signoff/native_if_filter.toml and 17 s for signoff/cs_stage.toml), against
-the aim of 30 minutes. The whole-filter run holds three trim runs with 195-clock replays, ten 96-clock
-mismatch replays, three tone runs, two settle runs, the rotator's Icarus bench (about 2 s) and its stock
-flow with timing (about 1 minute on 3 cores). In that run the tt tone bench took 1.46 CPU seconds per clock
-and the tt trim replay 1.42. The whole `.ci/run` (packages, the build, 188 tests and both sign-off runs)
-took 16.6 minutes on 8 cores on a clean clone with an empty HOME. The extracted stage has 214 MIM instances, 58 of them dummies.
+`signoff run` of both configurations took 21.6 minutes (1,298 s, 146 CPU-minutes) for
+signoff/native_if_filter.toml and about 4 minutes for signoff/cs_stage.toml on 8 cores, with little
+else running, in the design's working tree one change before the clean-clone run (that change added the
+operating-point nodesets of benches/running_start.inc, without which the tone bench at ss_cold fell back to
+a transient operating point and gave no figure). The whole-filter
+configuration holds three trim runs with 195-clock replays, ten 96-clock mismatch replays, three tone runs,
+three sar runs, two settle runs, the enable and ramp benches at three corners (about 75 and 70 s each; the
+1 ms ramp alone took 35.5 CPU seconds at ss_cold, so every ramp case stays in CI), the offset bench in ten
+samples, the rotator's Icarus bench and its stock flow. In that run the tt tone bench took 1.53 CPU seconds
+per clock, the tt trim replay 1.55 and the tt sar bench 1.34. CLEAN_CI_TIME The extracted stage has 214 MIM
+instances, 58 of them dummies.
 
 ## Layout
 
@@ -286,15 +290,16 @@ largest resistors left are the bias's own rppd (the beta multiplier's degenerati
 The project is judged by `signoff`, a tool that it needs and does not build: `signoff run` on each
 configuration in signoff/ runs every bench at its corners and holds each figure to the specification's
 limits, which are locked in signoff/native_if_filter.limits.toml. signoff/native_if_filter.toml (kind
-models) holds every row of the whole filter, with the block benches and the project's own block rows
-included from signoff/blocks.inc, and simulates the extracted cs_stage, and signoff/cs_stage.toml
+models) holds every row of the whole filter, with the block benches and the project's own rows included from
+signoff/blocks.inc (block budgets), signoff/enable.inc (start-up), signoff/offset.inc (output offset in
+mismatch) and signoff/sar.inc (resetting SAR), and simulates the extracted cs_stage, and signoff/cs_stage.toml
 (kind analog) runs KLayout's DRC, netgen's LVS and Magic's extraction of the drawn stage with one row on it.
 Only a run that ends in SIGNOFF PASS is signed off. What is not met or not built yet is listed, each with
-its reason, in signoff/pending, which CI prints. The list is empty: every row of the specification and
-every own row is met.
+its reason, in signoff/pending, which CI prints. Every row of the specification and every gating row of
+the project's own is met. The list holds one row, the project's own stretch row irr_margin_stretch (17.5 dB
+of image rejection at every corner), which reads 17.31 to 17.45 dB and gates nothing.
 
-The release check, `signoff run --release` on each configuration on a clean clone of the design as
-released, ended with these last lines:
+The sign-off run of .ci/run on a clean clone ended with these last lines:
 
 ```
 SIGNOFF PASS native_if_filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -302,12 +307,13 @@ SIGNOFF PASS cs_stage: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 Four planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
-the same whole run):
+the sign-off run of both configurations in the design's working tree, made just before the clean-clone run
+on the same design):
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_enable_polarity | the bias's start-up pull-up takes EN instead of its inverse | row bias_startup (5.50 us at ss_cold) |
-| gm_nmos_short_length | the Gm NMOS drawn at 1 um length instead of 3 um, which moves the gm and output resistance that the model takes | row gm_output_resistance (133 kOhm at tt, 83 kOhm at ff_hot) |
+| gm_nmos_short_length | the Gm NMOS drawn at 1 um length instead of 3 um, which moves the gm and output resistance that the model takes | row gm_output_resistance (165 kOhm at tt, 101 kOhm at ff_hot), and row stage_pole of the cs_stage configuration (0.742 at ff_hot) |
 | trim_unit_left_off | one trim unit of bank 2's bit 4 drawn as a dummy | LVS of the cs_stage configuration |
 | rotator_first_flop_nor | the ring's first flop takes NOR(S1, S2, S4) instead of NOR(S1, S2, S3) | row rotator_bench (542 failures, 271 on the RTL and 271 on the netlist) |
 
