@@ -442,7 +442,7 @@ def document(tables, runs, response, code, linearity, mismatch, flow):
         "1 mV. IIP3 takes two tones at +2.75 and +3.25 MHz and the products at +2.25 and +3.75 MHz, extrapolated "
         "from 5 mV, and the lower of the two intercepts is given. Amplitudes are differential peak values at each "
         "of the I and Q inputs, and dBV is of that peak. The model bounds no swing at the history nodes. At the 1 dB "
-        "points of tt and ff_hot, stage 2 would swing 0.93 and 1.60 V differential peak about a common mode near "
+        "points of tt and ff_hot, stage 2 would swing 0.96 and 1.69 V differential peak about a common mode near "
         "0.3 V, beyond what its nodes can follow, so these figures describe the Gm cells alone and the cascade "
         "limits earlier on its output swing, which no record covers.",
         markdown_table(["Corner", "Small-signal gain (dB)", "1 dB gain change", "Direction", "IIP3"], linearity),

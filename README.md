@@ -158,7 +158,9 @@ Q in phase and read with the offset and a linear drift fitted out:
 The offset bench rotates the ring from pulse sources through kit buffers and the phase driver, holds the
 Gm gate bypass for the first microsecond, and reads the mean of each differential history voltage over the
 last 64 clocks. The long record runs 30 samples at ss_cold in the same way as the trim bench
-(doc/records/README.md).
+(doc/records/README.md): all 30 give 16.84 to 18.26 dB of image rejection (mean 17.47 dB, sigma
+0.34 dB), against 13.78 to 20.01 dB (sigma 1.51 dB) when the replay drove I alone and the read removed a
+constant alone.
 
 ### At code 16 and block figures
 
@@ -208,18 +210,18 @@ The testbench and the flow are described in doc/rotator.md and doc/flow.md.
 The records too long for CI are make targets whose results are committed in doc/records with the
 commands that made them (doc/records/README.md): the response from -16 to +16 MHz and fc against every
 code at the three corners on the model with transistor points on it, linearity on the model from the Gm
-cell's transfer curve, and 30 mismatch samples at ss_cold on transistors. With the bank read per code the
-model's centre is within 0.2 to 0.9% of the transistors' at codes 0, 16 and 31 at every corner, and the
-trim range on transistors is 2.50 to 3.36 MHz. doc/datasheet.md gives every figure with its condition,
+cell's transfer curve, and 30 mismatch samples at ss_cold on transistors, all made again on the Gm cell
+and bias of this design. The model's centre is within 0.3 to 0.9% of the transistors' at codes 0, 16 and 31
+at every corner, and the trim range on transistors is 2.52 to 3.34 MHz. doc/datasheet.md gives every figure with its condition,
 limits, source and run, with the main curves.
 
 ### Run time
 
 `signoff run` of both configurations took 21.6 minutes (1,298 s, 146 CPU-minutes) for
 signoff/native_if_filter.toml and about 4 minutes for signoff/cs_stage.toml on 8 cores, with little
-else running, in the design's working tree one change before the clean-clone run (that change added the
-operating-point nodesets of benches/running_start.inc, without which the tone bench at ss_cold fell back to
-a transient operating point and gave no figure). The whole-filter
+else running, in the design's working tree on the same circuits as the clean-clone run, before the tone
+decks got their operating-point nodesets (benches/running_nodesets.inc), without which the tone bench at
+ss_cold fell back to a transient operating point and gave no figure. The whole-filter
 configuration holds three trim runs with 195-clock replays, ten 96-clock mismatch replays, three tone runs,
 three sar runs, two settle runs, the enable and ramp benches at three corners (about 75 and 70 s each; the
 1 ms ramp alone took 35.5 CPU seconds at ss_cold, so every ramp case stays in CI), the offset bench in ten

@@ -370,4 +370,8 @@ repeated, and doc/crossings.md lists that crossing without a figure.
 With the settle generator in the bias, the tone bench's operating point at ss_cold fell back to a
 transient search, which its measurement refuses, while the trim replay found it only on its second,
 seeded search. Nodesets for the generator's logic nodes and the Gm cells' boost switches at their running
-levels (benches/running_start.inc) let Newton's method find it directly.
+levels let Newton's method find it directly. With the same nodesets the sar deck's operating point at
+ss_cold fell back instead, and without them it converged, while raising ngspice's iteration limits
+(itl1, itl6 to 1000) or moving gmin by ten either way did not help. The nodesets therefore stand only in the
+tone decks (benches/running_nodesets.inc). The whole filter's operating point at ss_cold stays fragile, and
+a deck that falls back gives no figure and fails its row rather than passing.

@@ -26,7 +26,7 @@ The runs are the following commands, each with `--out build/records/NAME` and it
 | startup | `signoff sim signoff/native_if_filter.toml startup -j 1` |
 | settle | `signoff sim signoff/native_if_filter.toml settle --corner ss_cold -j 1` |
 
-For the figures below, the tone, settle and startup runs were started outside make with these commands, three at a time, and their status files were written from the exit codes. make ran gm_transfer and the replays and wrote their status files. After the trim bench began to measure the bank at every code, make ran the three trim runs again (`make -o layout -j3 records-response records-code records-linearity`) and the mismatch run (`make -o layout records-mismatch MISMATCH_CORES=4`), and wrote every file here.
+The figures below were made on the Gm cell with its cross-coupled pair and boost and on the bias with its settle generator, by one make command, `make -o layout -j4 records-mismatch records-response records-code records-linearity records-waveforms MISMATCH_CORES=4`, which ran every command above and wrote every file here. The replays were not run, because every tone run finished.
 
 A whole-filter run takes 5 to 7 minutes on one core, a settle point about 9 minutes, and the mismatch run holds 31 whole-filter runs. Every simulation runs on one thread with signoff's fixed seeds. `make records` runs one command at a time, and `make -j3 records` three, while the mismatch run takes MISMATCH_CORES cores of its own. While a long run is going, `make -o layout records-...` keeps the layout from being rebuilt under it.
 
@@ -64,9 +64,9 @@ response.csv holds the gain of the trimmed filter from -16 to +16 MHz on a 0.25 
 
 | Corner | Code | +3 MHz, model | +3 MHz, transistors | -3 MHz, model | -3 MHz, transistors |
 |---|---|---|---|---|---|
-| tt | 16 | 20.80 dB | 20.85 dB | 3.86 dB | 3.94 dB |
-| ss_cold | 16 | 16.58 dB | 16.64 dB | -0.73 dB | -0.63 dB |
-| ff_hot | 16 | 24.22 dB | 24.28 dB | 7.67 dB | 7.75 dB |
+| tt | 16 | 21.34 dB | 21.28 dB | 3.86 dB | 3.88 dB |
+| ss_cold | 16 | 16.71 dB | 16.70 dB | -0.81 dB | -0.75 dB |
+| ff_hot | 16 | 25.15 dB | 25.06 dB | 7.75 dB | 7.75 dB |
 
 The model's peak lies on the +3 MHz grid point at every corner.
 
@@ -86,19 +86,19 @@ code.csv holds the model's fc at every code from 0 to 31, fitted by the tone ben
 
 | Corner | Code | Model fc | Transistor fc | Model error |
 |---|---|---|---|---|
-| tt | 0 | 2.5356 MHz | 2.5206 MHz | +0.59% |
-| tt | 16 | 2.9916 MHz | 2.9764 MHz | +0.51% |
-| tt | 31 | 3.3562 MHz | 3.3415 MHz | +0.44% |
-| ss_cold | 0 | 2.5476 MHz | 2.5398 MHz | +0.31% |
-| ss_cold | 16 | 2.9957 MHz | 2.9875 MHz | +0.28% |
-| ss_cold | 31 | 3.3567 MHz | 3.3494 MHz | +0.22% |
-| ff_hot | 0 | 2.5228 MHz | 2.5002 MHz | +0.90% |
-| ff_hot | 16 | 2.9882 MHz | 2.9647 MHz | +0.79% |
-| ff_hot | 31 | 3.3568 MHz | 3.3338 MHz | +0.69% |
+| tt | 0 | 2.5337 MHz | 2.5225 MHz | +0.45% |
+| tt | 16 | 2.9895 MHz | 2.9737 MHz | +0.53% |
+| tt | 31 | 3.3538 MHz | 3.3344 MHz | +0.58% |
+| ss_cold | 0 | 2.5407 MHz | 2.5323 MHz | +0.33% |
+| ss_cold | 16 | 2.9876 MHz | 2.9775 MHz | +0.34% |
+| ss_cold | 31 | 3.3478 MHz | 3.3354 MHz | +0.37% |
+| ff_hot | 0 | 2.5339 MHz | 2.5254 MHz | +0.34% |
+| ff_hot | 16 | 3.0012 MHz | 2.9813 MHz | +0.67% |
+| ff_hot | 31 | 3.3712 MHz | 3.3421 MHz | +0.87% |
 
-At ss_cold the code 31 figure comes from the trim bench's replay (records/replay.py), which starts the transient from a Newton operating point and repeats a stalled transient without the largest-step limit, because the tone bench's own run stalled.
+Every transistor figure at codes 0 and 31 comes from the tone bench's own run; the trim bench's replay (records/replay.py), which starts the transient from a Newton operating point, is run only where a tone run fails, and none failed in this record.
 
-The model's fc error is 0.2 to 0.9% at every code that the transistors ran. The model's code steps range from 0.1% to 1.3% of fc, because the bits of the drawn bank do not add exactly, and the smallest steps lie where a carry reaches bit 2 or above.
+The model's fc error is 0.3 to 0.9% at every code that the transistors ran. The model's code steps range from 0.1% to 1.3% of fc, because the bits of the drawn bank do not add exactly, and the smallest steps lie where a carry reaches bit 2 or above.
 
 The first run of this record, with the model adding the bits that the trim bench had measured one at a time, read +2.91%, +2.51% and +3.38% at code 31 and put the model's fc at code 15 above code 16 at every corner. On the extracted stage a selected bit's wiring couples to the floating units of the unselected bits, so the bank at code 31 is 706 fF over code 0 at tt rather than the 725 fF that the bits sum to (Design failures, section Trim bank summed from its bits). The trim bench now measures the bank at every code, and the trim runs and the model figures above were made again with it. The transistor runs at codes 0 and 31 were kept, since the circuit did not change.
 
@@ -112,11 +112,11 @@ The figures are defined as follows. The amplitude of a tone is its complex ampli
 
 | Corner | gm at zero, ac | gm at zero, table | gm1 of the trim run | 1 dB point | IIP3 | IM3 slope |
 |---|---|---|---|---|---|---|
-| tt | 128.91 uS | 128.91 uS | 128.82 uS | 75.7 mV (-22.42 dBV), expansion | 225 mV (-12.94 dBV) | 3.02 |
-| ss_cold | 106.84 uS | 106.84 uS | 106.73 uS | 59.8 mV (-24.47 dBV), expansion | 178 mV (-14.98 dBV) | 3.01 |
-| ff_hot | 147.56 uS | 147.57 uS | 147.47 uS | 87.6 mV (-21.15 dBV), expansion | 261 mV (-11.65 dBV) | 3.04 |
+| tt | 128.32 uS | 128.32 uS | 128.22 uS | 73.7 mV (-22.65 dBV), expansion | 220 mV (-13.17 dBV) | 3.02 |
+| ss_cold | 106.26 uS | 106.26 uS | 106.15 uS | 59.4 mV (-24.52 dBV), expansion | 177 mV (-15.04 dBV) | 3.01 |
+| ff_hot | 146.83 uS | 146.83 uS | 146.73 uS | 83.4 mV (-21.57 dBV), expansion | 249 mV (-12.07 dBV) | 3.04 |
 
-The Gm cell's transconductance rises with the input swing, so the gain expands rather than compresses, and the third-order products add to the fundamentals. At the 1 dB points the output of stage 2 would swing 0.93, 0.45 and 1.60 V differential peak at tt, ss_cold and ff_hot, half of it on each side of a common mode near 0.3 V. The model bounds no swing, so at tt and ff_hot these points lie beyond what the history nodes can follow, and the figures describe the Gm cells alone.
+The Gm cell's transconductance rises with the input swing, so the gain expands rather than compresses, and the third-order products add to the fundamentals. At the 1 dB points the output of stage 2 would swing 0.96, 0.46 and 1.69 V differential peak at tt, ss_cold and ff_hot, half of it on each side of a common mode near 0.3 V. The model bounds no swing, so at tt and ff_hot these points lie beyond what the history nodes can follow, and the figures describe the Gm cells alone.
 
 linearity.csv:
 
@@ -143,18 +143,18 @@ linearity_sweep.csv holds every model run of the two sweeps: corner, test (one_t
 
 mismatch.csv holds the trim bench in 30 mismatch samples at ss_cold, each at the code that the model finds from the nominal block parameters, with the replay driving I and Q in phase for one window (benches/tone_inphase.sp) and read with the offset and a linear drift fitted out. Its columns are sample, trim_code, gain_db, image_db and irr_db on transistors, model_gain_db and model_error_db (model minus transistors), status (measured, or failed with the reason) and run. mismatch_summary.csv gives min, mean, max and sigma (sample standard deviation, n - 1) of trim_code, gain_db, image_db and irr_db over the measured samples, with their number.
 
-The run (build/records/mismatch) gave figures in 29 of the 30 samples, and sample 28 is listed below. Every sample took code 16, since the search runs on the nominal block parameters. It was made with `make -o layout records-mismatch MISMATCH_CORES=4` after the trim bench had gained its per-code bank and its third replay attempt.
+The run (build/records/mismatch) gave figures in all 30 samples. Every sample took code 16, since the search runs on the nominal block parameters.
 
-| Statistic (29 samples) | Gain at +3 MHz | Image at -3 MHz | Image rejection |
+| Statistic (30 samples) | Gain at +3 MHz | Image at -3 MHz | Image rejection |
 |---|---|---|---|
-| min | 15.41 dB | -2.86 dB | 13.78 dB (sample 23) |
-| mean | 17.24 dB | 0.46 dB | 16.78 dB |
-| max | 18.65 dB | 4.52 dB | 20.01 dB |
-| sigma | 0.73 dB | 1.84 dB | 1.51 dB |
+| min | 15.02 dB | -2.48 dB | 16.84 dB (sample 26) |
+| mean | 16.77 dB | -0.70 dB | 17.47 dB |
+| max | 18.20 dB | 0.88 dB | 18.26 dB |
+| sigma | 0.69 dB | 0.83 dB | 0.34 dB |
 
-Every measured sample holds the specification's 12 dB of the irr_mismatch row, and samples 1 to 10, which CI runs, range from 15.10 to 20.01 dB. The same run repeated the nominal point at ss_cold with the figures of trim_ss_cold (17.28 dB of image rejection).
+Every sample holds the specification's 12 dB of the irr_mismatch row, and samples 1 to 10, which CI runs, range from 17.03 to 18.18 dB. The earlier record, read with a constant offset alone and driving I alone, gave 13.78 to 20.01 dB with a sigma of 1.51 dB, most of which was the drift of a static offset read into the image bin.
 
-Seven replays needed more than one attempt. Samples 1, 14, 25 and 30 stalled on iref with the 2 ns step limit and finished without it. Samples 13, 24 and 27 stalled on iref in both of those attempts (13 at 0.80 ns twice, 24 at 31.7 ns and 180.5 ns, 27 at 141.5 ns twice) and finished at ngspice's default truncation tolerance, giving 14.73, 16.54 and 17.66 dB. The first run of this record, before the third attempt existed, lost those three samples.
+Nine replays (samples 2, 7, 10, 11, 16, 22, 23, 27 and 29) stalled on a time step too small with the 2 ns step limit and finished without it, and none needed the third attempt.
 
 ## Start-up and settling waveforms
 
@@ -166,7 +166,7 @@ The waveforms are decimated to at most 400 points each (164 to 400 in these file
 | startup_ramp.csv | startup, every corner | the same, with VDD ramped over 10 us from 1 us and EN tied to VDD |
 | settle.csv | settle, ss_cold at -40 C and 85 C (the at of row cm_settle) | corner, temp_c, time_us, en_v, vcm_v, cm_i1_v, cm_q1_v, cm_i2_v, cm_q2_v (common mode of each history pair of stage 1 and 2) |
 
-The startup run measured t_start of 0.120, 0.100 and 0.145 us at tt, ss_cold and ff_hot, and the settle run t_cm of 1.787 us at -40 C and 0.894 us at 85 C.
+The startup run measured t_start of 0.180, 0.112 and 0.222 us at tt, ss_cold and ff_hot, and the settle run t_cm of 1.521 us at -40 C and 0.884 us at 85 C.
 
 ## Failed and repeated runs
 
