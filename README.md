@@ -149,8 +149,8 @@ Q in phase and read with the offset and a linear drift fitted out:
 
 | Figure | Least | Greatest | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Image rejection (irr_db) | 17.04 dB | 18.18 dB | 12 dB min in every sample | extracted core | trim, ten samples |
-| Gain at +3 MHz (gain_db) | 15.04 dB | 18.16 dB | | extracted core | trim, ten samples |
+| Image rejection (irr_db) | 17.03 dB | 18.18 dB | 12 dB min in every sample | extracted core | trim, ten samples |
+| Gain at +3 MHz (gain_db) | 15.02 dB | 18.15 dB | | extracted core | trim, ten samples |
 | Output offset of each stage, I and Q, worst (offset_worst_mv) | 0.81 mV | 2.82 mV | 30 mV max (own row) | schematic Gm, extracted stage | offset, ten samples |
 | Gm Vds - Vdsat at the running node plus 50 mV (gm_margin_mv) | 114 mV | 143 mV | 50 mV min (own row) | schematic Gm, extracted stage | offset, ten samples |
 | Switch overdrive at the highest running node plus 50 mV (overdrive_v) | 0.201 V | 0.233 V | 0.15 V min (own row) | schematic Gm, extracted stage | offset, ten samples |
@@ -226,7 +226,7 @@ configuration holds three trim runs with 195-clock replays, ten 96-clock mismatc
 three sar runs, two settle runs, the enable and ramp benches at three corners (about 75 and 70 s each; the
 1 ms ramp alone took 35.5 CPU seconds at ss_cold, so every ramp case stays in CI), the offset bench in ten
 samples, the rotator's Icarus bench and its stock flow. In that run the tt tone bench took 1.53 CPU seconds
-per clock, the tt trim replay 1.55 and the tt sar bench 1.34. CLEAN_CI_TIME The extracted stage has 214 MIM
+per clock, the tt trim replay 1.55 and the tt sar bench 1.34. The clean-clone `.ci/run` (packages, the build, 213 tests and both sign-off runs, with an empty HOME) took 29.9 minutes on 8 cores, for its first few minutes beside the end of the long mismatch record; there the tt tone bench took 1.73 CPU seconds per clock, the tt trim replay 1.76 and the tt sar bench 1.79. The extracted stage has 214 MIM
 instances, 58 of them dummies.
 
 ## Layout

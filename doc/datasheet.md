@@ -22,29 +22,42 @@ The corners of every table are the following.
 | ss_cold | slow | 1.08 V | -40 C | worst case |
 | ff_hot | fast | 1.32 V | 85 C | best case |
 
+## SAR interface
+
+Each output (OUTIP, OUTIN, OUTQP, OUTQN) is a history node of stage 2 and is read by a SAR whose sampling capacitor the rows sar_gain and sar_irr assume as follows. The timings are those printed by the sar bench (a kit NMOS track switch and reset switch per output, driven through kit cells from CLK) in the sign-off run named under Runs, over its three corners.
+
+| Item | Value |
+|---|---|
+| Sampling capacitor | 100 fF (cap_cmim) per output |
+| Track | capacitor on the output while CLK is low (7.50 to 7.69 ns of each 15.625 ns clock) |
+| Sample | track switch open at the CLK rising edge (-0.01 to +0.07 ns), before the ring's phases move (0.36 ns at ff_hot to 0.84 ns at ss_cold after the edge) |
+| Reset | capacitor reset to VCM while CLK is high, closed from 0.39 to 0.64 ns after the rising edge to 0.07 to 0.17 ns after the falling edge |
+| Conversion rate | one conversion every clock, 64 MS/s complex |
+| Cost against a capacitor held on the output | about 1.4 dB of gain and 1.2 dB of image rejection |
+
 ## Electrical characteristics
 
 Min and max are taken over every corner, temperature and sample in the condition column. Typ is the figure at tt, or the mean where the row holds mismatch samples only. Trimmed rows are at the code that the model's search found at the corner, which is 16 at every corner.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Common mode settled after enable at slow, 1.08 V, both temperature ends | ss_cold temp=-40, ss_cold temp=85 | 0.894 |  | 1.79 | us | at most 5 | transistors, cs_stage extracted | settle bench, release run |
-| Gain at +3 MHz after trim, on transistors | tt, ss_cold, ff_hot | 16.64 | 20.85 | 24.28 | dB | at least 14 | transistors, cs_stage extracted | trim bench, release run |
-| Image rejection (+3 MHz over -3 MHz) at the trim code, on transistors | tt, ss_cold, ff_hot | 16.53 | 16.91 | 17.28 | dB | at least 14 | transistors, cs_stage extracted | trim bench, release run |
-| Centre frequency error from 3 MHz after trim, on transistors | tt, ss_cold, ff_hot | -1.18 | -0.786 | -0.418 | % | at least -3, at most 3 | transistors, cs_stage extracted | trim bench, release run |
-| Model minus transistors: gain at +3 MHz at the trim code | tt, ss_cold, ff_hot | -0.058 | -0.0543 | -0.0543 | dB | at least -1, at most 1 | model against transistors, cs_stage extracted | trim bench, release run |
-| Image rejection at the trim code at typical (stretch) | tt | 16.91 | 16.91 | 16.91 | dB | at least 16 (stretch) | transistors, cs_stage extracted | trim bench, release run |
-| Image rejection in every mismatch sample at slow, 1.08 V, -40 C, at that corner's trim code | ss_cold, 10 mismatch samples | 15.10 | 17.45 (mean) | 20.01 | dB | at least 12 | transistors, cs_stage extracted | trim bench, release run |
-| Whole circuit filters a tone at typical: image rejection at mid trim code | tt | 16.91 | 16.91 | 16.91 | dB | at least 14 | transistors, cs_stage extracted | tone bench, release run |
-| Whole circuit filters a tone at every corner: image rejection at mid trim code | tt, ss_cold, ff_hot | 16.53 | 16.91 | 17.27 | dB | at least 14 | transistors, cs_stage extracted | tone bench, release run |
-| Supply current of the whole IP, running, at typical | tt | 0.236 | 0.236 | 0.236 | mA | at most 0.55 | transistors, cs_stage extracted | tone bench, release run |
-| Rotator after the stock flow: worst setup slack, slow and fast corners, 5% derate | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 64 MHz | 1.27 |  | 1.27 | ns | at least 0 | routed rotator, OpenSTA | flow bench, release run |
-| Rotator after the stock flow: worst hold slack, slow and fast corners, 5% derate | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 64 MHz | 0.105 |  | 0.105 | ns | at least 0 | routed rotator, OpenSTA | flow bench, release run |
-| Rotator after the stock flow: routing and DRC violations | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 64 MHz | 0 |  | 0 |  | at most 0 | routed rotator, OpenROAD | flow bench, release run |
-| Rotator: failures of the self-checking bench and the reset test in Icarus | logic simulation, 64 MHz | 0 |  | 0 |  | at most 0 | RTL and synthesised netlist in Icarus | rotator bench, release run |
-| Input-referred noise, 2.5 to 3.5 MHz (estimate: .noise of the Gm cells plus kT/C) | tt, ss_cold, ff_hot | 20.49 | 21.79 | 23.01 | uVrms | at most 60 | estimate from .noise and kT/C, cs_stage extracted | noise bench, release run |
-| Phase margin of the Gm cell's common-mode loop, loaded by its stage | tt, ss_cold, ff_hot | 74.95 | 76.22 | 76.45 | deg | at least 60 | transistors, cs_stage extracted | cmfb bench, release run |
-| Constant-gm bias reaches 90% of its current after enable or a supply ramp | tt, ss_cold, ff_hot | 0.1 | 0.12 | 0.145 | us | at most 2 | transistors, schematic | startup bench, release run |
+| Common mode settled after enable at slow, 1.08 V, both temperature ends | ss_cold temp=-40, ss_cold temp=85 | 0.884 |  | 1.52 | us | at most 5 | transistors, cs_stage extracted | settle bench, sign-off run |
+| Gain at +3 MHz after trim, on transistors | tt, ss_cold, ff_hot | 16.70 | 21.28 | 25.06 | dB | at least 14 | transistors, cs_stage extracted | trim bench, sign-off run |
+| Image rejection (+3 MHz over -3 MHz) at the trim code, on transistors | tt, ss_cold, ff_hot | 17.31 | 17.40 | 17.45 | dB | at least 14 | transistors, cs_stage extracted | trim bench, sign-off run |
+| Centre frequency error from 3 MHz after trim, on transistors | tt, ss_cold, ff_hot | -0.877 | -0.877 | -0.625 | % | at least -3, at most 3 | transistors, cs_stage extracted | trim bench, sign-off run |
+| Model minus transistors: gain at +3 MHz at the trim code | tt, ss_cold, ff_hot | 0.0142 | 0.0618 | 0.0853 | dB | at least -1, at most 1 | model against transistors, cs_stage extracted | trim bench, sign-off run |
+| Image rejection at the trim code at typical (stretch) | tt | 17.40 | 17.40 | 17.40 | dB | at least 16 (stretch) | transistors, cs_stage extracted | trim bench, sign-off run |
+| Image rejection in every mismatch sample at slow, 1.08 V, -40 C, at that corner's trim code | ss_cold, 10 mismatch samples | 17.03 | 17.54 (mean) | 18.18 | dB | at least 12 | transistors, cs_stage extracted | trim bench, sign-off run |
+| Whole circuit filters a tone at typical: image rejection at mid trim code | tt | 17.40 | 17.40 | 17.40 | dB | at least 14 | transistors, cs_stage extracted | tone bench, sign-off run |
+| Whole circuit filters a tone at every corner: image rejection at mid trim code | tt, ss_cold, ff_hot | 17.30 | 17.40 | 17.45 | dB | at least 14 | transistors, cs_stage extracted | tone bench, sign-off run |
+| Supply current of the whole IP, running, at typical | tt | 0.243 | 0.243 | 0.243 | mA | at most 0.55 | transistors, cs_stage extracted | tone bench, sign-off run |
+| Rotator after the stock flow: worst setup slack, slow and fast corners, 5% derate | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 64 MHz | 1.27 |  | 1.27 | ns | at least 0 | routed rotator, OpenSTA | flow bench, sign-off run |
+| Rotator after the stock flow: worst hold slack, slow and fast corners, 5% derate | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 64 MHz | 0.105 |  | 0.105 | ns | at least 0 | routed rotator, OpenSTA | flow bench, sign-off run |
+| Rotator after the stock flow: routing and DRC violations | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 64 MHz | 0 |  | 0 |  | at most 0 | routed rotator, OpenROAD | flow bench, sign-off run |
+| Rotator: failures of the self-checking bench and the reset test in Icarus | logic simulation, 64 MHz | 0 |  | 0 |  | at most 0 | RTL and synthesised netlist in Icarus | rotator bench, sign-off run |
+| Input-referred noise, 2.5 to 3.5 MHz (estimate: .noise of the Gm cells plus kT/C) | tt, ss_cold, ff_hot | 21.54 | 22.76 | 23.96 | uVrms | at most 60 | estimate from .noise and kT/C, cs_stage extracted | noise bench, sign-off run |
+| Phase margin of the Gm cell's common-mode loop, loaded by its stage | tt, ss_cold, ff_hot | 75.63 | 77.76 | 78.79 | deg | at least 60 | transistors, cs_stage extracted | cmfb bench, sign-off run |
+| Constant-gm bias reaches 90% of its current after enable or a supply ramp | tt, ss_cold, ff_hot | 0.112 | 0.18 | 0.222 | us | at most 2 | transistors, schematic | startup bench, sign-off run |
 
 ### Block figures
 
@@ -52,25 +65,39 @@ These rows are the project's own. They hold the block budgets of the plan and th
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Gm cell output resistance per side | tt, ss_cold, ff_hot | 270.6 | 334.5 | 466.7 | kOhm | at least 200 | transistors, schematic | gm bench, release run |
-| Charge lost per clock into the next Gm's coupling network | tt, ss_cold, ff_hot | 0.153 | 0.212 | 0.295 | % | at most 0.4 | transistors, schematic | gm bench, release run |
-| Gm core devices' Vds - Vdsat with 50 mV of swing, worst device, side and cell | tt, ss_cold, ff_hot | 112.3 | 129.5 | 136.8 | mV | at least 50 | transistors, cs_stage extracted | headroom bench, release run |
-| Rotation switch gate overdrive, VDD - Vth,n at the highest history node plus 50 mV of swing | tt, ss_cold, ff_hot | 0.206 | 0.364 | 0.542 | V | at least 0.15 | transistors, cs_stage extracted | headroom bench, release run |
-| Rotation switch on-resistance with its source at 0.295 V | tt, ss_cold, ff_hot | 0.229 | 0.298 | 0.614 | kOhm | at most 1 | transistors, cs_stage extracted | share bench, release run |
-| Self-timed non-overlap gap between phases, shortest | tt, ss_cold, ff_hot | 0.314 | 0.415 | 0.607 | ns | at least 0.2 | transistors, cs_stage extracted | gap bench, release run |
-| Self-timed non-overlap gap between phases, longest | tt, ss_cold, ff_hot | 0.314 | 0.416 | 0.607 | ns | at most 1.5 | transistors, cs_stage extracted | gap bench, release run |
-| Rise and fall time at the switch gates, 10 to 90% | tt, ss_cold, ff_hot | 0.125 | 0.141 | 0.178 | ns | at most 0.3 | transistors, cs_stage extracted | gap bench, release run |
-| Every phase stays low while EN is low (1 when it does) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | transistors, cs_stage extracted | gap bench, release run |
-| Rotator on transistors is one-hot within 4 clocks from the illegal state 1111 with EN high (1 when it is) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | transistors, schematic | ring bench, release run |
-| Rotator on transistors cycles S1 to S4 at 64 MHz (1 when it does) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | transistors, schematic | ring bench, release run |
-| Rotator on transistors holds S1 alone while EN is low and restarts after release (1 when it does) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | transistors, schematic | ring bench, release run |
-| Model's centre frequency against the transistors' at the trim code | tt, ss_cold, ff_hot | 0.276 | 0.51 | 0.791 | % | at least -1, at most 1 | model against transistors, cs_stage extracted | trim bench, release run |
-| Gm core devices' Vds - Vdsat with 50 mV of swing, fast and hot at 1.08 V | ff_hot vdd=1.08 | 75.48 |  | 75.48 | mV | at least 50 | transistors, cs_stage extracted | headroom bench, release run |
-| History common mode within 25 mV of VCM after VDD and EN ramp together over 10 us, from VDD at 95% | tt, ss_cold, ff_hot | 0 | 0 | 2.8 | us | at most 5 | transistors, cs_stage extracted | enable bench, release run |
-| Gm gates settled after VDD and EN ramp together over 10 us, from VDD at 95% | tt, ss_cold, ff_hot | 0.46 | 0.46 | 1.96 | us | at most 5 | transistors, cs_stage extracted | enable bench, release run |
-| History common mode within 25 mV of VCM after EN is low for 4 us, from the second rising edge | tt, ss_cold, ff_hot | 0.447 | 0.847 | 2.48 | us | at most 5 | transistors, cs_stage extracted | enable bench, release run |
-| Gm gates settled after EN is low for 4 us, from the second rising edge | tt, ss_cold, ff_hot | 0.487 | 0.927 | 2 | us | at most 5 | transistors, cs_stage extracted | enable bench, release run |
-| Pole magnitude of the drawn stage at trim code 16, against the plan's charge-loss budget at every corner | tt, ss_cold, ff_hot | 0.801 | 0.802 | 0.803 |  | at least 0.78 | extracted layout of cs_stage alone | share bench, release run |
+| Model's centre frequency against the transistors' at the trim code | tt, ss_cold, ff_hot | 0.342 | 0.53 | 0.669 | % | at least -1, at most 1 | model against transistors, cs_stage extracted | trim bench, sign-off run |
+| Image rejection at the trim code, every corner, against 17.5 dB (stretch) | tt, ss_cold, ff_hot | 17.31 | 17.40 | 17.45 | dB | at least 17.5 (stretch) | transistors, cs_stage extracted | trim bench, sign-off run |
+| Gm core devices' Vds - Vdsat with 50 mV of swing, fast and hot at 1.08 V | ff_hot vdd=1.08 | 72.85 |  | 72.85 | mV | at least 50 | transistors, cs_stage extracted | headroom bench, sign-off run |
+| Gm cell output resistance per side | tt, ss_cold, ff_hot | 630.2 | 647.0 | 647.0 | kOhm | at least 200 | transistors, schematic | gm bench, sign-off run |
+| Charge lost per clock into the next Gm's coupling network | tt, ss_cold, ff_hot | 0.149 | 0.209 | 0.29 | % | at most 0.4 | transistors, schematic | gm bench, sign-off run |
+| Gm core devices' Vds - Vdsat with 50 mV of swing, worst device, side and cell | tt, ss_cold, ff_hot | 109.6 | 128.1 | 136.3 | mV | at least 50 | transistors, cs_stage extracted | headroom bench, sign-off run |
+| Rotation switch gate overdrive, VDD - Vth,n at the highest history node plus 50 mV of swing | tt, ss_cold, ff_hot | 0.207 | 0.366 | 0.545 | V | at least 0.15 | transistors, cs_stage extracted | headroom bench, sign-off run |
+| Rotation switch on-resistance with its source at 0.295 V | tt, ss_cold, ff_hot | 0.229 | 0.298 | 0.614 | kOhm | at most 1 | transistors, cs_stage extracted | share bench, sign-off run |
+| Self-timed non-overlap gap between phases, shortest | tt, ss_cold, ff_hot | 0.314 | 0.415 | 0.607 | ns | at least 0.2 | transistors, cs_stage extracted | gap bench, sign-off run |
+| Self-timed non-overlap gap between phases, longest | tt, ss_cold, ff_hot | 0.314 | 0.416 | 0.607 | ns | at most 1.5 | transistors, cs_stage extracted | gap bench, sign-off run |
+| Rise and fall time at the switch gates, 10 to 90% | tt, ss_cold, ff_hot | 0.125 | 0.141 | 0.178 | ns | at most 0.3 | transistors, cs_stage extracted | gap bench, sign-off run |
+| Every phase stays low while EN is low (1 when it does) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | transistors, cs_stage extracted | gap bench, sign-off run |
+| Rotator on transistors is one-hot within 4 clocks from the illegal state 1111 with EN high (1 when it is) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | transistors, schematic | ring bench, sign-off run |
+| Rotator on transistors cycles S1 to S4 at 64 MHz (1 when it does) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | transistors, schematic | ring bench, sign-off run |
+| Rotator on transistors holds S1 alone while EN is low and restarts after release (1 when it does) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | transistors, schematic | ring bench, sign-off run |
+| History common mode within 25 mV of VCM after VDD and EN ramp together over 10 us, from VDD at 95% | tt, ss_cold, ff_hot | 0 | 0 | 0 | us | at most 5 | transistors, cs_stage extracted | enable bench, sign-off run |
+| Gm gates released from the bypass and settled after VDD and EN ramp together over 10 us, from VDD at 95% | tt, ss_cold, ff_hot | 1.19 | 1.72 | 2.64 | us | at most 5 | transistors, cs_stage extracted | enable bench, sign-off run |
+| History common mode within 25 mV of VCM after VDD and EN ramp together over 50 us, from VDD at 95% | tt, ss_cold, ff_hot | 0 | 0 | 0 | us | at most 5 | transistors, cs_stage extracted | enable bench, sign-off run |
+| Gm gates released from the bypass and settled after VDD and EN ramp together over 50 us, from VDD at 95% | tt, ss_cold, ff_hot | 0 | 0 | 3.49 | us | at most 5 | transistors, cs_stage extracted | enable bench, sign-off run |
+| History common mode within 25 mV of VCM after VDD and EN ramp together over 200 us, from VDD at 95% | tt, ss_cold, ff_hot | 0 | 0 | 0 | us | at most 5 | transistors, cs_stage extracted | ramp bench, sign-off run |
+| Gm gates released from the bypass and settled after VDD and EN ramp together over 200 us, from VDD at 95% | tt, ss_cold, ff_hot | 0 | 0 | 0 | us | at most 5 | transistors, cs_stage extracted | ramp bench, sign-off run |
+| History common mode within 25 mV of VCM after VDD and EN ramp together over 1 ms, from VDD at 95% | tt, ss_cold, ff_hot | 0 | 0 | 0 | us | at most 5 | transistors, cs_stage extracted | ramp bench, sign-off run |
+| Gm gates released from the bypass and settled after VDD and EN ramp together over 1 ms, from VDD at 95% | tt, ss_cold, ff_hot | 0 | 0 | 0 | us | at most 5 | transistors, cs_stage extracted | ramp bench, sign-off run |
+| History common mode within 25 mV of VCM after EN is low for 1 us, shorter than the settle delay, from the second rising edge | tt, ss_cold, ff_hot | 0.447 | 0.799 | 1.71 | us | at most 5 | transistors, cs_stage extracted | enable bench, sign-off run |
+| Gm gates released from the bypass and settled after EN is low for 1 us, shorter than the settle delay, from the second rising edge | tt, ss_cold, ff_hot | 1.37 | 1.87 | 3.18 | us | at most 5 | transistors, cs_stage extracted | enable bench, sign-off run |
+| History common mode within 25 mV of VCM after EN is low for 4 us, from the second rising edge | tt, ss_cold, ff_hot | 0.426 | 0.808 | 1.73 | us | at most 5 | transistors, cs_stage extracted | enable bench, sign-off run |
+| Gm gates released from the bypass and settled after EN is low for 4 us, from the second rising edge | tt, ss_cold, ff_hot | 1.37 | 1.89 | 3.19 | us | at most 5 | transistors, cs_stage extracted | enable bench, sign-off run |
+| Differential output offset of each stage, I and Q, with the ring rotating, worst of the four | ss_cold, 10 mismatch samples | 0.808 | 2.03 (mean) | 2.82 | mV | at most 30 | transistors, cs_stage extracted | offset bench, sign-off run |
+| Gm core devices' Vds - Vdsat with 50 mV of swing, each history node at its own running level in the sample | ss_cold, 10 mismatch samples | 114.1 | 125.8 (mean) | 142.9 | mV | at least 50 | transistors, cs_stage extracted | offset bench, sign-off run |
+| Rotation switch gate overdrive at the highest running history node of the sample plus 50 mV of swing | ss_cold, 10 mismatch samples | 0.201 | 0.213 (mean) | 0.233 | V | at least 0.15 | transistors, cs_stage extracted | offset bench, sign-off run |
+| Gain at +3 MHz at code 16 with the SAR capacitor tracked, sampled and reset to VCM every clock | tt, ss_cold, ff_hot | 15.27 | 19.86 | 23.66 | dB | at least 14 | transistors, cs_stage extracted | sar bench, sign-off run |
+| Image rejection at code 16 with the SAR capacitor tracked, sampled and reset to VCM every clock | tt, ss_cold, ff_hot | 16.14 | 16.22 | 16.24 | dB | at least 14 | transistors, cs_stage extracted | sar bench, sign-off run |
+| Pole magnitude of the drawn stage at trim code 16 on its own Gm cells and the next stage's Gm inputs, against the plan's charge-loss budget | tt, ss_cold, ff_hot | 0.794 | 0.795 | 0.795 |  | at least 0.78 | extracted cs_stage with its schematic Gm cells and bias | pole bench, sign-off run |
 
 ## Response
 
@@ -80,9 +107,9 @@ The model's gain of the cascade from -16 to +16 MHz at each corner's trim code, 
 
 | Corner | Trim code | Peak (model) | +3 MHz, model / transistors (dB) | -3 MHz, model / transistors (dB) | Image rejection, model / transistors (dB) | Lowest in -16 to +16 MHz, model (dB) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 20.80 dB at +3.00 MHz | 20.80 / 20.85 | 3.86 / 3.94 | 16.94 / 16.91 | -15.01 |
-| ss_cold | 16 | 16.58 dB at +3.00 MHz | 16.58 / 16.64 | -0.73 / -0.63 | 17.32 / 17.28 | -19.62 |
-| ff_hot | 16 | 24.22 dB at +3.00 MHz | 24.22 / 24.28 | 7.67 / 7.75 | 16.55 / 16.53 | -11.15 |
+| tt | 16 | 21.34 dB at +3.00 MHz | 21.34 / 21.28 | 3.86 / 3.88 | 17.48 / 17.40 | -15.08 |
+| ss_cold | 16 | 16.71 dB at +3.00 MHz | 16.71 / 16.70 | -0.81 / -0.75 | 17.52 / 17.45 | -19.74 |
+| ff_hot | 16 | 25.15 dB at +3.00 MHz | 25.15 / 25.06 | 7.75 / 7.75 | 17.39 / 17.31 | -11.16 |
 
 ## Centre frequency against trim code
 
@@ -92,30 +119,30 @@ The model's centre at every code, fitted as the tone bench fits the transistors,
 
 | Corner | Code 0 (MHz) | Code 31 (MHz) | Step a code (%) | Trim code | Transistors, code: MHz |
 |---|---|---|---|---|---|
-| tt | 2.536 | 3.356 | 0.14 to 1.28 | 16 | 0: 2.521, 16: 2.976, 31: 3.341 |
-| ss_cold | 2.548 | 3.357 | 0.18 to 1.24 | 16 | 0: 2.540, 16: 2.987, 31: 3.349 |
-| ff_hot | 2.523 | 3.357 | 0.10 to 1.32 | 16 | 0: 2.500, 16: 2.965, 31: 3.334 |
+| tt | 2.534 | 3.354 | 0.14 to 1.28 | 16 | 0: 2.522, 16: 2.974, 31: 3.334 |
+| ss_cold | 2.541 | 3.348 | 0.18 to 1.24 | 16 | 0: 2.532, 16: 2.977, 31: 3.335 |
+| ff_hot | 2.534 | 3.371 | 0.10 to 1.32 | 16 | 0: 2.525, 16: 2.981, 31: 3.342 |
 
 ## Linearity
 
-From the model with the Gm cell's transfer curve swept on transistors at each corner (doc/records/linearity.csv). The inverter Gm's transconductance rises with the input swing, so the 1 dB point is one of gain expansion, where the gain of a single +3 MHz tone has moved 1 dB from its value at 1 mV. IIP3 takes two tones at +2.75 and +3.25 MHz and the products at +2.25 and +3.75 MHz, extrapolated from 5 mV, and the lower of the two intercepts is given. Amplitudes are differential peak values at each of the I and Q inputs, and dBV is of that peak. The model bounds no swing at the history nodes. At the 1 dB points of tt and ff_hot, stage 2 would swing 0.93 and 1.60 V differential peak about a common mode near 0.3 V, beyond what its nodes can follow, so these figures describe the Gm cells alone and the cascade limits earlier on its output swing, which no record covers.
+From the model with the Gm cell's transfer curve swept on transistors at each corner (doc/records/linearity.csv). The inverter Gm's transconductance rises with the input swing, so the 1 dB point is one of gain expansion, where the gain of a single +3 MHz tone has moved 1 dB from its value at 1 mV. IIP3 takes two tones at +2.75 and +3.25 MHz and the products at +2.25 and +3.75 MHz, extrapolated from 5 mV, and the lower of the two intercepts is given. Amplitudes are differential peak values at each of the I and Q inputs, and dBV is of that peak. The model bounds no swing at the history nodes. At the 1 dB points of tt and ff_hot, stage 2 would swing 0.96 and 1.69 V differential peak about a common mode near 0.3 V, beyond what its nodes can follow, so these figures describe the Gm cells alone and the cascade limits earlier on its output swing, which no record covers.
 
 | Corner | Small-signal gain (dB) | 1 dB gain change | Direction | IIP3 |
 |---|---|---|---|---|
-| tt | 20.81 | 75.7 mV (-22.4 dBV) | expansion | 225 mV (-12.9 dBV) |
-| ss_cold | 16.60 | 59.8 mV (-24.5 dBV) | expansion | 178 mV (-15.0 dBV) |
-| ff_hot | 24.23 | 87.6 mV (-21.1 dBV) | expansion | 261 mV (-11.7 dBV) |
+| tt | 21.36 | 73.7 mV (-22.6 dBV) | expansion | 220 mV (-13.2 dBV) |
+| ss_cold | 16.73 | 59.4 mV (-24.5 dBV) | expansion | 177 mV (-15.0 dBV) |
+| ff_hot | 25.16 | 83.4 mV (-21.6 dBV) | expansion | 249 mV (-12.1 dBV) |
 
 ## Mismatch
 
 ![mismatch](datasheet_mismatch.png)
 
-Image rejection at ss_cold in fixed-seed mismatch samples at the corner's trim code, replayed with I alone for one window (doc/records/mismatch.csv and the sign-off run, whose ten samples are the first ten of the record). The specification's limit is 12 dB in every sample.
+Image rejection at ss_cold in fixed-seed mismatch samples at the corner's trim code, replayed with I and Q driven in phase for one window and read with an offset and a linear drift fitted out (doc/records/mismatch.csv and the sign-off run, whose ten samples are the first ten of the record). The specification's limit is 12 dB in every sample.
 
 | Samples | Min (dB) | Mean (dB) | Sigma (dB) | Max (dB) |
 |---|---|---|---|---|
-| 29 of 30 (long record), samples 28 failed to simulate | 13.78 | 16.78 | 1.51 | 20.01 |
-| 10 (sign-off run) | 15.10 | 17.45 | 1.54 | 20.01 |
+| 30 of 30 (long record) | 16.84 | 17.47 | 0.34 | 18.26 |
+| 10 (sign-off run) | 17.03 | 17.54 | 0.36 | 18.18 |
 
 ## Start-up and common-mode settling
 
@@ -142,7 +169,7 @@ cs_stage (113.8 x 227.2 um, layout/cs_stage.tcl) and the routed rotator (95 x 95
 
 | Run | Configuration | Made by |
 |---|---|---|
-| release run | native_if_filter | signoff run --release of both configurations on a clean clone of 8f764d5 |
-| release run | cs_stage | signoff run --release of both configurations on a clean clone of 8f764d5 |
+| sign-off run | native_if_filter | signoff run of both configurations in .ci/run on a clean clone of e5de2a4 |
+| sign-off run | cs_stage | signoff run of both configurations in .ci/run on a clean clone of e5de2a4 |
 
 The long records and the commands that made them are listed in doc/records/README.md.
