@@ -309,8 +309,7 @@ SIGNOFF PASS cs_stage: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 Four planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
-the sign-off run of both configurations in the design's working tree, made just before the clean-clone run
-on the same design):
+the same clean-clone run):
 
 | Fault | Slip | Caught by |
 |---|---|---|
