@@ -1,6 +1,6 @@
 """Runs the real-number model of the filter in Icarus and reads its figures.
 
-Usage: python3 model/model.py PARAMS [--code N] [--work FOLDER]
+Usage: python3 model/model.py PARAMS [--code N] [--mode low|high] [--rate N] [--sar-reset] [--work FOLDER]
 
 Without --code the production trim search runs and its code is printed with the figures at that code.
 """
@@ -16,6 +16,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "measure"))
+from octal_fit import fit_octal_pole  # noqa: E402
 from tone import fit_pole  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
@@ -24,9 +25,10 @@ SOURCES = [HERE / "model_parameters.sv", HERE / "charge_sharing_stage.sv", HERE 
 TONES = {"p2": 2e6, "p3": 3e6, "p4": 4e6, "m3": -3e6}
 GAIN_FIGURES = [f"model_gain_{name}_{part}" for name in TONES for part in ("re", "im")]
 CODE_FIGURES = GAIN_FIGURES + ["model_gain_db", "model_image_db"]
-SEARCH_FIGURES = ["trim_code", "trim_imbalance_db"] + CODE_FIGURES
+SEARCH_FIGURES = ["trim_code", "trim_imbalance_db", "trim_target_db"] + CODE_FIGURES
 FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
 FS = 64e6
+MODES = ("low", "high")
 
 
 class ModelError(Exception):
@@ -89,22 +91,28 @@ def frequency_list(frequencies):
 
 
 def run_model(params, work, code=None, stages=2, ring="forward", steps=None, tones=None, bins=None,
-              window=None, settle=None, amplitude=None, gm_table=None):
+              window=None, settle=None, amplitude=None, gm_table=None, mode="low", rate=None, sar_reset=False,
+              first_stage=None):
     """Figures of the model at a trim code, or of the trim search and its code when no code is given.
 
     tones replaces the four standard tones by a list of frequencies (Hz), whose gains come back as
-    model_tone<k>_*; bins adds output amplitudes at further frequencies as model_bin<k>_*.
+    model_tone<k>_*; bins adds output amplitudes at further frequencies as model_bin<k>_*. mode is the
+    MODE pin, rate the clocks from one output sample to the next, sar_reset resets the SAR capacitor at
+    each conversion, and first_stage=2 drives stage 2's Gm from the input with stage 1 left out.
     """
     search = code is None
     image = Path(work) / "nif_model.vvp"
     if _stale(image):
         image = compile_model(work)
 
-    command = ["vvp", "-n", str(image), f"+params={params}", f"+stages={stages}", f"+ring={ring}"]
+    command = ["vvp", "-n", str(image), f"+params={params}", f"+stages={stages}", f"+ring={ring}", f"+mode={mode}"]
     command.append("+search" if search else f"+code={code}")
+    if sar_reset:
+        command.append("+sar_reset")
     options = {"steps": steps, "window": window, "settle": settle,
                "amplitude": None if amplitude is None else repr(float(amplitude)), "gm_table": gm_table,
-               "tones": frequency_list(tones) if tones else None, "bins": frequency_list(bins) if bins else None}
+               "tones": frequency_list(tones) if tones else None, "bins": frequency_list(bins) if bins else None,
+               "rate": rate, "first_stage": first_stage}
     command += [f"+{name}={value}" for name, value in options.items() if value is not None]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
@@ -153,19 +161,26 @@ def gains(figures):
     }
 
 
-def centre(complex_gains, fs=FS):
-    """Per-stage pole and its centre frequency, fitted as the tone bench fits the transistors."""
+def centre(complex_gains, fs=FS, mode="low"):
+    """Centre frequency and pole, fitted as the tone bench fits the transistors.
+
+    In MODE low the pole is the per-stage pole of the 4/4 cascade, and in MODE high the dominant pole of
+    the 4/8 stage, from the fit of the 4/4 times 4/8 form.
+    """
+    if mode not in MODES:
+        raise ModelError(f"mode {mode!r} is neither low nor high")
     wanted = [2e6, 3e6, 4e6]
+    fit = fit_octal_pole if mode == "high" else fit_pole
     try:
-        pole = fit_pole(wanted, [complex_gains[frequency] for frequency in wanted], fs)
+        pole = fit(wanted, [complex_gains[frequency] for frequency in wanted], fs)
     except WaveformError as error:
         raise ModelError(f"pole fit failed: {error}") from None
     return cmath.phase(pole) * fs / (2 * math.pi), pole
 
 
-def fit_fc(figures, fs=FS):
-    """Centre frequency (Hz) from the figures of a run."""
-    return centre(gains(figures), fs)[0]
+def fit_fc(figures, fs=FS, mode="low"):
+    """Centre frequency (Hz) from the figures of a run in that mode."""
+    return centre(gains(figures), fs, mode)[0]
 
 
 def clock_frequency(params):
@@ -181,12 +196,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.py", description="Run the real-number model of the filter.")
     parser.add_argument("params", help="parameter file")
     parser.add_argument("--code", type=int, help="trim code; without it the trim search runs")
+    parser.add_argument("--mode", choices=MODES, default="low", help="MODE pin (default low)")
+    parser.add_argument("--rate", type=int, help="clocks from one output sample to the next (default 1)")
+    parser.add_argument("--sar-reset", action="store_true", help="reset the SAR capacitor at each conversion")
     parser.add_argument("--work", default=str(HERE.parent / "build" / "model"), help="folder for the compiled model")
     options = parser.parse_args(argv)
 
     try:
-        figures = run_model(options.params, options.work, code=options.code)
-        fc, pole = centre(gains(figures), clock_frequency(options.params))
+        figures = run_model(options.params, options.work, code=options.code, mode=options.mode, rate=options.rate,
+                            sar_reset=options.sar_reset)
+        fc, pole = centre(gains(figures), clock_frequency(options.params), options.mode)
     except ModelError as error:
         print(f"model.py: error: {error}", file=sys.stderr)
         return 1

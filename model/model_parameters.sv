@@ -2,15 +2,16 @@
 module model_parameters;
 
   localparam integer CODES = 32;
-  localparam integer FIXED = 13;
-  localparam integer COUNT = FIXED + CODES;
+  localparam integer FIXED = 17;
+  localparam integer COUNT = FIXED + 2 * CODES;
   localparam integer STDERR = 32'h8000_0002;
 
-  // cr_code0 to cr_code31 follow these, the bank capacitance at each trim code
+  // cr_code0 to cr_code31 and cr2_code0 to cr2_code31 follow these, the bank capacitance of each stage at
+  // each trim code
   string fixed_names [0:FIXED-1] = '{
     "fs", "gap", "sample_lead", "gm1", "gm2", "rout1", "rout2", "g_in2", "c_in2", "c_out",
-    "ch_stage", "c_load2", "amplitude"};
-  string capacitances [0:3] = '{"c_in2", "c_out", "ch_stage", "c_load2"};
+    "ch_stage", "c_load2", "amplitude", "ch_x2", "ch_y2", "ch_merged2", "c_sar"};
+  string capacitances [0:7] = '{"c_in2", "c_out", "ch_stage", "c_load2", "ch_x2", "ch_y2", "ch_merged2", "c_sar"};
   real values [0:COUNT-1];
   integer given_on [0:COUNT-1];
 
@@ -41,7 +42,8 @@ module model_parameters;
   function automatic string name_of(input integer k);
     string name;
     if (k < FIXED) name = fixed_names[k];
-    else name = $sformatf("cr_code%0d", k - FIXED);
+    else if (k < FIXED + CODES) name = $sformatf("cr_code%0d", k - FIXED);
+    else name = $sformatf("cr2_code%0d", k - FIXED - CODES);
     return name;
   endfunction
 
@@ -154,9 +156,13 @@ module model_parameters;
             "the sampling instant must lie inside one clock");
     foreach (capacitances[k])
       require(capacitances[k], get(capacitances[k]) > 0, "a capacitance must be positive");
-    for (int code = 0; code < CODES; code++)
+    for (int code = 0; code < CODES; code++) begin
       require($sformatf("cr_code%0d", code), get($sformatf("cr_code%0d", code)) > 0,
               "a capacitance must be positive");
+      require($sformatf("cr2_code%0d", code), get($sformatf("cr2_code%0d", code)) > 0,
+              "a capacitance must be positive");
+    end
+    require("c_sar", get("c_sar") <= get("c_load2"), "the SAR capacitor is part of c_load2 and cannot exceed it");
     require("gm1", get("gm1") > 0, "a transconductance must be positive");
     require("gm2", get("gm2") > 0, "a transconductance must be positive");
     require("rout1", get("rout1") > 0, "a resistance must be positive");

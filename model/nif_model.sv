@@ -10,6 +10,8 @@ module nif_model;
   localparam integer HIGH_TONE = 2;
   localparam integer IMAGE_TONE = 3;
   localparam real PI = 3.14159265358979323846;
+  localparam integer QUARTET = 4;
+  localparam integer OCTAL = 8;
 
   model_parameters parameters();
   charge_sharing_stage stage1();
@@ -27,10 +29,16 @@ module nif_model;
   integer window_clocks;
   bit own_tones;
   bit table_given;
+  bit high_mode;
+  integer rate;
+  bit sar_reset;
+  integer first_stage;
+  bit converted;
 
   // derived from the parameter file
   real period, gap, sample_lead, amplitude;
-  real gm1, gm2, g1, g2, ch1, ch2;
+  real gm1, gm2, g1, g2, ch1, ch2, ch_x2, ch_y2, c_sar;
+  real target;
 
   // tones and their sums over the window
   real default_frequency [0:DEFAULT_TONES-1] = '{2e6, 3e6, 4e6, -3e6};
@@ -48,12 +56,16 @@ module nif_model;
   real bin_frequency [0:MAX_BINS-1];
   real bin_re [0:MAX_BINS-1], bin_im [0:MAX_BINS-1];
 
+  // imbalance of each code the search has run, since it comes back to codes it has tried
+  real measured [0:31];
+  bit known [0:31];
+
   // option lists and window bins while they are checked
   real listed [0:MAX_TONES-1];
   integer taken [0:MAX_TONES+MAX_BINS-1];
 
-  function automatic real bank_capacitance(input integer trim);
-    return parameters.get($sformatf("cr_code%0d", trim));
+  function automatic real bank_capacitance(input string prefix, input integer trim);
+    return parameters.get($sformatf("%s%0d", prefix, trim));
   endfunction
 
   function automatic real sinc(input real x);
@@ -99,6 +111,11 @@ module nif_model;
     for (int k = 0; k < count; k++) begin
       start = t0 + k * step;
       mean_input(start, start + step, drive_i, drive_q);
+      if (first_stage == 2) begin
+        if (table_given) stage2.charge(step, gm_table.value(drive_i), gm_table.value(drive_q), sharing);
+        else stage2.charge(step, gm2 * drive_i, gm2 * drive_q, sharing);
+        continue;
+      end
       first_i = stage1.differential_i();
       first_q = stage1.differential_q();
       if (table_given) begin
@@ -114,10 +131,16 @@ module nif_model;
     end
   endtask
 
+  // a conversion every rate clocks, on the last clock of each group, whether or not it is in the window
   task automatic take_sample(input integer clock, input real time_point);
+    if (clock % rate != rate - 1) return;
+    if (clock >= settle_clocks) record_sample(time_point);
+    converted = sar_reset;
+  endtask
+
+  task automatic record_sample(input real time_point);
     real out_i, out_q, in_i, in_q, omega, turn_re, turn_im;
 
-    if (clock < settle_clocks) return;
     samples++;
     out_i = stages == 1 ? stage1.differential_i() : stage2.differential_i();
     out_q = stages == 1 ? stage1.differential_q() : stage2.differential_q();
@@ -169,6 +192,8 @@ module nif_model;
 
     stage1.next_phase();
     stage2.next_phase();
+    if (converted) stage2.discharge_outputs(c_sar);
+    converted = 0;
     advance(start, start + gap, 0, clock, sample_time);
     stage1.share();
     stage2.share();
@@ -176,11 +201,13 @@ module nif_model;
   endtask
 
   task automatic run(input integer trim);
-    real bank, denominator;
+    real bank, second_bank, denominator;
 
-    bank = bank_capacitance(trim);
-    stage1.configure(ch1, bank, g1, reversed);
-    stage2.configure(ch2, bank, g2, reversed);
+    bank = bank_capacitance("cr_code", trim);
+    second_bank = bank_capacitance("cr2_code", trim);
+    stage1.configure(QUARTET, ch1, g1, ch1, g1, bank, reversed);
+    if (high_mode) stage2.configure(OCTAL, ch_x2, g2, ch_y2, 0.0, second_bank, reversed);
+    else stage2.configure(QUARTET, ch2, g2, ch2, g2, second_bank, reversed);
     for (int k = 0; k < tone_count; k++) begin
       output_re[k] = 0.0;
       output_im[k] = 0.0;
@@ -192,11 +219,13 @@ module nif_model;
       bin_im[k] = 0.0;
     end
     samples = 0;
+    converted = 0;
 
     for (int clock = 0; clock < settle_clocks + window_clocks; clock++)
       clock_period(clock);
-    if (samples != window_clocks)
-      parameters.fail($sformatf("%0d samples in the %0d-clock window", samples, window_clocks));
+    if (samples != window_clocks / rate)
+      parameters.fail($sformatf("%0d samples in the %0d-clock window at one sample every %0d clocks", samples,
+                                window_clocks, rate));
 
     for (int k = 0; k < bin_count; k++) begin
       bin_re[k] /= samples;
@@ -216,33 +245,95 @@ module nif_model;
   endfunction
 
   task automatic measure_trim(input integer trim, output real result);
-    for (int k = 0; k < tone_count; k++) tone_on[k] = k == LOW_TONE || k == HIGH_TONE;
-    run(trim);
-    result = imbalance();
+    if (!known[trim]) begin
+      for (int k = 0; k < tone_count; k++) tone_on[k] = k == LOW_TONE || k == HIGH_TONE;
+      run(trim);
+      measured[trim] = imbalance();
+      known[trim] = 1;
+    end
+    result = measured[trim];
   endtask
 
   // successive approximation, MSB first, then the better of the code and the one above
   task automatic search(output integer trim, output real best);
     real trial_imbalance, upper_imbalance;
 
+    foreach (known[k]) known[k] = 0;
     trim = 0;
     for (int bit_index = 4; bit_index >= 0; bit_index--) begin
       measure_trim(trim | (1 << bit_index), trial_imbalance);
-      if (trial_imbalance < 0) trim = trim | (1 << bit_index);
+      if (trial_imbalance < target) trim = trim | (1 << bit_index);
     end
 
     measure_trim(trim, best);
-    if (trim == 31 && best < 0)
-      parameters.fail($sformatf("trim out of range: code 31 still leaves fc low (imbalance %.4f dB)", best));
-    if (trim == 0 && best > 0)
-      parameters.fail($sformatf("trim out of range: code 0 still leaves fc high (imbalance %.4f dB)", best));
+    if (trim == 31 && best < target)
+      parameters.fail($sformatf("trim out of range: code 31 still leaves fc low (imbalance %.4f dB, target %.4f dB)",
+                                best, target));
+    if (trim == 0 && best > target)
+      parameters.fail($sformatf("trim out of range: code 0 still leaves fc high (imbalance %.4f dB, target %.4f dB)",
+                                best, target));
     if (trim < 31) begin
       measure_trim(trim + 1, upper_imbalance);
-      if (absolute(upper_imbalance) < absolute(best)) begin
+      if (absolute(upper_imbalance - target) < absolute(best - target)) begin
         trim = trim + 1;
         best = upper_imbalance;
       end
     end
+  endtask
+
+  // complex arithmetic on (re, im) pairs for the closed form below
+  task automatic multiply(input real a_re, input real a_im, input real b_re, input real b_im,
+                          output real re, output real im);
+    re = a_re * b_re - a_im * b_im;
+    im = a_re * b_im + a_im * b_re;
+  endtask
+
+  task automatic divide(input real a_re, input real a_im, input real b_re, input real b_im,
+                        output real re, output real im);
+    real norm;
+    norm = b_re * b_re + b_im * b_im;
+    re = (a_re * b_re + a_im * b_im) / norm;
+    im = (a_im * b_re - a_re * b_im) / norm;
+  endtask
+
+  // Output of the ideal lossless 4/4 + 4/8 cascade, both stages centred at the centre tone, without a gap
+  // and sampled at the end of the clock, for a unit tone at the frequency. Stage 1 ends each clock at
+  // A = E / (z - p) with E = (z - 1)/(jw), stage 2's Gm integrates it over the next clock to
+  // q = T p A + (E - T)/(jw), and the Y nodes end at (1 - a) q / ((z - a)^2 - j (1 - a)^2).
+  task automatic ideal_octal_cascade(input real frequency, output real result);
+    real angle, ratio, quartet_a, octal_a, omega, z_re, z_im, e_re, e_im, a_re, a_im, q_re, q_im;
+    real re, im, d_re, d_im;
+
+    angle = 2 * PI * default_frequency[CENTRE_TONE] * period;
+    ratio = $sqrt(2.0) * $tan(angle) / (1 - $tan(angle));
+    quartet_a = 1 / (1 + $tan(angle));
+    octal_a = 1 / (1 + ratio);
+    omega = 2 * PI * frequency;
+    z_re = $cos(omega * period);
+    z_im = $sin(omega * period);
+
+    divide(z_re - 1, z_im, 0.0, omega, e_re, e_im);
+    divide(e_re, e_im, z_re - quartet_a, z_im - (1 - quartet_a), a_re, a_im);
+    multiply(quartet_a, 1 - quartet_a, a_re, a_im, re, im);
+    divide(e_re - period, e_im, 0.0, omega, q_re, q_im);
+    q_re += period * re;
+    q_im += period * im;
+
+    multiply(z_re - octal_a, z_im, z_re - octal_a, z_im, d_re, d_im);
+    d_im -= (1 - octal_a) * (1 - octal_a);
+    divide((1 - octal_a) * q_re, (1 - octal_a) * q_im, d_re, d_im, re, im);
+    result = magnitude(re, im);
+  endtask
+
+  // The 4/8 response is not symmetric about its centre, so MODE high balances the outputs at the ideal
+  // cascade's own ratio. The 4/4 cascade is symmetric within 0.001 dB, so MODE low keeps 0 dB.
+  task automatic trim_target();
+    real low, high;
+    target = 0.0;
+    if (!high_mode) return;
+    ideal_octal_cascade(default_frequency[LOW_TONE], low);
+    ideal_octal_cascade(default_frequency[HIGH_TONE], high);
+    target = 20.0 * $log10(high / low);
   endtask
 
   task automatic print_gains();
@@ -325,6 +416,20 @@ module nif_model;
 
     stages = 2;
     read_count("stages", 1, 2, stages);
+    first_stage = 1;
+    read_count("first_stage", 1, 2, first_stage);
+    if (first_stage > stages) parameters.fail("+first_stage=2 leaves out stage 1, whose output +stages=1 asks for");
+
+    high_mode = 0;
+    if ($value$plusargs("mode=%s", text)) begin
+      if (text == "high") high_mode = 1;
+      else if (text != "low") parameters.fail($sformatf("+mode=%s is neither low nor high", text));
+    end
+    rate = 1;
+    read_count("rate", 1, 100000, rate);
+    sar_reset = $test$plusargs("sar_reset");
+    if (sar_reset && stages == 1) parameters.fail("+sar_reset needs stage 2's output, which +stages=1 leaves out");
+
     steps_per_clock = 8;
     read_count("steps", 1, 10000, steps_per_clock);
 
@@ -334,10 +439,13 @@ module nif_model;
       else if (text != "forward") parameters.fail($sformatf("+ring=%s is neither forward nor reversed", text));
     end
 
-    settle_clocks = 64;
+    // the dominant 4/8 pole is near 0.93, so MODE high settles four times as long
+    settle_clocks = high_mode ? 256 : 64;
     read_count("settle", 0, 100000, settle_clocks);
     window_clocks = 64;
     read_count("window", 1, 100000, window_clocks);
+    if (window_clocks % rate != 0)
+      parameters.fail($sformatf("+rate=%0d does not divide the %0d-clock window", rate, window_clocks));
 
     read_frequencies("tones", MAX_TONES, tone_count);
     own_tones = tone_count > 0;
@@ -356,14 +464,16 @@ module nif_model;
     if (table_given) gm_table.load(text);
   endtask
 
-  // periods of a frequency in the window, which must be whole
+  // periods of a frequency in the window, which must be whole, and its bin among the window's samples
   task automatic window_bin(input real frequency, input string what, output integer bin);
     real cycles;
+    integer count;
     cycles = frequency * window_clocks * period;
     if (cycles - $floor(cycles + 0.5) > 1e-9 || $floor(cycles + 0.5) - cycles > 1e-9)
       parameters.fail($sformatf("fs = %g gives %.4f periods of the %s at %g Hz in the %0d-clock window",
                                 parameters.get("fs"), cycles, what, frequency, window_clocks));
-    bin = ($rtoi($floor(cycles + 0.5)) % window_clocks + window_clocks) % window_clocks;
+    count = window_clocks / rate;
+    bin = ($rtoi($floor(cycles + 0.5)) % count + count) % count;
   endtask
 
   task automatic derive();
@@ -377,11 +487,16 @@ module nif_model;
     gm1 = parameters.get("gm1");
     gm2 = parameters.get("gm2");
     ch1 = parameters.get("ch_stage") + parameters.get("c_out") + parameters.get("c_in2");
-    ch2 = parameters.get("ch_stage") + parameters.get("c_out") + parameters.get("c_load2");
+    ch2 = parameters.get("ch_merged2") + parameters.get("c_out") + parameters.get("c_load2");
+    ch_x2 = parameters.get("ch_x2") + parameters.get("c_out");
+    ch_y2 = parameters.get("ch_y2") + parameters.get("c_load2");
+    c_sar = parameters.get("c_sar");
     g1 = 1 / parameters.get("rout1") + parameters.get("g_in2");
     g2 = 1 / parameters.get("rout2");
+    trim_target();
 
-    // every tone and bin fills the window with whole periods, and no two share a bin of the sampled output
+    // every tone and bin fills the window with whole periods, and no two share a bin of the sampled output,
+    // where their images at multiples of the output rate would meet
     for (int k = 0; k < tone_count + bin_count; k++) begin
       // Icarus drops a task's output into an array element, so the bin comes back through a scalar
       if (k < tone_count) window_bin(tone_frequency[k], "tone", bin);
@@ -389,9 +504,10 @@ module nif_model;
       taken[k] = bin;
       for (int other = 0; other < k; other++)
         if (taken[other] == taken[k])
-          parameters.fail($sformatf("%g Hz and %g Hz fall in the same bin of the %0d-clock window",
-                                    other < tone_count ? tone_frequency[other] : bin_frequency[other - tone_count],
-                                    k < tone_count ? tone_frequency[k] : bin_frequency[k - tone_count], window_clocks));
+          parameters.fail($sformatf(
+              "%g Hz and %g Hz fall in the same bin of the %0d-clock window at one sample every %0d clocks",
+              other < tone_count ? tone_frequency[other] : bin_frequency[other - tone_count],
+              k < tone_count ? tone_frequency[k] : bin_frequency[k - tone_count], window_clocks, rate));
     end
   endtask
 
@@ -409,6 +525,7 @@ module nif_model;
       run(trim);
       $fdisplay(STDOUT, "trim_code = %0d", trim);
       $fdisplay(STDOUT, "trim_imbalance_db = %.6f", best);
+      $fdisplay(STDOUT, "trim_target_db = %.6f", target);
     end
     else begin
       for (int k = 0; k < tone_count; k++) tone_on[k] = 1;

@@ -13,7 +13,7 @@ import model  # noqa: E402
 
 TYPICAL = ROOT / "tests" / "cases" / "model_tt.params"
 FS = 64e6
-BANK = [f"cr_code{code}" for code in range(32)]
+BANK = [f"{prefix}{code}" for prefix in ("cr_code", "cr2_code") for code in range(32)]
 
 
 @pytest.fixture(scope="module")
@@ -24,7 +24,7 @@ def work(tmp_path_factory):
 
 
 def scaled_bank(tmp_path, factor):
-    """The typical case with every bank capacitance scaled, as a process shift of CR would."""
+    """The typical case with the banks of both stages scaled, as a process shift of CR would."""
     lines = []
     for line in TYPICAL.read_text().splitlines():
         name, _, value = line.partition("=")
@@ -41,29 +41,39 @@ def imbalance_db(figures):
     return 20 * math.log10(abs(gains[4e6]) / abs(gains[2e6]))
 
 
-def centre_at(params, work, code):
-    return model.fit_fc(model.run_model(params, work, code=code), FS)
+def check_trim(params, work, lowest, highest, mode="low"):
+    found = model.run_model(params, work, mode=mode)
+    code = found["trim_code"]
+    assert lowest <= code <= highest
+    below, above = (model.run_model(params, work, code=neighbour, mode=mode) for neighbour in (code - 1, code + 1))
+
+    # the search's own balance agrees with the gains that it printed, and beats both neighbours
+    target = found["trim_target_db"]
+    assert found["trim_imbalance_db"] == pytest.approx(imbalance_db(found), abs=1e-5)
+    for neighbour in (below, above):
+        assert abs(imbalance_db(neighbour) - target) >= abs(found["trim_imbalance_db"] - target)
+
+    # 3 MHz lies within one code step of the trimmed centre
+    centre = model.fit_fc(found, FS, mode)
+    lower, upper = model.fit_fc(below, FS, mode), model.fit_fc(above, FS, mode)
+    assert lower < 3e6 < upper
+    assert centre == pytest.approx(3e6, abs=upper - centre)
+    return found
 
 
 # a small bank needs a higher code, a large one a lower code
 @pytest.mark.parametrize("factor, lowest, highest", [(0.90, 24, 31), (1.07, 5, 12), (1.00, 15, 17), (1.16, 0, 4)])
 def test_trim_returns_to_three_megahertz(work, tmp_path, factor, lowest, highest):
-    params = scaled_bank(tmp_path, factor)
-    found = model.run_model(params, work)
-    code = found["trim_code"]
-    assert lowest <= code <= highest
+    found = check_trim(scaled_bank(tmp_path, factor), work, lowest, highest)
+    assert found["trim_target_db"] == 0
 
-    # the search's own balance agrees with the gains that it printed, and beats both neighbours
-    assert found["trim_imbalance_db"] == pytest.approx(imbalance_db(found), abs=1e-5)
-    for neighbour in (code - 1, code + 1):
-        if 0 <= neighbour <= 31:
-            assert abs(imbalance_db(model.run_model(params, work, code=neighbour))) >= abs(found["trim_imbalance_db"])
 
-    # 3 MHz lies within one code step of the trimmed centre
-    centre = model.fit_fc(found, FS)
-    below, above = centre_at(params, work, code - 1), centre_at(params, work, code + 1)
-    assert below < 3e6 < above
-    assert centre == pytest.approx(3e6, abs=above - centre)
+# the 4/8 stage moves 0.65% a code against 0.93%, so a bank 10% small needs more codes than in MODE low
+def test_trim_in_mode_high(work, tmp_path):
+    found = check_trim(scaled_bank(tmp_path, 0.90), work, 26, 30, mode="high")
+
+    # the 4/8 cascade balances below 0 dB, at the ratio of its own closed form
+    assert found["trim_target_db"] == pytest.approx(-0.897, abs=0.005)
 
 
 def test_both_picks_are_exercised(work, tmp_path):
@@ -75,14 +85,18 @@ def test_both_picks_are_exercised(work, tmp_path):
     assert lower["trim_imbalance_db"] < 0
 
 
-@pytest.mark.parametrize("factor, end, side", [(0.86, 31, "low"), (1.21, 0, "high")])
-def test_offset_beyond_the_range_fails(work, tmp_path, factor, end, side):
+@pytest.mark.parametrize("factor, end, side, mode", [(0.86, 31, "low", "low"), (1.21, 0, "high", "low"),
+                                                     (0.87, 31, "low", "high"), (1.20, 0, "high", "high")])
+def test_offset_beyond_the_range_fails(work, tmp_path, factor, end, side, mode):
     params = scaled_bank(tmp_path, factor)
     message = f"trim out of range: code {end} still leaves fc {side}"
     with pytest.raises(model.ModelError, match=re.escape(message)) as caught:
-        model.run_model(params, work)
-    assert re.search(r"imbalance [-+]?\d+\.\d+ dB", str(caught.value))
+        model.run_model(params, work, mode=mode)
+    assert re.search(r"imbalance [-+]?\d+\.\d+ dB, target [-+]?\d+\.\d+ dB", str(caught.value))
 
+    # the command line fails on the same path in both modes, so it is run once, in the faster mode
+    if mode == "high":
+        return
     result = subprocess.run(["vvp", "-n", str(work / "nif_model.vvp"), f"+params={params}", "+search"],
                             capture_output=True, text=True)
     assert result.returncode != 0
