@@ -14,13 +14,15 @@ set_load 0.01 [all_outputs]
 # budgets count from the registers' mean clock arrival
 set outside [at_mean_arrival clk]
 
-# S1..S4 feed the switch drivers, which must see the new state within 2 ns of the clock edge so that
-# the phase gap and the charge sharing keep the rest of the period
-set_output_delay {*}$outside -max [expr {15.625 - 2.0}] [get_ports {S1 S2 S3 S4}]
-set_output_delay {*}$outside -min 0 [get_ports {S1 S2 S3 S4}]
+# the switch drivers and the SAR must see the new state within 2 ns of the clock edge, so that the
+# phase gap and the charge sharing keep the rest of the period
+set_output_delay {*}$outside -max [expr {15.625 - 2.0}] [all_outputs]
+set_output_delay {*}$outside -min 0 [all_outputs]
 
 # EN is asynchronous and only its release is synchronised, so its recovery and removal checks against
 # clk mean nothing. A bound on its own delay to the synchroniser stands in for them.
-set_input_delay {*}$outside 0 [get_ports EN]
-set_max_delay -ignore_clock_latency 3.0 -from [get_ports EN]
-set_false_path -hold -from [get_ports EN]
+# MODE is static and taken by the mode flop in the reset and at the wrap, with no relation to clk, so it
+# gets the same bound and no hold check.
+set_input_delay {*}$outside 0 [get_ports {EN MODE}]
+set_max_delay -ignore_clock_latency 3.0 -from [get_ports {EN MODE}]
+set_false_path -hold -from [get_ports {EN MODE}]

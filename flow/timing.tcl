@@ -20,13 +20,20 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 set block [ord::get_db_block]
 
-# the output drivers must come through the flow as the kit buffers that the schematic uses
-foreach index {1 2 3 4} {
-  set inst [$block findInst drive$index]
-  if {$inst eq "NULL" || [[$inst getMaster] getName] ne "sg13g2_buf_2"} {
-    error "drive$index is no longer an sg13g2_buf_2"
+# every output must come through the flow driven by its own kit buffer, as in the schematic
+set outputs 0
+foreach bterm [$block getBTerms] {
+  if {[$bterm getIoType] ne "OUTPUT"} continue
+  incr outputs
+  set drivers {}
+  foreach iterm [[$bterm getNet] getITerms] {
+    if {[$iterm isOutputSignal]} { lappend drivers "[[$iterm getInst] getName] ([[[$iterm getInst] getMaster] getName])" }
+  }
+  if {[llength $drivers] != 1 || ![string match "* (sg13g2_buf_2)" [lindex $drivers 0]]} {
+    error "[$bterm getName] is driven by [join $drivers {, }], not by one sg13g2_buf_2"
   }
 }
+if {$outputs == 0} { error "the design has no output ports" }
 
 # routing and size
 set unrouted 0

@@ -10,5 +10,5 @@ $(ROTATOR_WORK)/rotator.json: rtl/rotator.sv synth/rotator.ys $(ROTATOR_LIBERTY)
 	ln -sf $(abspath $(ROTATOR_LIBERTY)) $(ROTATOR_WORK)/cells.lib
 	cd $(ROTATOR_WORK) && TMPDIR=/tmp yosys -q -l yosys.log -s $(abspath synth/rotator.ys)
 
-$(BUILD)/rotator.spice: $(ROTATOR_WORK)/rotator.json synth/rotator_spice.py $(ROTATOR_KIT_SPICE)
-	python3 synth/rotator_spice.py $< $(ROTATOR_KIT_SPICE) $@
+$(BUILD)/rotator.spice: $(ROTATOR_WORK)/rotator.json rtl/rotator.sv synth/rotator_spice.py $(ROTATOR_KIT_SPICE)
+	python3 synth/rotator_spice.py $< rtl/rotator.sv $(ROTATOR_KIT_SPICE) $@

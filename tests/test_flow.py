@@ -31,9 +31,9 @@ def summaries():
 
 def test_summary_reads_every_figure():
     values = flow.read_summary((CASES / "flow_timing_slow.txt").read_text(), "slow")
-    assert values["setup_slack_ns"] == 1.2674
-    assert values["hold_slack_ns"] == 0.3175
-    assert values["cell_count"] == 20
+    assert values["setup_slack_ns"] == 0.7687
+    assert values["hold_slack_ns"] == 0.3116
+    assert values["cell_count"] == 78
     assert values["die_area_um2"] == 9025
 
 
@@ -44,10 +44,10 @@ def test_garbled_or_untimed_slack_fails(case):
 
 
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace("hold_slack_ns 0.3175\n", ""),
+    lambda text: text.replace("hold_slack_ns 0.3116\n", ""),
     lambda text: text + "hold_slack_ns 0.2\n",
     lambda text: text + "setup slack 1.0\n",
-    lambda text: text.replace("0.3175", "nan"),
+    lambda text: text.replace("0.3116", "nan"),
 ])
 def test_missing_repeated_or_unknown_line_fails(change):
     with pytest.raises(flow.FlowError):
@@ -76,12 +76,12 @@ def test_route_log_without_antenna_check_fails():
 
 def test_figures_take_the_worse_corner(tmp_path):
     lines = flow.collect(run_folder(tmp_path), summaries())
-    assert lines["setup_slack_ns"] == 1.2674
-    assert lines["hold_slack_ns"] == 0.1051
-    assert lines["setup_slack_fast_ns"] == 1.5765
-    assert lines["hold_slack_slow_ns"] == 0.3175
+    assert lines["setup_slack_ns"] == 0.7687
+    assert lines["hold_slack_ns"] == 0.0998
+    assert lines["setup_slack_fast_ns"] == 1.3669
+    assert lines["hold_slack_slow_ns"] == 0.3116
     assert lines["violations"] == 0
-    assert lines["cell_count"] == 20
+    assert lines["cell_count"] == 78
 
 
 def test_missing_drc_report_fails(tmp_path):

@@ -10,12 +10,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RTL = ROOT / "rtl" / "rotator.sv"
-sys.path[:0] = [str(ROOT / "measure")]
+sys.path[:0] = [str(ROOT / "measure"), str(ROOT / "synth")]
 
 import rotator  # noqa: E402
+import rotator_spice  # noqa: E402
 
-RING_RESET = re.compile(r"always_ff @\(posedge CLK or negedge run\)\n(\s*)if \(!run\)\n\s*state <= 4'b0001;\n"
-                        r"\s*else\n\s*(state <= .*;)")
+RING_RESET = re.compile(r"always_ff @\(posedge CLK or negedge run\)\n(\s*)if \(!run\)\n\s*ring <= 8'b0000_0001;\n"
+                        r"\s*else\n\s*(ring <= .*;)")
+PORTS = ["CLK", "EN", "MODE", "S1", "S2", "S3", "S4", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "T8",
+         "T1O", "T3O", "T5O", "T7O", "MERGE", "SAMPLE"]
+FAULTS = ["rotator_first_flop_nor.patch", "rotator_mode_enable_only.patch"]
 
 
 def command(folder, *arguments):
@@ -40,7 +44,7 @@ def edited_rtl(folder, old, new):
 
 def test_failures_line_is_read():
     assert rotator.failures_in((CASES / "rotator_passed.log").read_text(), "log") == 0
-    assert rotator.failures_in("FAIL at 4.906 ns, reset: S4..S1 are xxxx\nfailures = 12\n", "log") == 12
+    assert rotator.failures_in("FAIL at 4.906 ns, reset: S4..S1 xxxx\nfailures = 12\n", "log") == 12
 
 
 @pytest.mark.parametrize("case", ["rotator_garbled.log", "rotator_cut_short.log"])
@@ -90,7 +94,7 @@ def test_real_rtl_passes(tmp_path):
 
 
 @pytest.mark.parametrize("replacement", ["always_ff @(posedge CLK)\n\\1\\2",
-                                         "always_ff @(posedge CLK)\n\\1if (!run)\n\\1    state <= 4'b0001;\n"
+                                         "always_ff @(posedge CLK)\n\\1if (!run)\n\\1    ring <= 8'b0000_0001;\n"
                                          "\\1else\n\\1    \\2"],
                          ids=["ring_reset_removed", "ring_reset_synchronous"])
 def test_reset_test_catches_a_missing_asynchronous_reset(tmp_path, replacement):
@@ -100,16 +104,69 @@ def test_reset_test_catches_a_missing_asynchronous_reset(tmp_path, replacement):
     counts = figures(result.stdout)
     assert counts["rtl_failures"] > 0 and counts["netlist_failures"] > 0
     for log in ["rtl.log", "netlist.log"]:
-        assert re.search(r"^FAIL at [\d.]+ ns, reset: S4\.\.S1 are xxxx", (tmp_path / "run" / log).read_text(), re.M)
+        assert re.search(r"^FAIL at [\d.]+ ns, reset: S4\.\.S1 xxxx", (tmp_path / "run" / log).read_text(), re.M)
 
 
-def test_planted_first_flop_fault_fails(tmp_path):
+@pytest.mark.parametrize("fault", FAULTS)
+def test_planted_fault_fails(tmp_path, fault):
     assert shutil.which("patch"), "patch is not on PATH"
     (tmp_path / "copy" / "rtl").mkdir(parents=True)
     shutil.copy(RTL, tmp_path / "copy" / "rtl")
-    with open(ROOT / "tests" / "faults" / "rotator_first_flop_nor.patch") as patch:
+    with open(ROOT / "tests" / "faults" / fault) as patch:
         subprocess.run(["patch", "-p1"], cwd=tmp_path / "copy", stdin=patch, check=True, capture_output=True)
     result = command(tmp_path / "run", tmp_path / "copy" / "rtl" / "rotator.sv")
     assert result.returncode == 0, result.stderr
     counts = figures(result.stdout)
     assert counts["rtl_failures"] > 0 and counts["netlist_failures"] > 0
+
+
+@pytest.mark.parametrize("edit", [
+    ("input  logic MODE,", "input  logic [1:0] MODE,"),
+    ("input  logic MODE,", "inout  logic MODE,"),
+    ("module rotator (", "module rotator ;("),
+])
+def test_garbled_rtl_header_fails(tmp_path, edit):
+    copy = edited_rtl(tmp_path, *edit)
+    with pytest.raises(SystemExit):
+        rotator_spice.declared_ports(copy, "rotator")
+
+
+def test_subckt_takes_the_declared_port_order(tmp_path):
+    assert rotator_spice.declared_ports(RTL, "rotator") == PORTS
+    build = tmp_path / "build"
+    result = subprocess.run(["make", "-f", str(ROOT / "synth" / "rotator.mk"), f"BUILD={build}", f"{build}/rotator.spice"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    subckt = [line.split() for line in (build / "rotator.spice").read_text().splitlines()
+              if line.lower().startswith(".subckt")]
+    assert subckt == [[".subckt", "rotator", *PORTS, "VDD", "VSS"]]
+
+
+def test_subckt_with_ports_unlike_the_netlist_fails(tmp_path):
+    build = tmp_path / "build"
+    subprocess.run(["make", "-f", str(ROOT / "synth" / "rotator.mk"), f"BUILD={build}", f"{build}/rotator/rotator.json"],
+                   cwd=ROOT, check=True, capture_output=True)
+    copy = edited_rtl(tmp_path / "rtl", "output logic SAMPLE", "output logic SAMPLED")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "synth" / "rotator_spice.py"), str(build / "rotator" / "rotator.json"),
+                             str(copy), str(kit), str(tmp_path / "rotator.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SAMPLED" in result.stderr
+    assert not (tmp_path / "rotator.spice").exists()
+
+
+def test_net_names_differ_in_more_than_case():
+    module = {"ports": {"MODE": {"bits": [2]}, "SAMPLE": {"bits": [3]}},
+              "netnames": {"MODE": {"bits": [2]}, "SAMPLE": {"bits": [3]}, "mode": {"bits": [4]},
+                           "Sample": {"bits": [5]}, "vdd": {"bits": [6]}}}
+    names, _ = rotator_spice.net_names(module)
+    assert names[2] == "MODE" and names[3] == "SAMPLE"
+    folded = [name.lower() for name in names.values()]
+    assert len(folded) == len(set(folded)) == 5
+    assert "vdd" not in folded
+
+
+def test_ports_that_differ_only_in_case_fail():
+    module = {"ports": {"MODE": {"bits": [2]}, "mode": {"bits": [3]}}, "netnames": {}}
+    with pytest.raises(SystemExit):
+        rotator_spice.net_names(module)

@@ -27,21 +27,25 @@ The clock and every port are constrained in flow/rotator.sdc.
 | Clock clk on CLK | 15.625 ns (64 MHz) |
 | Clock uncertainty | 0.2 ns for setup, 0.05 ns for hold |
 | Derate | 0.95 early and 1.05 late, on cell and net delays |
-| Input drive | sg13g2_buf_4 on CLK and EN |
-| Output load | 10 fF on S1..S4 |
-| S1..S4 output delay | 13.625 ns max, 0 min |
-| EN input delay | 0 |
-| EN path delay | 3 ns max with -ignore_clock_latency, no hold check |
+| Input drive | sg13g2_buf_4 on CLK, EN and MODE |
+| Output load | 10 fF on every output |
+| Output delay, every output | 13.625 ns max, 0 min |
+| EN and MODE input delay | 0 |
+| EN and MODE path delay | 3 ns max with -ignore_clock_latency, no hold check |
 
-S1..S4 feed the switch drivers, which start the break-before-make sequence from them. The output delay
-leaves the rotator 2 ns from the clock edge at its registers to the outputs, so that the phase gap and
-the charge sharing keep the rest of the period. The load covers the NAND gate of one switch driver phase
-and its wire.
+S1..S4 and the twelve stage 2 lines feed the switch drivers, which start the break-before-make sequence
+from them, and SAMPLE and MERGE feed the SAR and stage 2. The output delay leaves the rotator 2 ns from the
+clock edge at its registers to the outputs, so that the phase gap and the charge sharing keep the rest of
+the period. The load covers the NAND gate of one switch driver phase and its wire.
 
 EN clears the synchroniser asynchronously, and its release is taken into the clock domain by the two
 synchroniser flops. A recovery or removal check of EN against clk is therefore meaningless. In its place
 the delay from EN to the synchroniser is bounded to 3 ns and the hold check is dropped. The ring's own
 reset comes from the second synchroniser flop and is timed as a normal synchronous path.
+
+MODE is a static input with no relation to clk, taken by the mode flop in reset and at the wrap from R8
+to R1. It gets the same 3 ns bound as EN in place of setup and hold checks against clk, which would assume
+a launch tied to the clock.
 
 Port delays count from the mean clock arrival at the registers. The SDC sources /opt/signoff/sdc.tcl for
 at_mean_arrival, which gives the clock alone before the tree is built and the register nearest the mean
@@ -61,8 +65,8 @@ Every other setting is the platform's default.
 | DIE_AREA, CORE_AREA | 95 x 95 um, core 60 x 60 um | the stock power grid's TopMetal1 straps need a core at least 54 um wide (PDN-0185 below that) |
 | MAKE_TRACKS | flow/tracks.tcl | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the cells' grid |
 | FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 on Metal2 to Metal5 |
-| BUFFER_PORTS_ARGS | -inputs | S1..S4 are already driven by their kit buffers |
-| GPL_TIMING_DRIVEN | 0 | timing-driven placement starts with remove_buffers, which removes the four drivers |
+| BUFFER_PORTS_ARGS | -inputs | the outputs are already driven by their kit buffers |
+| GPL_TIMING_DRIVEN | 0 | timing-driven placement starts with remove_buffers, which removes the output drivers |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 also binds the clock tree |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets need the built tree before timing repair |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
@@ -76,8 +80,8 @@ Each corner is timed in its own OpenROAD session by flow/timing.tcl. The session
 Liberty (sg13g2_stdcell_slow_1p08V_125C or sg13g2_stdcell_fast_1p32V_m40C), 6_final.odb, the flow's
 extraction 6_final.spef and the SDC with the clock tree marked as built. The platform has one set of
 OpenRCX rules, so both corners read the same SPEF and the parasitics do not follow the corner. The session
-fails if check_setup reports an unconstrained or unclocked path, or if any of drive1..drive4 is no longer an
-sg13g2_buf_2.
+fails if check_setup reports an unconstrained or unclocked path, or if any output port is not driven by
+exactly one sg13g2_buf_2.
 
 The violation count is the sum of:
 
@@ -97,7 +101,7 @@ timing session ends the bench with a message on stderr, a non-zero status and no
 The bench is run with
 
 ```
-signoff sim signoff/native_if_filter.toml flow --corner tt --out build/sim_flow
+signoff sim signoff/native_if_filter.toml flow --out build/sim_flow
 ```
 
 or by hand with `make flow`, which runs the same command in build/flow. `flow/run.sh FOLDER` runs the flow
@@ -121,35 +125,37 @@ checks as hold.
 
 ## Results
 
-The last run of `signoff sim signoff/native_if_filter.toml flow --corner tt --out build/sim_flow` took
-69 s of wall time (run_time_s 68) and met all three rows. Other jobs shared the machine.
+The last run of `signoff sim signoff/native_if_filter.toml flow --out build/sim_flow` took 83 s of wall
+time (run_time_s 82) and met all three rows. Other jobs shared the machine.
 
 | Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
 |---|---|---|---|---|
-| slow (1.08 V, 125 C) | 1.267 ns | clock to S1 | 0.318 ns | state[1] to state[2] |
-| fast (1.32 V, -40 C) | 1.577 ns | clock to S1 | 0.105 ns | state[1] to state[2] |
+| slow (1.08 V, 125 C) | 0.769 ns | mode_state to T5 | 0.312 ns | ring[6] to ring[7] |
+| fast (1.32 V, -40 C) | 1.367 ns | mode_state to T5 | 0.100 ns | ring[1] to ring[2] |
 
 | Figure | Value |
 |---|---|
-| DRC violations | 0 (5 after the router's first iteration) |
+| DRC violations | 0 (26 after the router's first iteration) |
 | Antenna violations | 0 |
 | Unrouted nets | 0 |
 | Electrical violations | 0 |
-| Standard cells | 20 |
-| Cell area | 444.5 um2 |
+| Standard cells | 78 |
+| Cell area | 1413 um2 |
 | Die area | 9025 um2 |
 
 | Cell | Count | Use |
 |---|---|---|
-| sg13g2_dfrbpq_1 | 6 | synchroniser and ring flops |
-| sg13g2_buf_2 | 7 | four output drivers and three clock tree buffers |
-| sg13g2_dlygate4sd3_1 | 3 | hold repair after the clock tree |
-| sg13g2_buf_1 | 1 | input buffer on EN |
-| sg13g2_or3_1 | 1 | ring feedback |
-| sg13g2_inv_4 | 1 | state[1], whose flop holds it inverted so that the reset sets it |
-| sg13g2_tiehi | 1 | the first synchroniser flop's constant input |
+| sg13g2_dfrbpq_1 | 16 | synchroniser, ring, mode and registered line flops |
+| sg13g2_buf_2 | 23 | 18 output drivers and five clock tree buffers |
+| sg13g2_dlygate4sd3_1 | 5 | hold repair after the clock tree |
+| sg13g2_buf_1 | 4 | input buffers on EN and MODE, and two fanout buffers on run |
+| sg13g2_and2_1, sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_mux2_2 | 14 | line decode and next-state logic |
+| sg13g2_or2_1, sg13g2_or2_2, sg13g2_nand2b_1, sg13g2_nor4_2 | 6 | stage 1 lines and ring feedback |
+| sg13g2_inv_1, sg13g2_inv_2 | 6 | complements of the set flops, the mode and MODE |
+| sg13g2_tiehi | 4 | constant input of the synchroniser and the unused resets |
 
-The hold buffers were inserted because the flow's worst hold slack after the clock tree, 0.078 ns with
-placement parasitics, was below the 0.1 ns margin.
+The worst setup path runs from the mode flop through the mode's inverter, which most lines that follow
+the mode share, and a multiplexer to T5. The hold buffers were inserted because five endpoints were below
+the 0.1 ns margin after the clock tree, with placement parasitics.
 
 ![Routed rotator, top metals hidden](rotator_layout.png)
