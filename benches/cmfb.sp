@@ -30,8 +30,8 @@ rinn2 src inn2 1k
 vph ph 0 {vdd}
 
 * closed loop
-xclosed vdd 0 en settle settleb boost inp1 inn1 outp1 outn1 vbn vbc vcm gm_cell
-xclosed_q vdd 0 en settle settleb boost src src qp1 qn1 vbn vbc vcm gm_cell
+xclosed vdd 0 en settle settleb boost inp1 inn1 outp1 outn1 vbn vbc vcm 0 gm_cell
+xclosed_q vdd 0 en settle settleb boost src src qp1 qn1 vbn vbc vcm 0 gm_cell
 xstage1 0 outp1 qp1 outn1 qn1 ph 0 0 0 0 0 0 0 ph cs_stage
 xloadp1 outp1 0 cap_cmim w=19.3u l=19.3u
 xloadn1 outn1 0 cap_cmim w=19.3u l=19.3u
@@ -39,8 +39,8 @@ xloadqp1 qp1 0 cap_cmim w=19.3u l=19.3u
 xloadqn1 qn1 0 cap_cmim w=19.3u l=19.3u
 
 * loop opened between the sensing amplifier and the core
-xcore vdd 0 en settle settleb boost inp2 inn2 outp2 outn2 vbn control gm_core
-xsense vdd 0 en outp2 outn2 vbn vbc vcm sensed gm_cmfb
+xcore vdd 0 en settle settleb boost inp2 inn2 outp2 outn2 vbn control vbn gm_core
+xsense vdd 0 en outp2 outn2 vbn vbc vcm sensed vbn gm_cmfb
 lbreak sensed control 1g
 cinject drive control 1
 vinject drive 0 dc 0 ac 1
@@ -51,7 +51,7 @@ bcopy copy_drain 0 v = (v(outp2) + v(outn2)) / 2
 xcopyp copy_drain sensed vdd vdd sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xcopyn copy_drain sensed vdd vdd sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 cwcopy sensed 0 10f
-xopen_q vdd 0 en settle settleb boost src src qp2 qn2 vbn vbc vcm gm_cell
+xopen_q vdd 0 en settle settleb boost src src qp2 qn2 vbn vbc vcm 0 gm_cell
 xstage2 0 outp2 qp2 outn2 qn2 ph 0 0 0 0 0 0 0 ph cs_stage
 xloadp2 outp2 0 cap_cmim w=19.3u l=19.3u
 xloadn2 outn2 0 cap_cmim w=19.3u l=19.3u

@@ -25,13 +25,13 @@ rinp insrc inp 1k
 rinn insrc inn 1k
 
 * stage 1, trim code 16
-xgm_i1 vsup 0 en settle settleb boost inp inn ip1 in1 vbn vbc vcm gm_cell
-xgm_q1 vsup 0 en settle settleb boost insrc insrc qp1 qn1 vbn vbc vcm gm_cell
+xgm_i1 vsup 0 en settle settleb boost inp inn ip1 in1 vbn vbc vcm 0 gm_cell
+xgm_q1 vsup 0 en settle settleb boost insrc insrc qp1 qn1 vbn vbc vcm 0 gm_cell
 xstage1 0 ip1 qp1 in1 qn1 en 0 0 0 0 0 0 0 vsup cs_stage
 
 * stage 2 with its balance caps and the SAR load
-xgm_i2 vsup 0 en settle settleb boost ip1 in1 ip2 in2 vbn vbc vcm gm_cell
-xgm_q2 vsup 0 en settle settleb boost qp1 qn1 qp2 qn2 vbn vbc vcm gm_cell
+xgm_i2 vsup 0 en settle settleb boost ip1 in1 ip2 in2 vbn vbc vcm 0 gm_cell
+xgm_q2 vsup 0 en settle settleb boost qp1 qn1 qp2 qn2 vbn vbc vcm 0 gm_cell
 xstage2 0 ip2 qp2 in2 qn2 en 0 0 0 0 0 0 0 vsup cs_stage
 xbalance_ip ip2 0 cap_cmim w=17.5u l=17.5u
 xbalance_qp qp2 0 cap_cmim w=17.5u l=17.5u

@@ -24,7 +24,7 @@ vinn srcn 0 dc 0.3 ac -0.5
 rinp srcp inp 1k
 rinn srcn inn 1k
 
-xdut vdd 0 en settle settleb boost inp inn outp outn vbn vbc vcm gm_cell
+xdut vdd 0 en settle settleb boost inp inn outp outn vbn vbc vcm 0 gm_cell
 
 * ammeters and stage loads
 vmp outp loadp dc 0 ac 0

@@ -22,7 +22,7 @@ vcm_in cm 0 {vdd/2}
 vsig sig 0 dc 0 ac 1 pwl(0 0 {tstart} 0 {tstart+ramp} {polarity*vmax})
 esrcp inp cm sig 0 0.5
 esrcn inn cm sig 0 -0.5
-xgm vdd 0 vdd settle settleb boost inp inn outp outn vbn vbc vcm gm_cell
+xgm vdd 0 vdd settle settleb boost inp inn outp outn vbn vbc vcm 0 gm_cell
 
 * outputs held at vcm, the history common mode; the holding sources carry the output current
 vdrivep drivep 0 0

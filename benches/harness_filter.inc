@@ -1,5 +1,5 @@
 * whole-filter harness without the SAR: supplies, kit-buffered controls, mixer impedance
-* the deck defines en_src, srcip, srcin, srcqp, srcqn and the params code0..code4
+* the deck defines en_src, srcip, srcin, srcqp, srcqn and the params code0..code4 and mode
 
 .include spice/nif_top.spice
 
@@ -23,6 +23,11 @@ xtrim1 trim1 code1 vbench 0 sg13g2_buf_1
 xtrim2 trim2 code2 vbench 0 sg13g2_buf_1
 xtrim3 trim3 code3 vbench 0 sg13g2_buf_1
 xtrim4 trim4 code4 vbench 0 sg13g2_buf_1
+vmode mode_src 0 {mode*vdd}
+xmode mode mode_src vbench 0 sg13g2_buf_1
+
+* SAMPLE into a SAR's control input
+xsample sample_load sample vbench 0 sg13g2_buf_1
 
 * mixer source impedance
 rip srcip inip 1k
@@ -30,12 +35,14 @@ rin srcin inin 1k
 rqp srcqp inqp 1k
 rqn srcqn inqn 1k
 
-xdut vdd 0 clk en iref inip inin inqp inqn outip outin outqp outqn trim0 trim1 trim2 trim3 trim4 nif_top
+xdut vdd 0 clk en iref inip inin inqp inqn outip outin outqp outqn trim0 trim1 trim2 trim3 trim4 mode sample
++ nif_top
 
 * the history nodes start from their common mode, because from zero the operating point fails
 * on the common-mode loops at every corner once the stage is drawn, and falls back to a transient one
 .nodeset v(xdut.vcm)=0.29 v(xdut.ip1)=0.29 v(xdut.in1)=0.29 v(xdut.qp1)=0.29 v(xdut.qn1)=0.29
 .nodeset v(outip)=0.29 v(outin)=0.29 v(outqp)=0.29 v(outqn)=0.29
+.nodeset v(xdut.xip2)=0.29 v(xdut.xin2)=0.29 v(xdut.xqp2)=0.29 v(xdut.xqn2)=0.29
 
 * ten times the default gmin across the junctions, because the time step otherwise stalled on the IREF
 * node at ss_cold, at points that moved with every change of step control

@@ -15,8 +15,8 @@ rip srcip inip 1k noisy=0
 rin srcin inin 1k noisy=0
 
 * stage 1 with phase 1 held, trim code 16
-xgm_i vdd 0 vdd settle settleb boost inip inin ip in vbn vbc vcm gm_cell
-xgm_q vdd 0 vdd settle settleb boost cm cm qp qn vbn vbc vcm gm_cell
+xgm_i vdd 0 vdd settle settleb boost inip inin ip in vbn vbc vcm 0 gm_cell
+xgm_q vdd 0 vdd settle settleb boost cm cm qp qn vbn vbc vcm 0 gm_cell
 xstage1 0 ip qp in qn vdd 0 0 0 0 0 0 0 vdd cs_stage
 xbalance_ip ip 0 cap_cmim w=8.12u l=8.12u
 xbalance_qp qp 0 cap_cmim w=8.12u l=8.12u
@@ -24,12 +24,12 @@ xbalance_in in 0 cap_cmim w=8.12u l=8.12u
 xbalance_qn qn 0 cap_cmim w=8.12u l=8.12u
 
 * stage 2 as the load
-xgm_i2 vdd 0 vdd settle settleb boost ip in ip2 in2 vbn vbc vcm gm_cell
-xgm_q2 vdd 0 vdd settle settleb boost qp qn qp2 qn2 vbn vbc vcm gm_cell
+xgm_i2 vdd 0 vdd settle settleb boost ip in ip2 in2 vbn vbc vcm 0 gm_cell
+xgm_q2 vdd 0 vdd settle settleb boost qp qn qp2 qn2 vbn vbc vcm 0 gm_cell
 xstage2 0 ip2 qp2 in2 qn2 vdd 0 0 0 0 0 0 0 vdd cs_stage
 
 * transconductance probe: a copy whose outputs sit on VCM
-xgm_probe vdd 0 vdd settle settleb boost inip inin probe_p probe_n vbn vbc vcm gm_cell
+xgm_probe vdd 0 vdd settle settleb boost inip inin probe_p probe_n vbn vbc vcm 0 gm_cell
 ehold_p probe_p 0 vcm 0 1
 ehold_n probe_n 0 vcm 0 1
 

@@ -25,7 +25,11 @@ xbuf_s1 s1 s1_in vbench 0 sg13g2_buf_2
 xbuf_s2 s2 s2_in vbench 0 sg13g2_buf_2
 xbuf_s3 s3 s3_in vbench 0 sg13g2_buf_2
 xbuf_s4 s4 s4_in vbench 0 sg13g2_buf_2
-xdriver vdd 0 en s1 s2 s3 s4 ph1 ph2 ph3 ph4 sw_driver
+
+* stage 2's lines in MODE low
+vmerge merge 0 {vdd}
+xdriver vdd 0 en s1 s2 s3 s4 s1 0 s2 0 s3 0 s4 0 0 0 0 0 merge ph1 ph2 ph3 ph4
++ oph1 oph2 oph3 oph4 oph5 oph6 oph7 oph8 oph1o oph3o oph5o oph7o xygate sw_driver
 
 * trim code 16
 xbuf_t0 trim0 0 vbench 0 sg13g2_buf_2
@@ -45,20 +49,17 @@ rqp src inqp 1k
 rqn src inqn 1k
 
 * the two stages as in nif_top
-xgm_i1 vdd 0 en settle settleb 0 inip inin ip1 in1 vbn vbc vcm gm_cell
-xgm_q1 vdd 0 en settle settleb 0 inqp inqn qp1 qn1 vbn vbc vcm gm_cell
+xgm_i1 vdd 0 en settle settleb 0 inip inin ip1 in1 vbn vbc vcm 0 gm_cell
+xgm_q1 vdd 0 en settle settleb 0 inqp inqn qp1 qn1 vbn vbc vcm 0 gm_cell
 xstage1 0 ip1 qp1 in1 qn1 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
-xgm_i2 vdd 0 en settle settleb 0 ip1 in1 ip2 in2 vbn vbc vcm gm_cell
-xgm_q2 vdd 0 en settle settleb 0 qp1 qn1 qp2 qn2 vbn vbc vcm gm_cell
-xstage2 0 ip2 qp2 in2 qn2 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
-xbalance_ip ip2 0 cap_cmim w=17.5u l=17.5u
-xbalance_qp qp2 0 cap_cmim w=17.5u l=17.5u
-xbalance_in in2 0 cap_cmim w=17.5u l=17.5u
-xbalance_qn qn2 0 cap_cmim w=17.5u l=17.5u
-xsar_ip ip2 0 cap_cmim w=8.12u l=8.12u
-xsar_qp qp2 0 cap_cmim w=8.12u l=8.12u
-xsar_in in2 0 cap_cmim w=8.12u l=8.12u
-xsar_qn qn2 0 cap_cmim w=8.12u l=8.12u
+xgm_i2 vdd 0 en settle settleb 0 ip1 in1 ip2 in2 vbn vbc vcm 0 gm_cell
+xgm_q2 vdd 0 en settle settleb 0 qp1 qn1 qp2 qn2 vbn vbc vcm 0 gm_cell
+xstage2 0 ip2 yip2 qp2 yqp2 in2 yin2 qn2 yqn2 oph1 oph2 oph3 oph4 oph5 oph6 oph7 oph8
++ oph1o oph3o oph5o oph7o xygate trim0 trim1 trim2 trim3 trim4 cs_stage_octal
+xsar_ip yip2 0 cap_cmim w=8.12u l=8.12u
+xsar_qp yqp2 0 cap_cmim w=8.12u l=8.12u
+xsar_in yin2 0 cap_cmim w=8.12u l=8.12u
+xsar_qn yqn2 0 cap_cmim w=8.12u l=8.12u
 
 * a copy of one rotation switch, its source at the highest history node plus 50 mV of swing
 bswitch_source sw_source 0 v = max(max(max(v(ip1), v(in1)), max(v(qp1), v(qn1))), max(max(v(ip2), v(in2)), max(v(qp2), v(qn2)))) + 0.05

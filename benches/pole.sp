@@ -49,14 +49,16 @@ rin srcin inin 1k
 rqp srcq inqp 1k
 rqn srcq inqn 1k
 
-xgm_i vdd 0 on settle settleb 0 inip inin ip in vbn vbc vcm gm_cell
-xgm_q vdd 0 on settle settleb 0 inqp inqn qp qn vbn vbc vcm gm_cell
-xdriver vdd 0 en s1 s2 s3 s4 ph1 ph2 ph3 ph4 sw_driver
+xgm_i vdd 0 on settle settleb 0 inip inin ip in vbn vbc vcm 0 gm_cell
+xgm_q vdd 0 on settle settleb 0 inqp inqn qp qn vbn vbc vcm 0 gm_cell
+* stage 2's lines idle, as the stage is driven alone
+xdriver vdd 0 en s1 s2 s3 s4 0 0 0 0 0 0 0 0 0 0 0 0 0 ph1 ph2 ph3 ph4
++ oph1 oph2 oph3 oph4 oph5 oph6 oph7 oph8 oph1o oph3o oph5o oph7o xygate sw_driver
 xstage 0 ip qp in qn ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
 
 * the next stage's Gm cells as load, their outputs on a stand-in for stage 2's 1.98 pF history node
-xnext_i vdd 0 on settle settleb 0 ip in nip nin vbn vbc vcm gm_cell
-xnext_q vdd 0 on settle settleb 0 qp qn nqp nqn vbn vbc vcm gm_cell
+xnext_i vdd 0 on settle settleb 0 ip in nip nin vbn vbc vcm 0 gm_cell
+xnext_q vdd 0 on settle settleb 0 qp qn nqp nqn vbn vbc vcm 0 gm_cell
 xnode_ip nip 0 cap_cmim w=36.2u l=36.2u
 xnode_in nin 0 cap_cmim w=36.2u l=36.2u
 xnode_qp nqp 0 cap_cmim w=36.2u l=36.2u

@@ -7,11 +7,12 @@ vmeas vdd vdd_rot 0
 
 * clock and enable through kit buffers
 vclk clk_src 0 pulse(0 {vdd} {0.5*ts-100p} 200p 200p {0.5*ts-200p} {ts})
-ven en_src 0 pwl(0 {vdd} {12.75*ts-100p} {vdd} {12.75*ts+100p} 0 {14.75*ts-100p} 0 {14.75*ts+100p} {vdd})
+ven en_src 0 pwl(0 {vdd} {20.75*ts-100p} {vdd} {20.75*ts+100p} 0 {22.75*ts-100p} 0 {22.75*ts+100p} {vdd})
 xclkbuf clk clk_src vdd 0 sg13g2_buf_4
 xenbuf en en_src vdd 0 sg13g2_buf_1
+xmodebuf mode 0 vdd 0 sg13g2_buf_1
 
-xrot clk en s1 s2 s3 s4 vdd_rot 0 rotator
+xrot clk en mode s1 s2 s3 s4 t1 t2 t3 t4 t5 t6 t7 t8 t1o t3o t5o t7o merge sample vdd_rot 0 rotator
 
 * switch-driver input stand-ins
 xload1 s1 0 cap_cmim w=2.58u l=2.58u
@@ -19,16 +20,32 @@ xload2 s2 0 cap_cmim w=2.58u l=2.58u
 xload3 s3 0 cap_cmim w=2.58u l=2.58u
 xload4 s4 0 cap_cmim w=2.58u l=2.58u
 
+* stage 2's line inputs of the switch driver
+xload_t1 t1 0 cap_cmim w=2.58u l=2.58u
+xload_t2 t2 0 cap_cmim w=2.58u l=2.58u
+xload_t3 t3 0 cap_cmim w=2.58u l=2.58u
+xload_t4 t4 0 cap_cmim w=2.58u l=2.58u
+xload_t5 t5 0 cap_cmim w=2.58u l=2.58u
+xload_t6 t6 0 cap_cmim w=2.58u l=2.58u
+xload_t7 t7 0 cap_cmim w=2.58u l=2.58u
+xload_t8 t8 0 cap_cmim w=2.58u l=2.58u
+xload_t1o t1o 0 cap_cmim w=2.58u l=2.58u
+xload_t3o t3o 0 cap_cmim w=2.58u l=2.58u
+xload_t5o t5o 0 cap_cmim w=2.58u l=2.58u
+xload_t7o t7o 0 cap_cmim w=2.58u l=2.58u
+
 * a .nodeset is lost in the gmin stepping this operating point needs, and every latch then
-* settles in the legal state S1. the slave latches are held by .ic instead, so the ring starts
-* running from the illegal state 1111 (the S1 flop stores its complement).
-.ic v(xrot.xdfrbpq_1_1.net5)=0 v(xrot.xstate_2.net5)={vdd} v(xrot.xstate_3.net5)={vdd} v(xrot.xstate_4.net5)={vdd}
+* settles in the legal state R1. the slave latches are held by .ic instead, so the ring starts
+* running with every ring flop set (the R1 flop stores its complement). the names are those that
+* synthesis gives the flops
+.ic v(xrot.xdfrbpq_1_2.net5)=0 v(xrot.xring_2.net5)={vdd} v(xrot.xring_3.net5)={vdd} v(xrot.xring_4.net5)={vdd}
+.ic v(xrot.xring_5.net5)={vdd} v(xrot.xring_6.net5)={vdd} v(xrot.xring_7.net5)={vdd} v(xrot.xring_8.net5)={vdd}
 .ic v(xrot.xsync_0.net5)={vdd} v(xrot.xrun.net5)={vdd}
 
 .control
 set num_threads=1
 save vdd clk en s1 s2 s3 s4 vmeas#branch
-tran 1p 377n 0 250p
+tran 1p 502n 0 250p
 linearize vdd clk en s1 s2 s3 s4 vmeas#branch
 
 let supply = v(vdd)[0]
@@ -64,9 +81,9 @@ end
 
 * position of the high output, 0 if not cleanly one-hot
 * edge k is at (k - 0.5) ts and the state is read at k ts
-let position = vector(25) * 0
+let position = vector(33) * 0
 let k = 1
-while k le 24
+while k le 32
   let index = floor(k * period / step + 0.5)
   let a = v(s1)[index]
   let b = v(s2)[index]
@@ -81,10 +98,10 @@ while k le 24
 end
 print position
 
-* one-hot from the fourth clock on
+* one-hot from the eighth clock on
 let onehot_ok = clean_op
-let k = 4
-while k le 24
+let k = 8
+while k le 32
   if position[k] = 0
     let onehot_ok = 0
   end
@@ -93,9 +110,9 @@ end
 
 * S1 to S4 in order while EN is high
 let cycles_ok = 1
-let k = 5
-while k le 24
-  if (k le 12) | (k ge 19)
+let k = 9
+while k le 32
+  if (k le 20) | (k ge 27)
     let expected = position[k - 1] + 1 - 4 * (position[k - 1] ge 4)
     if (position[k - 1] = 0) | (position[k] ne expected)
       let cycles_ok = 0
@@ -106,22 +123,22 @@ end
 
 * S1 alone while EN is low and for two clocks of release, then S2
 let reset_ok = 1
-let k = 13
-while k le 17
+let k = 21
+while k le 25
   if position[k] ne 1
     let reset_ok = 0
   end
   let k = k + 1
 end
-if position[18] ne 2
+if position[26] ne 2
   let reset_ok = 0
 end
 
 * clock to rising output, worst edge
 let clk_to_q_ps = 0
-let k = 5
-while k le 24
-  if ((k le 12) | (k ge 19)) & (position[k] gt 0)
+let k = 9
+while k le 32
+  if ((k le 20) | (k ge 27)) & (position[k] gt 0)
     let first = floor(((k - 0.5) * period - 1n) / step)
     let last = first + 4000
     let clock_low = v(clk)[first,last] lt half
@@ -148,8 +165,8 @@ while k le 24
 end
 
 * rotator supply over eight clocks of the first run
-let first = floor(4.25 * period / step + 0.5)
-let last = floor(12.25 * period / step + 0.5) - 1
+let first = floor(8.25 * period / step + 0.5)
+let last = floor(16.25 * period / step + 0.5) - 1
 let idd_ua = mean(vmeas#branch[first,last]) * 1e6
 
 echo "onehot_ok = $&onehot_ok"

@@ -8,4 +8,6 @@
 .ic v(xdut.ip1)={history_start} v(xdut.in1)={history_start} v(xdut.qp1)={history_start}
 .ic v(xdut.qn1)={history_start} v(outip)={history_start} v(outin)={history_start}
 .ic v(outqp)={history_start} v(outqn)={history_start}
+.ic v(xdut.xip2)={history_start} v(xdut.xin2)={history_start} v(xdut.xqp2)={history_start}
+.ic v(xdut.xqn2)={history_start}
 

@@ -1,6 +1,7 @@
 * sar: whole filter at trim code 16 with a resetting SAR load, wanted tones then the image
 
 .param code0=0 code1=0 code2=0 code3=0 code4=1
+.param mode=0
 .param amp = 2m
 .param incm = {vdd/2}
 .param tswitch = 1.5u

@@ -1,6 +1,7 @@
 * settle: whole filter, enable rising at 0.2 us with the clock running
 
 .param code0=0 code1=0 code2=0 code3=0 code4=1
+.param mode=0
 .param incm = {vdd/2}
 
 .include benches/harness.inc

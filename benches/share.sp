@@ -24,7 +24,9 @@ xbuf_t2 trim2 0 vdd 0 sg13g2_buf_2
 xbuf_t3 trim3 0 vdd 0 sg13g2_buf_2
 xbuf_t4 trim4 vdd vdd 0 sg13g2_buf_2
 
-xdriver vdd 0 en s1 s2 s3 s4 ph1 ph2 ph3 ph4 sw_driver
+* stage 2's lines idle, as the stage is driven alone
+xdriver vdd 0 en s1 s2 s3 s4 0 0 0 0 0 0 0 0 0 0 0 0 0 ph1 ph2 ph3 ph4
++ oph1 oph2 oph3 oph4 oph5 oph6 oph7 oph8 oph1o oph3o oph5o oph7o xygate sw_driver
 xstage 0 ip qp in qn ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 cs_stage
 
 * stand-in for the Gm output and the next stage's coupling input, 0.61 pF per node

@@ -1,6 +1,7 @@
 * tone: whole filter at trim code 16, wanted tones then the image
 
 .param code0=0 code1=0 code2=0 code3=0 code4=1
+.param mode=0
 .param amp = 2m
 .param incm = {vdd/2}
 .param tswitch = 1.5u
@@ -28,14 +29,14 @@ op
 let reference = v(xdut.vcm)
 alterparam history_start = $&reference
 reset
-save clk outip outin outqp outqn srcip srcin srcqp srcqn vdd#branch
+save clk outip outin outqp outqn srcip srcin srcqp srcqn sample vdd#branch
 tran 0.5n 3.05u 0 2n
 meas tran idd_avg avg i(vdd) from=0.5u to=1.5u
 let idd_ma = -1000*idd_avg
 echo "idd_ma = $&idd_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat clk outip outin outqp outqn srcip srcin srcqp srcqn
+wrdata tone.dat clk outip outin outqp outqn srcip srcin srcqp srcqn sample
 rusage all
 .endc
 .end

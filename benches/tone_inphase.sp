@@ -1,6 +1,7 @@
 * tone_inphase: whole filter with I and Q driven by one 3 MHz tone in phase, so +3 and -3 MHz share one window
 
 .param code0=0 code1=0 code2=0 code3=0 code4=1
+.param mode=0
 .param amp = 2m
 .param incm = {vdd/2}
 .param pi2 = 6.283185307179586
@@ -27,11 +28,11 @@ op
 let reference = v(xdut.vcm)
 alterparam history_start = $&reference
 reset
-save clk outip outin outqp outqn srcip srcin srcqp srcqn
+save clk outip outin outqp outqn srcip srcin srcqp srcqn sample
 tran 0.5n 1.52u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat clk outip outin outqp outqn srcip srcin srcqp srcqn
+wrdata tone.dat clk outip outin outqp outqn srcip srcin srcqp srcqn sample
 rusage all
 .endc
 .end

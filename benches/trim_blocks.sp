@@ -16,16 +16,23 @@ esrcp srcp cm sig 0 0.5
 esrcn srcn cm sig 0 -0.5
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
-xgm1 vdd 0 vdd settle settleb boost inp inn outp outn vbn vbc vcm gm_cell
+xgm1 vdd 0 vdd settle settleb boost inp inn outp outn vbn vbc vcm 0 gm_cell
 vdrivep drivep 0 dc 0 ac 0
 vdriven driven 0 dc 0 ac 0
 eholdp outp drivep vcm 0 1
 eholdn outn driven vcm 0 1
 
+* stage 2's cell at half current, as it runs in MODE high, on the same drive
+rsrchp srcp inhp 1k
+rsrchn srcn inhn 1k
+xgmh vdd 0 vdd settle settleb boost inhp inhn outhp outhn vbn vbc vcm vdd gm_cell
+eholdhp outhp drivep vcm 0 1
+eholdhn outhn driven vcm 0 1
+
 * input admittance of a second cell driven straight at its pins
 vpinp pinp cm dc 0 ac 0.5
 vpinn pinn cm dc 0 ac -0.5
-xgm2 vdd 0 vdd settle settleb boost pinp pinn out2p out2n vbn vbc vcm gm_cell
+xgm2 vdd 0 vdd settle settleb boost pinp pinn out2p out2n vbn vbc vcm 0 gm_cell
 ehold2p out2p 0 vcm 0 1
 ehold2n out2n 0 vcm 0 1
 
@@ -43,9 +50,8 @@ vnode_off node_off 0 dc 0.3 ac 1
 vrest_off rest_off 0 0.3
 xoff 0 node_off rest_off rest_off rest_off 0 0 0 0 trim0 trim1 trim2 trim3 trim4 cs_stage
 
-* stage 2's own loads, the balance cap and the SAR cap, as in nif_top and the harness
+* stage 2's own load, the SAR cap of the harness
 vload load 0 dc 0.3 ac 1
-xbalance load 0 cap_cmim w=17.5u l=17.5u
 xsar load 0 cap_cmim w=8.12u l=8.12u
 
 .control
@@ -58,6 +64,7 @@ set supply = $&supply
 ac lin 1 3meg 3meg
 let gm1 = mag((i(eholdp) - i(eholdn)) / v(sig))
 let gm1_deg = 180 / pi * cph((i(eholdp) - i(eholdn)) / v(sig))
+let gm_half = mag((i(eholdhp) - i(eholdhn)) / v(sig))
 let yin = -i(vpinp) / 0.5
 let g_in2 = real(yin)
 let c_in2 = imag(yin) / w
@@ -65,6 +72,7 @@ let ch_stage = imag(-i(vnode_off)) / w
 let c_load2 = imag(-i(vload)) / w
 echo "gm1 = $&gm1"
 echo "gm1_deg = $&gm1_deg"
+echo "gm_half = $&gm_half"
 echo "g_in2 = $&g_in2"
 echo "c_in2 = $&c_in2"
 echo "ch_stage = $&ch_stage"
@@ -112,7 +120,12 @@ ac lin 1 3meg 3meg
 let yout = -i(eholdp) / 0.5
 let rout = 1 / real(yout)
 let c_out = imag(yout) / w
+let yout_half = -i(eholdhp) / 0.5
+let rout_half = 1 / real(yout_half)
+let c_out_half = imag(yout_half) / w
 echo "rout = $&rout"
 echo "c_out = $&c_out"
+echo "rout_half = $&rout_half"
+echo "c_out_half = $&c_out_half"
 .endc
 .end

@@ -382,3 +382,64 @@ Found while mending the built design
      - none; the offset bench lets the bypass go with the ring rotating in ten ss_cold samples, and every
        history node ends within 25 mV of VCM with the offset settled
      - offset bench rows in ten ss_cold samples; a whole-filter start-up in mismatch was not run
+
+Review of the 4/8 mode plan
+---------------------------
+
+One reviewer, who had the specification, the whole plan and the built design, worked the 4/8 mode through
+by reading, arithmetic and numpy charge models of the cascade and of the 4/8 stage. No circuit was
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With one driver line a phase, the odd banks would share in MODE low as well, so each merged node
+       shares with two banks a clock and stage 2 centres at 5.6 MHz.
+     - blocks every specification row
+     - twelve lines for stage 2, the odd banks' odd phases on lines of their own, held low in MODE low
+     - the trim bench prints stage1_fc_mhz and stage2_fc_low_mhz at code 16 from the block decks of each
+       run; the octal_blocks bench prints fc2_low_mhz beside stage 1's fc1_mhz; every specification row
+       is held in MODE low on the whole filter with cs_stage_octal as stage 2
+   * - P2
+     - A mode flop loaded only while EN is low takes no mode with EN tied high at power-up or in an
+       operating point, a live change breaks break-before-make, and SAMPLE on R4 or R8 fires every fourth
+       clock in MODE low too.
+     - breaks start-up on silicon
+     - the mode flop loads at every wrap from R8 to R1 as well, in the gap before phase 1; SAMPLE every
+       clock in MODE low; stage 2's Gm bias takes the pin itself, so an operating point holds the mode's
+       bias
+     - row rotator_bench (every one of the 256 ring states forced in both modes, power-up with EN high
+       and the mode flop unknown, MODE changed at every ring state, on the RTL and on the netlist); the
+       planted fault rotator_mode_enable_only; the octal_trim bench runs MODE high from an operating point
+       with EN high and the mode flop left out of its nodesets
+   * - P3
+     - At the same gm, MODE high swings the X nodes 2.2 to 2.4 times as much as MODE low's outputs, which
+       takes the Gm's Vds - Vdsat and the switch overdrive under their rows, while a fixed 50 mV swing
+       would still pass.
+     - costs input range, or fails the headroom rows
+     - stage 2's Gm at half current in MODE high (gm_cell's HALF input), which leaves its gm at about
+       0.65 times, and the headroom bench in MODE high at stage 2's own swing and offset
+     - rows octal_gm_headroom and octal_switch_overdrive (headroom_octal bench, stage 2 at 90 mV a side:
+       1.44 times MODE low's 50 mV basis, from the model's gains and the 4/8 stage's X to Y ratio, plus
+       15 mV of offset); the MODE-low bench now reads stage 2's Gm as well
+   * - P4
+     - The 4/4 fit reads a 3.000 MHz 4/4 plus 4/8 cascade 1.6 to 2.1% low.
+     - costs margin
+     - fc from a fit of the 4/4 times 4/8 form with free gain, delay, CR/CH and a pole scale for loss, in
+       measure/ and in the model alike
+     - tests test_ideal_cascade_at_three_megahertz, test_fit_reads_the_octal_cascade and
+       test_fit_follows_a_lossy_stage; row octal_fc_error
+   * - P5
+     - The octal stage, its driver lines and the eight-flop ring raise every whole-filter clock, and
+       MODE-high runs add to a run already near 30 minutes.
+     - costs time
+     - MODE-high mismatch samples as a recorded make target (make records-octal-mismatch); one cap_cmim
+       instance per history node, fixed bank part and trim bit in the octal schematic
+     - the CPU seconds per clock of both modes and the clean-clone run's time in the README

@@ -11,7 +11,7 @@ from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KINDS = ("gate", "diffusion", "mim", "poly")
-BLOCKS = ("bias", "gm_cell", "cs_stage", "sw_driver", "nif_top")
+BLOCKS = ("bias", "gm_cell", "cs_stage", "cs_stage_octal", "sw_driver", "nif_top")
 NOT_COUNTED = ("rotator",)
 SCALE = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
@@ -151,7 +151,7 @@ def main(argv):
     print(header.format("Block, one instance"))
     for block in BLOCKS[:-1]:
         print(row(block, areas[block]))
-    print(row("nif_top, own devices (balance caps)", own_top))
+    print(row("nif_top, own devices", own_top))
     print(row("whole IP (nif_top)", areas["nif_top"]))
 
     gm_total = sum(areas["gm_cell"].values())

@@ -17,9 +17,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import octal_fit  # noqa: E402
 from waveform import WaveformError, command, db, read_table, rising_crossings, sample  # noqa: E402
 
 COLUMNS = ["clk", "outip", "outin", "outqp", "outqn", "srcip", "srcin", "srcqp", "srcqn"]
+MODE_RATE = {"low": 1, "high": 4}
 
 
 @dataclass(frozen=True)
@@ -33,10 +35,49 @@ class TonePlan:
     image: float = -3e6
     centre: float = 3e6
     sample_lead: float = 0.1e-9
+    mode: str = "low"
 
     @property
     def second_window(self):
         return self.switch_time + self.discard
+
+    @property
+    def rate(self):
+        """Clocks per output sample, as the SAR converts in the mode."""
+        return MODE_RATE[self.mode]
+
+    @property
+    def window(self):
+        return self.window_clocks / self.fs
+
+    @property
+    def stop(self):
+        """End of the tone deck's transient: the second window and a little beyond its last edge."""
+        return self.second_window + self.window + 0.05e-6
+
+    @property
+    def shared_stop(self):
+        """End of the in-phase deck's transient, which has the first window alone."""
+        return self.first_window + self.window + 0.02e-6
+
+
+def plan_for(mode):
+    if mode not in MODE_RATE:
+        raise WaveformError(f"mode {mode!r} is neither low nor high")
+    if mode == "high":
+        # the dominant 4/8 pole (0.93 lossless) still holds 9% of a step after 32 clocks, which read the
+        # ideal cascade's gain 0.34 dB and its rejection 0.44 dB low; 64 clocks bring both under 0.07 dB
+        return TonePlan(mode=mode, first_window=1e-6, switch_time=2e-6, discard=1e-6)
+    return TonePlan(mode=mode)
+
+
+def columns(plan):
+    """Columns a read needs: MODE high takes its samples where SAMPLE is high."""
+    return COLUMNS + (["sample"] if plan.rate > 1 else [])
+
+
+def clocks(table, plan):
+    return int(round((table["time"][-1] - table["time"][0]) * plan.fs))
 
 
 @dataclass
@@ -61,12 +102,13 @@ class ToneResult:
 
 def window_samples(instants, start, plan):
     period = 1 / plan.fs
+    expected = plan.window_clocks // plan.rate
     # half a period of slack on each side, so an edge a few ps early still counts
     chosen = (instants >= start - period / 2) & (instants < start + (plan.window_clocks - 0.5) * period)
-    if np.count_nonzero(chosen) != plan.window_clocks:
+    if np.count_nonzero(chosen) != expected:
         raise WaveformError(
-            f"{np.count_nonzero(chosen)} clock edges in the window at {start * 1e6:.3f} us, "
-            f"expected {plan.window_clocks}"
+            f"{np.count_nonzero(chosen)} sampling clock edges in the window at {start * 1e6:.3f} us, "
+            f"expected {expected}"
         )
     return chosen
 
@@ -100,6 +142,9 @@ def window_record(table, plan, start):
     edges = rising_crossings(table["time"], clock, level)
     instants = edges - plan.sample_lead
     instants = instants[instants > table["time"][0]]
+    if plan.rate > 1:
+        # the SAR converts at the end of each clock in which SAMPLE is high
+        instants = instants[sample(table["time"], table["sample"], instants) > level]
     times = instants[window_samples(instants, start, plan)]
 
     def sampled(positive, negative):
@@ -180,12 +225,19 @@ def fit_pole(frequencies, gains, fs):
     return pole
 
 
+def fitted_centre(frequencies, gains, plan):
+    """Centre (Hz) and the pole it is the angle of: the per-stage pole in MODE low, the dominant 4/8 pole in
+    MODE high."""
+    fit = octal_fit.fit_octal_pole if plan.mode == "high" else fit_pole
+    pole = fit(frequencies, gains, plan.fs)
+    return cmath.phase(pole) * plan.fs / (2 * math.pi), pole
+
+
 def measure(table, plan=TonePlan()):
     gains = complex_gains(table, plan)
     gain_db = db(gains[plan.centre])
     image_db = db(gains[plan.image])
-    pole = fit_pole(plan.wanted, [gains[f] for f in plan.wanted], plan.fs)
-    fc = cmath.phase(pole) * plan.fs / (2 * math.pi)
+    fc, pole = fitted_centre(plan.wanted, [gains[f] for f in plan.wanted], plan)
     return ToneResult(
         gain_db=gain_db,
         image_db=image_db,

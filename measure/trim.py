@@ -1,8 +1,16 @@
 """Production trim of one corner or mismatch sample: block runs, the model's code search, the replay.
 
-Run by signoff as the command of the trim bench, with $SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST set.
+Usage: python3 measure/trim.py [low|high] [--code N]
+
+Run by signoff as the command of the trim bench (MODE low, the default) and of the octal_trim bench (MODE
+high), with $SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST set. With --code the block runs and the
+search are left out and the tone deck alone is replayed at that code, as the tone bench does.
 """
 
+import argparse
+
+import cmath
+import math
 import os
 import re
 import subprocess
@@ -20,7 +28,11 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 KIT_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 BANK = [f"cr_code{code}" for code in range(32)]
-BLOCK_FIGURES = ["gm1", "g_in2", "c_in2", "ch_stage", "c_load2", *BANK, "rout", "c_out"]
+OCTAL_BANK = [f"cr2_code{code}" for code in range(32)]
+BLOCK_FIGURES = ["gm1", "gm_half", "g_in2", "c_in2", "ch_stage", "c_load2", *BANK, "rout", "c_out", "rout_half"]
+OCTAL_FIGURES = ["ch_x2", "ch_y2", "ch_merged2", *OCTAL_BANK]
+MODES = ("low", "high")
+CENTRE_CODE = 16
 GAP_FIGURES = ["gap_min_ns", "gap_max_ns", "edge_ns"]
 FS = 64e6
 SAMPLE_LEAD = 0.1e-9
@@ -119,10 +131,12 @@ def figures_in(text, names, where):
     return values
 
 
-def characterise(header, netlist, folder):
-    """Model parameters from the block decks, run one after another."""
+def characterise(header, netlist, folder, mode):
+    """Model parameters of the mode from the block decks, run one after another."""
     blocks = figures_in(simulate(compose("benches/trim_blocks.sp", header, netlist), folder / "blocks"),
                         BLOCK_FIGURES, "trim_blocks")
+    octal = figures_in(simulate(compose("benches/octal_blocks.sp", header, netlist), folder / "octal_blocks"),
+                       OCTAL_FIGURES, "octal_blocks")
     gap = figures_in(simulate(compose("benches/gap.sp", header, netlist), folder / "gap"), GAP_FIGURES, "gap")
     # the switches change state between their thresholds, about one edge beyond the VDD/4 points
     gap_s = 1e-9 * (0.5 * (gap["gap_min_ns"] + gap["gap_max_ns"]) + gap["edge_ns"])
@@ -131,16 +145,37 @@ def characterise(header, netlist, folder):
         "gap": gap_s,
         "sample_lead": SAMPLE_LEAD,
         "gm1": blocks["gm1"],
-        "gm2": blocks["gm1"],
+        "gm2": blocks["gm1"] if mode == "low" else blocks["gm_half"],
         "rout1": blocks["rout"],
-        "rout2": blocks["rout"],
+        "rout2": blocks["rout"] if mode == "low" else blocks["rout_half"],
         "g_in2": blocks["g_in2"],
         "c_in2": blocks["c_in2"],
         "c_out": blocks["c_out"],
         "ch_stage": blocks["ch_stage"],
         "c_load2": blocks["c_load2"],
         **{name: blocks[name] for name in BANK},
+        **octal,
+        "c_sar": blocks["c_load2"],
         "amplitude": AMPLITUDE,
+    }
+
+
+def stage_centres(params, code=CENTRE_CODE):
+    """Lossless centre of each stage alone at a code (Hz), from its own capacitances.
+
+    Stage 2 is read both ways: merged into a 4/4 stage (MODE low) and as the 4/8 stage, whose centre is
+    the angle of its dominant pole a + (1 - a) exp(j pi/4), with X and Y taken at their mean.
+    """
+    scale = params["fs"] / (2 * math.pi)
+    ch1 = params["ch_stage"] + params["c_out"] + params["c_in2"]
+    merged = params["ch_merged2"] + params["c_out"] + params["c_load2"]
+    node = 0.5 * (params["ch_x2"] + params["c_out"] + params["ch_y2"] + params["c_load2"])
+    cr1, cr2 = params[f"cr_code{code}"], params[f"cr2_code{code}"]
+    a = node / (node + cr2)
+    return {
+        "stage1_fc_mhz": scale * math.atan(cr1 / ch1) / 1e6,
+        "stage2_fc_low_mhz": scale * math.atan(cr2 / merged) / 1e6,
+        "stage2_fc_high_mhz": scale * cmath.phase(a + (1 - a) * cmath.exp(0.25j * math.pi)) / 1e6,
     }
 
 
@@ -180,6 +215,14 @@ def with_nodesets(deck_text, voltages):
     return deck_text.replace("\n.control\n", f"\n{lines}.control\n", 1)
 
 
+def retimed(deck_text, stop):
+    """The deck with its transient ending at stop, which the mode's windows set."""
+    text, count = re.subn(r"^(tran\s+\S+\s+)\S+(\s+0\s+\S+\s*)$", rf"\g<1>{stop:.6g}\g<2>", deck_text, flags=re.M)
+    if count != 1:
+        raise TrimError("the deck has no single transient with a largest step")
+    return text
+
+
 def free_step(deck_text):
     """The deck with its transient's largest step left to ngspice."""
     text, count = re.subn(r"^(tran\s+\S+\s+\S+)\s+0\s+\S+\s*$", r"\1", deck_text, flags=re.M)
@@ -197,13 +240,18 @@ def code_params(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def replay(code, header, netlist, folder, sample, nominal=None):
-    """The tone deck at the code on transistors; a mismatch sample drives I and Q in phase for one window.
+def replay(code, header, netlist, folder, sample, nominal=None, mode="low"):
+    """The tone deck at the code and mode on transistors; a mismatch sample drives I and Q in phase for one
+    window.
 
     nominal is the header of the sample's corner without mismatch, which a sample needs.
     """
     deck = "benches/tone_inphase.sp" if sample else "benches/tone.sp"
-    text = compose(deck, header, netlist, code_params(code))
+    plan = tone.plan_for(mode)
+    settings = {**code_params(code), "mode": int(mode == "high")}
+    if not sample:
+        settings["tswitch"] = f"{plan.switch_time:.6g}"
+    text = retimed(compose(deck, header, netlist, settings), plan.shared_stop if sample else plan.stop)
 
     # the transient starts from the DC operating point, because its own search for one fails in some
     # samples; the rotator's latches are left out, because a DC solution can hold one near mid-rail and
@@ -217,7 +265,7 @@ def replay(code, header, netlist, folder, sample, nominal=None):
         # some samples fail even the transient search from the deck's nodesets, so the same deck is
         # solved on the nominal sections first and its node voltages start the sample's search
         (folder / "op").rename(folder / "op_failed")
-        seed = operating_point(compose(deck, nominal, netlist, code_params(code)), folder / "op_nominal")
+        seed = operating_point(compose(deck, nominal, netlist, settings), folder / "op_nominal")
         voltages = operating_point(text, folder / "op", seed)
     analog = {name: value for name, value in voltages.items() if not name.startswith("xdut.xrotator.")}
     text = with_nodesets(text, analog)
@@ -236,32 +284,36 @@ def replay(code, header, netlist, folder, sample, nominal=None):
                 raise
             (folder / "run.log").rename(folder / stalled)
     tone.check_operating_point(folder / "run.log")
-    table = read_table(folder / "tone.dat", tone.COLUMNS)
+    table = read_table(folder / "tone.dat", tone.columns(plan))
     if sample:
-        figures = tone.measure_shared_window(table)
+        figures = tone.measure_shared_window(table, plan)
     else:
-        result = tone.measure(table)
+        result = tone.measure(table, plan)
         figures = {"gain_db": result.gain_db, "image_db": result.image_db, "irr_db": result.irr_db,
-                   "fc_mhz": result.fc_mhz, "fc_error_pct": result.fc_error_pct}
+                   "fc_mhz": result.fc_mhz, "fc_error_pct": result.fc_error_pct, "pole_mag": result.pole_mag,
+                   **figures_in((folder / "run.log").read_text(errors="replace"), ["idd_ma"], "tone")}
+    figures["clocks"] = tone.clocks(table, plan)
     figures["cpu_s_per_clock"] = tone.cpu_seconds_per_clock(folder / "run.log", table)
     return figures
 
 
-def trim(folder, header_path, netlist_path):
+def trim(folder, header_path, netlist_path, mode="low"):
+    if mode not in MODES:
+        raise TrimError(f"mode {mode!r} is neither low nor high")
     header = Path(header_path).read_text()
     sample = "_mismatch" in header
     nominal = folder / "nominal.spice"
     nominal.write_text(nominal_header(header))
 
-    params = characterise(nominal, netlist_path, folder)
+    params = characterise(nominal, netlist_path, folder, mode)
     params_path = folder / "model.params"
     write_params(params, params_path)
 
-    search = model.run_model(params_path, folder / "model")
+    search = model.run_model(params_path, folder / "model", **model_options(mode))
     code = search["trim_code"]
-    lines = {"trim_code": code, "model_gain_db": search["model_gain_db"],
-             "model_fc_mhz": model.fit_fc(search) / 1e6}
-    measured = replay(code, header_path, netlist_path, folder / "replay", sample, nominal)
+    lines = {"trim_code": code, **stage_centres(params), "model_gain_db": search["model_gain_db"],
+             "model_fc_mhz": model.fit_fc(search, mode=mode) / 1e6}
+    measured = replay(code, header_path, netlist_path, folder / "replay", sample, nominal, mode)
     lines.update(measured)
     lines["model_error_db"] = lines["model_gain_db"] - lines["gain_db"]
     if "fc_mhz" in lines:
@@ -269,7 +321,27 @@ def trim(folder, header_path, netlist_path):
     return lines
 
 
-def main():
+def model_options(mode):
+    """The model's mode and output rate, as the SAR converts in that mode."""
+    return {"mode": mode, "rate": tone.plan_for(mode).rate}
+
+
+def tone_at(folder, header_path, netlist_path, mode, code):
+    """The tone deck alone at a code, with the replay's operating point and retries."""
+    if not 0 <= code <= 31:
+        raise TrimError(f"code {code} is not from 0 to 31")
+    sample = "_mismatch" in Path(header_path).read_text()
+    nominal = folder / "nominal.spice"
+    nominal.write_text(nominal_header(Path(header_path).read_text()))
+    return {"code": code, **replay(code, header_path, netlist_path, folder / "replay", sample, nominal, mode)}
+
+
+def main(argv):
+    arguments = argparse.ArgumentParser(prog="trim.py")
+    arguments.add_argument("mode", nargs="?", default="low", choices=MODES)
+    arguments.add_argument("--code", type=int, help="replay the tone deck alone at this code")
+    options = arguments.parse_args(argv[1:])
+    mode = options.mode
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -277,7 +349,10 @@ def main():
         print(f"trim: error: {missing.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        lines = trim(folder, header, netlist)
+        if options.code is None:
+            lines = trim(folder, header, netlist, mode)
+        else:
+            lines = tone_at(folder, header, netlist, mode, options.code)
     except (TrimError, WaveformError, model.ModelError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
@@ -287,4 +362,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

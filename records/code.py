@@ -45,20 +45,13 @@ def main(argv=None):
             failures.add(trim_run, error)
             continue
 
-        # transistor runs: the trim replay, and the tone bench at the end codes
+        # transistor runs: the trim replay, and the replay at the end codes
         measured = {trim_code: ("trim", trim_run, transistor_point(trim_run, "trim", corner, "command.log", failures))}
         for code in (0, 31):
-            if code in measured:
-                continue
-            run = runs / f"tone_code{code}_{corner}"
-            values = transistor_point(run, "tone", f"{corner}_code", "post.log", failures)
-            measured[code] = ("tone", run, values)
-            # where the tone bench's run failed, the trim bench's replay at that code stands in
-            replay = runs / f"replay_code{code}_{corner}"
-            if values is None and Path(f"{replay}.status").is_file():
-                values = transistor_point(replay, "replay", f"{corner}_code", "command.log", failures)
-                if values:
-                    measured[code] = ("replay", replay, values)
+            if code not in measured:
+                replay = runs / f"replay_code{code}_{corner}"
+                measured[code] = ("replay", replay,
+                                  transistor_point(replay, "replay", f"{corner}_code", "command.log", failures))
 
         for code in range(32):
             try:

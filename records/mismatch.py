@@ -1,6 +1,8 @@
 """The trim bench in mismatch samples at ss_cold: each sample's code, gain, image and rejection, and their spread.
 
-Usage: python3 records/mismatch.py [--runs FOLDER] [--out FOLDER] [--samples N]
+Usage: python3 records/mismatch.py [--runs FOLDER] [--out FOLDER] [--samples N] [--bench NAME] [--irr-min DB]
+
+The trim bench's record is mismatch.csv, and the octal_trim bench's (MODE high) octal_mismatch.csv.
 """
 
 import re
@@ -40,15 +42,18 @@ def error_line(log):
 def main(argv=None):
     arguments = parser("mismatch")
     arguments.add_argument("--samples", type=int, default=30)
+    arguments.add_argument("--bench", choices=["trim", "octal_trim"], default="trim")
+    arguments.add_argument("--irr-min", type=float, help="row limit on irr_db, counted in the summary")
     options = arguments.parse_args(argv)
-    run = Path(options.runs) / "mismatch"
-    failures = Failures("mismatch")
+    name = "mismatch" if options.bench == "trim" else "octal_mismatch"
+    run = Path(options.runs) / name
+    failures = Failures(name)
 
     checked(run, failures, "samples")
 
     rows, measured = [], []
     for sample in range(1, options.samples + 1):
-        folder = run / "spec" / "trim" / f"{CORNER}_sample_{sample}"
+        folder = run / "spec" / options.bench / f"{CORNER}_sample_{sample}"
         log = folder / "command.log"
         row = {"sample": sample, "run": relative(folder)}
         try:
@@ -70,13 +75,17 @@ def main(argv=None):
         table = {name: np.array([values[name] for values in measured]) for name in ("trim_code", "gain_db", "image_db", "irr_db")}
         statistics = {"min": np.min, "mean": np.mean, "max": np.max,
                       "sigma": lambda values: np.std(values, ddof=1) if len(values) > 1 else float("nan")}
-        for name, function in statistics.items():
-            summary.append({"statistic": name, "samples": len(measured), "run": relative(run),
+        for statistic, function in statistics.items():
+            summary.append({"statistic": statistic, "samples": len(measured), "run": relative(run),
                             **{column: number(float(function(values))) for column, values in table.items()}})
+        if options.irr_min is not None:
+            under = int(np.count_nonzero(table["irr_db"] < options.irr_min))
+            summary.append({"statistic": f"under {options.irr_min:g} dB", "samples": len(measured),
+                            "irr_db": under, "run": relative(run)})
 
     out = Path(options.out)
-    write_csv(out / "mismatch.csv", SAMPLE_COLUMNS, rows)
-    write_csv(out / "mismatch_summary.csv", SUMMARY_COLUMNS, summary)
+    write_csv(out / f"{name}.csv", SAMPLE_COLUMNS, rows)
+    write_csv(out / f"{name}_summary.csv", SUMMARY_COLUMNS, summary)
     failures.write(out)
     return 0
 

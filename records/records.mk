@@ -5,14 +5,13 @@ RECORDS_DOC = doc/records
 RECORDS_SIM = signoff sim $(CONFIG)
 RECORDS_OWN = signoff sim records/records.toml
 MISMATCH_CORES ?= 4
-CODE0 = --at code4=0
-CODE31 = --at code0=1 --at code1=1 --at code2=1 --at code3=1
 RECORD_CORNERS = tt ss_cold ff_hot
 WHOLE_FILTER = $(BUILD)/rotator.spice layout $(VENV)/ready
 
-.PHONY: records records-response records-code records-linearity records-mismatch records-waveforms
+.PHONY: records records-response records-code records-linearity records-mismatch records-waveforms \
+	records-octal-mismatch
 
-records: records-response records-code records-linearity records-mismatch records-waveforms
+records: records-response records-code records-linearity records-mismatch records-waveforms records-octal-mismatch
 
 # one signoff run a folder, with its exit status written next to it; a failed run is recorded by the
 # record's script, so it never stops make. delete the status file to run it again.
@@ -25,24 +24,20 @@ endef
 $(RECORDS_RUNS)/trim_%.status: | $(WHOLE_FILTER)
 	$(call record_run,$(RECORDS_SIM) trim --corner $* --samples 0 -j 1)
 
-$(RECORDS_RUNS)/tone_code0_%.status: | $(WHOLE_FILTER)
-	$(call record_run,$(RECORDS_SIM) tone --corner $* $(CODE0) -j 1)
-
-$(RECORDS_RUNS)/tone_code31_%.status: | $(WHOLE_FILTER)
-	$(call record_run,$(RECORDS_SIM) tone --corner $* $(CODE31) -j 1)
-
-# the trim bench's replay at an end code, run only where the tone bench's run failed
-$(RECORDS_RUNS)/replay_code%.status: $(RECORDS_RUNS)/tone_code%.status | $(WHOLE_FILTER)
-	if [ "$$(cat $<)" = 0 ]; then echo "not run: $< holds 0" > $@; else \
-		status=0; $(RECORDS_OWN) replay --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
-			--at code=$(firstword $(subst _, ,$*)) -j 1 --out $(basename $@) > $(basename $@).log 2>&1 || status=$$?; \
-		echo $$status > $@; fi
+# the trim bench's replay at an end code
+$(RECORDS_RUNS)/replay_code%.status: | $(WHOLE_FILTER)
+	$(call record_run,$(RECORDS_OWN) replay --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
+		--at code=$(firstword $(subst _, ,$*)) -j 1)
 
 $(RECORDS_RUNS)/gm_transfer.status: | $(VENV)/ready
 	$(call record_run,$(RECORDS_OWN) gm_transfer -j 1)
 
 $(RECORDS_RUNS)/mismatch.status: | $(WHOLE_FILTER)
 	$(call record_run,$(RECORDS_SIM) trim --corner ss_cold --samples 30 -j $(MISMATCH_CORES))
+
+# MODE high in ten samples, too long for CI
+$(RECORDS_RUNS)/octal_mismatch.status: | $(WHOLE_FILTER)
+	$(call record_run,$(RECORDS_SIM) octal_trim --corner ss_cold --samples 10 -j $(MISMATCH_CORES))
 
 $(RECORDS_RUNS)/startup.status: | $(VENV)/ready
 	$(call record_run,$(RECORDS_SIM) startup -j 1)
@@ -64,6 +59,9 @@ records-linearity: $(TRIM_RUNS) $(RECORDS_RUNS)/gm_transfer.status
 
 records-mismatch: $(RECORDS_RUNS)/mismatch.status
 	$(PYTHON) records/mismatch.py --runs $(RECORDS_RUNS) --out $(RECORDS_DOC)
+
+records-octal-mismatch: $(RECORDS_RUNS)/octal_mismatch.status
+	$(PYTHON) records/mismatch.py --runs $(RECORDS_RUNS) --out $(RECORDS_DOC) --bench octal_trim --samples 10 --irr-min 18
 
 records-waveforms: $(RECORDS_RUNS)/startup.status $(RECORDS_RUNS)/settle.status
 	$(PYTHON) records/waveforms.py --runs $(RECORDS_RUNS) --out $(RECORDS_DOC)

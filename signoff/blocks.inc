@@ -29,6 +29,10 @@ name = "gap"
 deck = "benches/gap.sp"
 
 [[bench]]
+name = "octal_blocks"
+deck = "benches/octal_blocks.sp"
+
+[[bench]]
 name = "ring"
 deck = "benches/ring.sp"
 
@@ -98,13 +102,13 @@ min = 1
 
 [[spec]]
 name = "rotator_one_hot"
-about = "Rotator on transistors is one-hot within 4 clocks from the illegal state 1111 with EN high (1 when it is)"
+about = "Rotator on transistors is one-hot within 8 clocks from every ring flop set with EN high (1 when it is)"
 figure = "ring.onehot_ok"
 min = 1
 
 [[spec]]
 name = "rotator_cycles"
-about = "Rotator on transistors cycles S1 to S4 at 64 MHz (1 when it does)"
+about = "Rotator on transistors cycles S1 to S4 at 64 MHz in MODE low (1 when it does)"
 figure = "ring.cycles_ok"
 min = 1
 

@@ -1,11 +1,14 @@
-.subckt gm_core VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN CMC
+.subckt gm_core VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN CMC HALFBIAS
 
 * enable
 xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenbn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * local gate bias, so that each cell charges its own gate networks at enable
-xnb pbias VBN VSS VSS sg13_lv_nmos w=5u l=3u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
+* drawn as two halves, so that HALF halves every current of the cell and gm falls to about 0.65. a third or
+* less of the current lost the common mode at ss_cold, where the CMFB ran out of range
+xnb pbias VBN VSS VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xnbh pbias HALFBIAS VSS VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xpd pbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
 xpc nbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
 xnd nbias nbias VSS VSS sg13_lv_nmos w=12.2u l=3u ng=2 as=4.148p ad=4.148p ps=25.76u pd=25.76u
@@ -96,7 +99,7 @@ cwcmc CMC VSS 10f
 
 .ends gm_core
 
-.subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC
+.subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC HALFBIAS
 
 * tail bias
 xnt tail VBC VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
@@ -124,7 +127,9 @@ xdp CMC CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 * xnx is sized from simulation with the 1 nS simulator shunt removed, which leaves the output common
 * mode within 1 mV of VCM at every corner
 xtc CMC tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xnx CMC VBN VSS VSS sg13_lv_nmos w=2.6u l=3u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+* split as the core's bias sink, so that it follows the core current down with HALF
+xnx CMC VBN VSS VSS sg13_lv_nmos w=1.3u l=3u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xnxh CMC HALFBIAS VSS VSS sg13_lv_nmos w=1.3u l=3u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 
 * disable clamps
 xclt tail EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -133,7 +138,15 @@ xclc CMC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 .ends gm_cmfb
 
-.subckt gm_cell VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN VBC VCM
-xcore VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN cmc gm_core
-xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc gm_cmfb
+.subckt gm_cell VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN VBC VCM HALF
+xcore VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN cmc halfbias gm_core
+xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc halfbias gm_cmfb
+
+* half current
+* HALF parks the gates of the second halves of the bias sink and the CMFB balance device on VSS. a
+* switched gate keeps the mirrors' drains as they are, where a series switch would add its drop
+xhinvp full HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhinvn full HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhpass halfbias full VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhpark halfbias HALF VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends gm_cell

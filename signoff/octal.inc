@@ -1,0 +1,57 @@
+# MODE high: stage 2 as a 4/8 stage, its outputs taken every fourth clock. the project's own rows, since
+# the specification's rows are held in MODE low
+
+[[bench]]
+name = "octal_trim"
+command = "python3 measure/trim.py high"
+cell = ["bias", "gm_cell", "cs_stage", "cs_stage_octal", "sw_driver", "rotator"]
+
+[[spec]]
+name = "octal_irr"
+about = "Image rejection in MODE high at the trim code, every corner"
+figure = "octal_trim.irr_db"
+min = 20
+unit = "dB"
+
+[[spec]]
+name = "octal_gain"
+about = "Gain at +3 MHz in MODE high at the trim code, every corner"
+figure = "octal_trim.gain_db"
+min = 14
+unit = "dB"
+
+[[spec]]
+name = "octal_fc_error"
+about = "Centre in MODE high after trim against 3 MHz, dominant 4/8 pole of the fitted cascade"
+figure = "octal_trim.fc_error_pct"
+min = -3
+max = 3
+unit = "%"
+
+[[spec]]
+name = "octal_model_agreement"
+about = "Model minus transistors, gain at +3 MHz in MODE high at the trim code"
+figure = "octal_trim.model_error_db"
+min = -1
+max = 1
+unit = "dB"
+
+# headroom of stage 2's Gm at half current and of the switches, at MODE high's swing
+
+[[bench]]
+name = "headroom_octal"
+deck = "benches/headroom_octal.sp"
+
+[[spec]]
+name = "octal_gm_headroom"
+about = "Gm core devices' Vds - Vdsat in MODE high, stage 2 at 75 mV of swing and offset, stage 1 at 50 mV"
+figure = "headroom_octal.gm_margin_mv"
+min = 50
+unit = "mV"
+
+[[spec]]
+name = "octal_switch_overdrive"
+about = "Rotation switch gate overdrive in MODE high at the highest history node plus its stage's swing"
+figure = "headroom_octal.overdrive_v"
+min = 0.15
+unit = "V"

@@ -3,26 +3,32 @@
 native_if_filter is the quadrature channel filter of a 2.4 GHz low-IF receiver on IHP SG13G2. It is a
 two-stage complex band-pass filter built from passive charge-sharing stages clocked at 64 MHz. It passes
 +3 MHz and rejects the image at -3 MHz, and its centre is trimmed in production through a 5-bit code.
-Each stage holds its signal on four history capacitors that form a ring (I+, Q+, I-, Q-). Four grounded
-rotating capacitor banks step one node along the ring every clock, so every history capacitor shares
-charge once per clock with a bank that held its neighbour's voltage one clock earlier. The pole of a stage
-is then a + j(1 - a), with a = CH/(CH + CR), centred at (fs/2pi) arctan(CR/CH).
+Each stage holds its signal on history capacitors that form a ring (I+, Q+, I-, Q-). Rotating capacitor
+banks step one node along the ring every clock, so every history capacitor shares charge once per clock
+with a bank that held its neighbour's voltage one clock earlier. The pole of a 4/4 stage is then
+a + j(1 - a), with a = CH/(CH + CR), centred at (fs/2pi) arctan(CR/CH).
+
+The MODE pin selects the cascade. In MODE low both stages are 4/4 stages and the outputs carry one sample a
+clock. In MODE high stage 2 becomes a 4/8 stage with eight history nodes, X driven by the Gm and Y read by
+the SAR, and the SAR converts every fourth clock (16 MS/s complex). Its steeper response raises the image
+rejection by about 5.5 dB.
 
 ```
  INIP/ININ --[gm_cell]--+                      +--[gm_cell]--+
-                        +== cs_stage 1 ========+             +== cs_stage 2 ==> OUTIP/OUTIN, OUTQP/OUTQN
- INQP/INQN --[gm_cell]--+   ring I+ Q+ I- Q-   +--[gm_cell]--+   ring I+ Q+ I- Q-
+                        +== cs_stage 1 ========+   (HALF)    +== cs_stage_octal 2 ==> OUTIP/OUTIN, OUTQP/OUTQN
+ INQP/INQN --[gm_cell]--+   ring I+ Q+ I- Q-   +--[gm_cell]--+   ring XI+ YI+ XQ+ YQ+ XI- YI- XQ- YQ-
                                   ^                                    ^
- CLK, EN --[rotator]-- S1..S4 --[sw_driver]-- PH1..PH4 ----------------+
+ CLK, EN, MODE --[rotator]-- S1..S4, T1..T8, T1O..T7O, MERGE --[sw_driver]-- PH1..PH4, OPH1..OPH8, OPH1O..OPH7O, XYGATE
  TRIM0..TRIM4 ------------------------------> CR banks of both stages
  IREF, EN --[bias]-- VBN, VBC, VCM ---------> every gm_cell
 ```
 
 The circuit is hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd devices, one block a file
-in spice/. The charge-sharing stage is drawn in Magic (layout/cs_stage.tcl) and both stages of every
-whole-filter run simulate its extraction. The rotator is SystemVerilog in rtl/, mapped by Yosys onto
-sg13g2_stdcell and simulated at transistor level inside every whole-filter transient. A real-number
-SystemVerilog model of the two stages (model/) finds the trim code, which is then replayed on transistors.
+in spice/. The charge-sharing stage cs_stage is drawn in Magic (layout/cs_stage.tcl) and stage 1 of every
+whole-filter run simulates its extraction. Stage 2, cs_stage_octal, is a schematic with estimated wire
+loads until it is drawn. The rotator is SystemVerilog in rtl/, mapped by Yosys onto sg13g2_stdcell and
+simulated at transistor level inside every whole-filter transient. A real-number SystemVerilog model of
+the two stages (model/) finds the trim code of each mode, which is then replayed on transistors.
 
 ## Blocks
 
@@ -30,11 +36,12 @@ SystemVerilog model of the two stages (model/) finds the trim code, which is the
 |---|---|---|
 | nif_top | spice/nif_top.spice | top level, included by the whole-filter testbenches |
 | bias | spice/bias.spice | beta-multiplier constant-gm bias with start-up, CMFB tail bias from IREF, VCM reference, the settle generator of the Gm gates (SETTLE, SETTLEB, BOOST), off with EN low |
-| gm_cell | spice/gm_cell.spice | pseudo-differential inverter Gm with AC-coupled gates biased through weak-inversion MOS resistors, a gate bypass and boost for start-up, a cross-coupled pair that raises its output resistance, and a gate-sensing CMFB, used four times |
-| cs_stage | spice/cs_stage.spice, drawn in layout/cs_stage.tcl | four history nodes, four trimmed CR banks, 16 rotation and 20 trim switches, used twice |
-| sw_driver | spice/sw_driver.spice | break-before-make phases from the rotator state, self-timed gap |
-| rotator | rtl/rotator.sv, built to build/rotator.spice | self-correcting one-hot ring with synchronised enable release |
-| model | model/ | real-number model of both stages, stepped per phase, with the production trim search |
+| gm_cell | spice/gm_cell.spice | pseudo-differential inverter Gm with AC-coupled gates biased through weak-inversion MOS resistors, a gate bypass and boost for start-up, a cross-coupled pair that raises its output resistance, and a gate-sensing CMFB, used four times; HALF halves every current of the cell (stage 2 in MODE high) |
+| cs_stage | spice/cs_stage.spice, drawn in layout/cs_stage.tcl | stage 1: four history nodes, four trimmed CR banks, 16 rotation and 20 trim switches |
+| cs_stage_octal | spice/cs_stage_octal.spice | stage 2: eight history nodes (X and Y), eight trimmed CR banks on the same trim bits, 64 rotation and 40 trim switches, four X-Y switches that merge X and Y into four nodes in MODE low |
+| sw_driver | spice/sw_driver.spice | break-before-make phases from the rotator's states, self-timed gap: four lines for stage 1, twelve for stage 2, and the X-Y switch gate |
+| rotator | rtl/rotator.sv, built to build/rotator.spice | self-correcting eight-flop one-hot ring with synchronised enable release, the mode flop, and the line states of both stages |
+| model | model/ | real-number model of both stages in both modes, stepped per phase, with the production trim search |
 
 ## Ports
 
@@ -42,11 +49,39 @@ SystemVerilog model of the two stages (model/) finds the trim code, which is the
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | input | 64 MHz sampling clock |
-| EN | input | enable; low resets the rotator to S1, holds every phase low and turns every branch off |
+| EN | input | enable; low resets the rotator to its first state, holds every phase low and turns every branch off |
+| MODE | input | cascade select: low 4/4 plus 4/4, high 4/4 plus 4/8; taken by the ring while EN is low and at every wrap of the ring, and straight by stage 2's Gm bias |
 | IREF | input | 5 uA reference current into the pin |
 | INIP, ININ, INQP, INQN | input | differential I and Q from the mixer, AC-coupled inside the Gm cells |
-| OUTIP, OUTIN, OUTQP, OUTQN | output | history voltages of stage 2, sampled by the SAR before each CLK rising edge |
-| TRIM0..TRIM4 | input | CR trim code, 16 at the centre of the range |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | history voltages of stage 2 (the Y nodes), sampled by the SAR before a CLK rising edge |
+| SAMPLE | output | high during every clock in MODE low, and during every fourth clock in MODE high: the SAR samples the outputs at the end of a clock in which SAMPLE is high |
+| TRIM0..TRIM4 | input | CR trim code of both stages, 16 at the centre of the range |
+
+## The 4/8 mode
+
+Stage 2's eight nodes form the ring XI+, YI+, XQ+, YQ+, XI-, YI-, XQ-, YQ-, and in phase k (one clock each,
+k = 1 to 8) bank m sits on node (m + k - 1) mod 8. With a = CH/(CH + CR) for one X or Y node, Y[n] = a
+Y[n-1] + (1-a) X[n-1] and X[n] = a X[n-1] + j(1-a) Y[n-1] + q[n]/(CH + CR), so the stage's transfer is Y/q =
+k(1-a)z^-1/((1 - a z^-1)^2 - j((1-a) z^-1)^2), with poles a +- (1-a)exp(j pi/4) (Design of a SAW-Less CMOS
+Discrete-Time Receiver for Bluetooth Low Energy, equations 4.10 and 5.16 and section 5.1.6). Each X and Y
+node is about half of a stage 1 node, so with the same bank CR/CH is about 0.61 and the dominant pole
+centres near 3 MHz, and both modes trim on the one bus.
+
+| Item | MODE low | MODE high |
+|---|---|---|
+| Stage 2 | X and Y merged by the X-Y switches into four nodes, the even banks alone rotating on PH1, PH3, PH5, PH7 | eight nodes, every bank on every phase line, the odd banks on lines of their own (OPH1O to OPH7O) |
+| Stage 2's Gm | full current | half current (HALF taken from the MODE pin), so the X swing stays near MODE low's output swing |
+| Output rate | every clock | every fourth clock, during R4 and R8 of the ring (SAMPLE high) |
+| Trim target | 2 and 4 MHz outputs equal | 2 and 4 MHz outputs at the ideal 4/4 plus 4/8 ratio at 3 MHz, -0.90 dB |
+| Centre read | angle of the per-stage pole of the 4/4 fit | angle of the dominant 4/8 pole of the 4/4 times 4/8 fit (measure/octal_fit.py) |
+| Tone windows | 0.5 us start, 0.5 us discard | 1.0 us start, 1.0 us discard, since the dominant 4/8 pole (0.93 lossless) holds 9% of a step after 32 clocks |
+
+The ring takes MODE while EN is low and again at every wrap from R8 to R1, so a power-up or
+operating-point state of the mode flop is replaced within eight clocks and a change lands in the gap
+before phase 1, where break-before-make covers both possible predecessors. Stage 2's Gm bias takes the pin
+itself, so an operating point holds the mode's bias whatever state the mode flop starts in. A change of
+MODE with EN high moves stage 2's gate bias, which the AC-coupled gates follow slowly; the mode is meant to
+be set while EN is low.
 
 ## Start-up and enable
 

@@ -375,3 +375,54 @@ ss_cold fell back instead, and without them it converged, while raising ngspice'
 (itl1, itl6 to 1000) or moving gmin by ten either way did not help. The nodesets therefore stand only in the
 tone decks (benches/running_nodesets.inc). The whole filter's operating point at ss_cold stays fragile, and
 a deck that falls back gives no figure and fails its row rather than passing.
+
+## Tone deck stalled at IREF on the larger circuit
+
+With the octal stage, its twelve driver lines and the eight-flop ring in the whole filter, the tone deck at
+tt ran bare (its own operating point, the 2 ns step cap) stopped on a time step too small at node iref at
+1.81 us, after 18 CPU minutes. The deck had no retry, since signoff ran it as it stood. The tone bench now
+runs the same deck through the trim bench's replay path (measure/trim.py with --code 16): a Newton
+operating point passed on as nodesets, then the retries without the step cap and at ngspice's default
+truncation tolerance. The cause at iref was not found.
+
+## 4/8 windows read through the slow pole
+
+The MODE-high cascade's dominant pole is 0.93 lossless, so 32 clocks after the start or after the tone
+switch still hold 9% of the step. On the ideal cascade the tone bench's 0.5 us windows read the gain
+0.34 dB and the image rejection 0.44 dB low. MODE high takes its first window at 1.0 us and discards 1.0
+us after the switch, which brings both under 0.07 dB (tests/test_tone_octal.py), at 259 clocks a run
+instead of 195.
+
+## Eight runs from one trim command
+
+`signoff sim signoff/native_if_filter.toml trim --corner tt` started the tt run and seven mismatch
+samples at once, because the trim bench carries the mismatch row, and overran the two-run share of the
+machine. Design runs of the trim bench pass `--samples 0`.
+
+## Vectors lost between analyses
+
+In ngspice the vectors of one `ac` analysis are gone after the next, so the first octal characterisation
+deck stopped on "ch_x2 equals what?". Its figures are kept as `set` strings, as benches/trim_blocks.sp
+does, and its control-language names are built with `set tag = {$&n}_{$line}`, since `$&n_$&k` does not
+parse.
+
+## Series pull-ups of the three-line wait
+
+The first three-line wait of the stage-2 driver had three 0.3/0.17 um PMOS in series and gave a gap of
+0.71 ns at tt and 1.20 ns at ss_cold, against 0.41 ns on stage 1, because a series stack is slower than its
+summed length suggests. The pull-ups are now 0.55/0.13 um, and the gaps are 0.42 to 0.43 ns at tt.
+
+## SAR reset timed at the sampling instant
+
+The model's first SAR reset cleared the output at the sampling instant with the bank still on the node,
+which cost 1.17 dB of gain in MODE low against 1.42 dB on the transistor SAR bench. The capacitor now
+leaves at the rising edge with the bank and returns discharged after the share, as the harness times it,
+which gives 1.38 dB.
+
+## 4/8 fit tied to one centre
+
+The first 4/4 times 4/8 fit tied both stages to one centre and read 0.8% off at codes 0 and 31, because
+the two stage types' centres move apart as CR changes. The fit now ties stage 1's CR/CH to the 4/8 stage's
+at their ratio at 3 MHz, since both take the same bank, and scales each pole by a free loss factor, which
+keeps it within 0.10% of the true lossy pole at codes 0, 16 and 31. A flat response with the poles shrunk
+to nothing was accepted once, and the fit now refuses a 4/8 pole under 0.5.
