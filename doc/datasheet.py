@@ -32,12 +32,15 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
 HEADER = ["Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"]
 PLOT_SIZE = (6.4, 3.6)
 
-# benches whose decks hold the whole filter or a stage, so they simulate the drawn stage's extraction
-EXTRACTED = {"tone", "trim", "noise", "settle", "enable", "ramp", "offset", "sar", "pole", "cmfb", "headroom", "gap",
-             "share"}
+# benches whose decks hold the whole filter or a stage, so they simulate the drawn stage's extraction, and
+# those of them that hold the octal stage as its schematic
+EXTRACTED = {"tone", "trim", "octal_trim", "noise", "settle", "enable", "ramp", "offset", "sar", "pole", "cmfb",
+             "headroom", "headroom_octal", "gap", "share"}
+OCTAL = {"tone", "trim", "octal_trim", "settle", "offset", "sar", "headroom", "headroom_octal", "gap"}
 SOURCES = {
-    "model_agreement": "model against transistors, cs_stage extracted",
-    "model_centre": "model against transistors, cs_stage extracted",
+    "model_agreement": "model against transistors, cs_stage extracted, cs_stage_octal schematic",
+    "model_centre": "model against transistors, cs_stage extracted, cs_stage_octal schematic",
+    "octal_model_agreement": "model against transistors, cs_stage extracted, cs_stage_octal schematic",
     "noise": "estimate from .noise and kT/C, cs_stage extracted",
     "stage_pole": "extracted cs_stage with its schematic Gm cells and bias",
     "rotator_bench": "RTL and synthesised netlist in Icarus",
@@ -134,7 +137,9 @@ def source(row):
     if row["name"] in SOURCES:
         return SOURCES[row["name"]]
     bench = row["figure"].split(".")[0]
-    return "transistors, cs_stage extracted" if bench in EXTRACTED else "transistors, schematic"
+    if bench not in EXTRACTED:
+        return "transistors, schematic"
+    return "transistors, cs_stage extracted" + (", cs_stage_octal schematic" if bench in OCTAL else "")
 
 
 def figure_format(value):
@@ -380,8 +385,11 @@ def document(tables, runs, response, code, linearity, mismatch, flow):
         "native_if_filter is a two-stage complex charge-sharing band-pass filter for the I/Q outputs of a 2.4 GHz "
         "low-IF receiver on IHP SG13G2. It passes +3 MHz, rejects the image at -3 MHz, runs from a 64 MHz clock "
         "and has a 5-bit production trim of its centre frequency. Every figure below names its source and the "
-        "run that made it. A whole-filter figure comes from ngspice with both stages as the drawn cs_stage's "
-        "extraction and every other block as its schematic, and the rotator as synthesised kit cells.",
+        "run that made it. The MODE pin selects a 4/4 second stage (MODE low, one output sample a clock) or a 4/8 "
+        "second stage read every fourth clock (MODE high). A whole-filter figure comes from ngspice with stage 1 "
+        "as the drawn cs_stage's extraction, stage 2 as the cs_stage_octal schematic with estimated wire loads, "
+        "every other block as its schematic, and the rotator as synthesised kit cells. The specification's rows "
+        "are held in MODE low, and MODE high has rows of its own.",
         "## Operating conditions",
         markdown_table(["Parameter", "Min", "Typ", "Max", "Unit"], [
             ["Supply VDD", "1.08", "1.20", "1.32", "V"],
@@ -414,7 +422,7 @@ def document(tables, runs, response, code, linearity, mismatch, flow):
         "## Electrical characteristics",
         "Min and max are taken over every corner, temperature and sample in the condition column. Typ is the "
         "figure at tt, or the mean where the row holds mismatch samples only. Trimmed rows are at the code that "
-        "the model's search found at the corner, which is 16 at every corner.",
+        "the model's search found at the corner in that mode.",
         markdown_table(HEADER, tables["native_if_filter"]["specification"]),
         "### Block figures",
         "These rows are the project's own. They hold the block budgets of the plan and the repairs of the design "

@@ -240,6 +240,43 @@ def code_params(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
+def run_from_operating_point(text, folder, fallback=None):
+    """The deck's transient from its Newton operating point, with the retries where it stalls.
+
+    fallback is a (deck, folder) whose operating point seeds the deck's own search where that fails.
+    """
+    # the transient starts from the DC operating point, because its own search for one fails in some
+    # samples; the rotator's latches are left out, because a DC solution can hold one near mid-rail and
+    # the transient then stalls at the first clock edge
+    try:
+        voltages = operating_point(text, folder / "op")
+    except TrimError:
+        if fallback is None:
+            raise
+
+        # some samples fail even the transient search from the deck's nodesets, so the same deck is
+        # solved on the nominal sections first and its node voltages start the sample's search
+        (folder / "op").rename(folder / "op_failed")
+        seed = operating_point(*fallback)
+        voltages = operating_point(text, folder / "op", seed)
+    analog = {name: value for name, value in voltages.items() if not name.startswith("xdut.xrotator.")}
+    text = with_nodesets(text, analog)
+
+    # ngspice stops now and then with a time step too small on IREF, at points that move with any change
+    # of step control, so such a run is made again without the deck's largest step, and then once more
+    # with ngspice's own truncation tolerance as well
+    attempts = [(lambda: text, "stalled.log"), (lambda: free_step(text), "stalled_free_step.log"),
+                (lambda: default_truncation(free_step(text)), None)]
+    for deck, stalled in attempts:
+        try:
+            simulate(deck(), folder)
+            return
+        except TrimError:
+            if stalled is None or "Timestep too small" not in (folder / "run.log").read_text(errors="replace"):
+                raise
+            (folder / "run.log").rename(folder / stalled)
+
+
 def replay(code, header, netlist, folder, sample, nominal=None, mode="low"):
     """The tone deck at the code and mode on transistors; a mismatch sample drives I and Q in phase for one
     window.
@@ -253,36 +290,10 @@ def replay(code, header, netlist, folder, sample, nominal=None, mode="low"):
         settings["tswitch"] = f"{plan.switch_time:.6g}"
     text = retimed(compose(deck, header, netlist, settings), plan.shared_stop if sample else plan.stop)
 
-    # the transient starts from the DC operating point, because its own search for one fails in some
-    # samples; the rotator's latches are left out, because a DC solution can hold one near mid-rail and
-    # the transient then stalls at the first clock edge
-    try:
-        voltages = operating_point(text, folder / "op")
-    except TrimError:
-        if not sample:
-            raise
-
-        # some samples fail even the transient search from the deck's nodesets, so the same deck is
-        # solved on the nominal sections first and its node voltages start the sample's search
-        (folder / "op").rename(folder / "op_failed")
-        seed = operating_point(compose(deck, nominal, netlist, settings), folder / "op_nominal")
-        voltages = operating_point(text, folder / "op", seed)
-    analog = {name: value for name, value in voltages.items() if not name.startswith("xdut.xrotator.")}
-    text = with_nodesets(text, analog)
-
-    # ngspice stops now and then with a time step too small on IREF, at points that move with any change
-    # of step control, so such a run is made again without the deck's largest step, and then once more
-    # with ngspice's own truncation tolerance as well
-    attempts = [(lambda: text, "stalled.log"), (lambda: free_step(text), "stalled_free_step.log"),
-                (lambda: default_truncation(free_step(text)), None)]
-    for deck, stalled in attempts:
-        try:
-            simulate(deck(), folder)
-            break
-        except TrimError:
-            if stalled is None or "Timestep too small" not in (folder / "run.log").read_text(errors="replace"):
-                raise
-            (folder / "run.log").rename(folder / stalled)
+    seed = None
+    if sample:
+        seed = (compose(deck, nominal, netlist, settings), folder / "op_nominal")
+    run_from_operating_point(text, folder, seed)
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.columns(plan))
     if sample:

@@ -9,9 +9,10 @@ RECORD_CORNERS = tt ss_cold ff_hot
 WHOLE_FILTER = $(BUILD)/rotator.spice layout $(VENV)/ready
 
 .PHONY: records records-response records-code records-linearity records-mismatch records-waveforms \
-	records-octal-mismatch
+	records-octal-mismatch records-offset records-sar records-octal
 
-records: records-response records-code records-linearity records-mismatch records-waveforms records-octal-mismatch
+records: records-response records-code records-linearity records-mismatch records-waveforms records-octal-mismatch \
+	records-offset records-sar records-octal
 
 # one signoff run a folder, with its exit status written next to it; a failed run is recorded by the
 # record's script, so it never stops make. delete the status file to run it again.
@@ -34,6 +35,16 @@ $(RECORDS_RUNS)/gm_transfer.status: | $(VENV)/ready
 
 $(RECORDS_RUNS)/mismatch.status: | $(WHOLE_FILTER)
 	$(call record_run,$(RECORDS_SIM) trim --corner ss_cold --samples 30 -j $(MISMATCH_CORES))
+
+# the offset bench in ten samples and the resetting SAR bench, out of CI since the octal stage
+$(RECORDS_RUNS)/offset.status: | $(WHOLE_FILTER)
+	$(call record_run,$(RECORDS_OWN) offset --corner ss_cold --samples 10 -j $(MISMATCH_CORES))
+
+$(RECORDS_RUNS)/sar.status: | $(WHOLE_FILTER)
+	$(call record_run,$(RECORDS_OWN) sar -j 3)
+
+$(RECORDS_RUNS)/octal.status: | $(WHOLE_FILTER)
+	$(call record_run,$(RECORDS_OWN) octal_trim --samples 0 -j 3)
 
 # MODE high in ten samples, too long for CI
 $(RECORDS_RUNS)/octal_mismatch.status: | $(WHOLE_FILTER)
@@ -62,6 +73,12 @@ records-mismatch: $(RECORDS_RUNS)/mismatch.status
 
 records-octal-mismatch: $(RECORDS_RUNS)/octal_mismatch.status
 	$(PYTHON) records/mismatch.py --runs $(RECORDS_RUNS) --out $(RECORDS_DOC) --bench octal_trim --samples 10 --irr-min 18
+
+# the rows' figures as signoff judged them, missed rows too; a run that gave no table leaves no copy
+records-offset records-sar records-octal: records-%: $(RECORDS_RUNS)/%.status
+	test -s $(RECORDS_RUNS)/$*/spec/values.csv || { echo "$*: no figures, see $(RECORDS_RUNS)/$*.log" >&2; exit 1; }
+	cp $(RECORDS_RUNS)/$*/spec/values.csv $(RECORDS_DOC)/values_$*.csv
+	cp $(RECORDS_RUNS)/$*.log $(RECORDS_DOC)/run_$*.log
 
 records-waveforms: $(RECORDS_RUNS)/startup.status $(RECORDS_RUNS)/settle.status
 	$(PYTHON) records/waveforms.py --runs $(RECORDS_RUNS) --out $(RECORDS_DOC)

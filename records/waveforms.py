@@ -84,7 +84,7 @@ def main(argv=None):
             except RunError as error:
                 failures.add(settle, error)
                 continue
-            settle_sources.append(({"corner": "ss_cold", "temp_c": temperature}, folder / "settle.dat", settle))
+            settle_sources.append(({"corner": "ss_cold", "temp_c": temperature}, folder / "run" / "settle.dat", settle))
 
     record(out, "startup_enable.csv", ["corner"], STARTUP, enable_sources, failures)
     record(out, "startup_ramp.csv", ["corner"], STARTUP, ramp_sources, failures)

@@ -117,3 +117,20 @@ name = "rotator_reset"
 about = "Rotator on transistors holds S1 alone while EN is low and restarts after release (1 when it does)"
 figure = "ring.reset_ok"
 min = 1
+
+# the octal stage against the drawn stage 1 on the shared trim bus, the project's own rows
+
+[[spec]]
+name = "octal_bank_match"
+about = "Octal stage's bank against stage 1's extracted bank, worst trim code"
+figure = "octal_blocks.cr_spread_pct"
+max = 2
+unit = "%"
+
+[[spec]]
+name = "octal_node_match"
+about = "Octal stage's merged node with its loads against stage 1's node with its loads (MODE low)"
+figure = "octal_blocks.ch_match_pct"
+min = -1
+max = 1
+unit = "%"

@@ -1,5 +1,7 @@
 # MODE high: stage 2 as a 4/8 stage, its outputs taken every fourth clock. the project's own rows, since
-# the specification's rows are held in MODE low
+# the specification's rows are held in MODE low. CI runs the trimmed rows at tt, and records/octal.inc holds
+# them at ss_cold and ff_hot for make records-octal, because three MODE-high trim runs with their retries
+# would take CI past its time
 
 [[bench]]
 name = "octal_trim"
@@ -8,20 +10,26 @@ cell = ["bias", "gm_cell", "cs_stage", "cs_stage_octal", "sw_driver", "rotator"]
 
 [[spec]]
 name = "octal_irr"
-about = "Image rejection in MODE high at the trim code, every corner"
+corners = ["tt"]
+reason = "the same row at ss_cold and ff_hot is octal_irr_corners, run outside CI by make records-octal"
+about = "Image rejection in MODE high at the trim code, typical"
 figure = "octal_trim.irr_db"
 min = 20
 unit = "dB"
 
 [[spec]]
 name = "octal_gain"
-about = "Gain at +3 MHz in MODE high at the trim code, every corner"
+corners = ["tt"]
+reason = "the same row at ss_cold and ff_hot is octal_gain_corners, run outside CI by make records-octal"
+about = "Gain at +3 MHz in MODE high at the trim code, typical"
 figure = "octal_trim.gain_db"
 min = 14
 unit = "dB"
 
 [[spec]]
 name = "octal_fc_error"
+corners = ["tt"]
+reason = "the same row at ss_cold and ff_hot is octal_fc_error_corners, run outside CI by make records-octal"
 about = "Centre in MODE high after trim against 3 MHz, dominant 4/8 pole of the fitted cascade"
 figure = "octal_trim.fc_error_pct"
 min = -3
@@ -30,6 +38,8 @@ unit = "%"
 
 [[spec]]
 name = "octal_model_agreement"
+corners = ["tt"]
+reason = "the same row at ss_cold and ff_hot is octal_model_agreement_corners, run outside CI by make records-octal"
 about = "Model minus transistors, gain at +3 MHz in MODE high at the trim code"
 figure = "octal_trim.model_error_db"
 min = -1

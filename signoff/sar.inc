@@ -2,8 +2,8 @@
 
 [[bench]]
 name = "sar"
-deck = "benches/sar.sp"
-post = "python3 measure/tone.py"
+command = "python3 measure/deck.py benches/sar.sp measure/tone.py"
+cell = ["bias", "gm_cell", "cs_stage", "cs_stage_octal", "sw_driver", "rotator"]
 
 [[spec]]
 name = "sar_gain"

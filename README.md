@@ -112,31 +112,39 @@ within 29 mV.
 
 ## Production trim
 
-The trim bench (measure/trim.py) runs at each corner as one command. It first characterises the blocks
-at the corner with benches/trim_blocks.sp and benches/gap.sp: the Gm cell's transconductance from the
-source, its output resistance and capacitance, the next Gm's input admittance, the stage's history
-capacitance with every phase off, the bank capacitance at every code (all from the
-extracted stage), the balance and SAR capacitors, and the non-overlap gap. The history capacitance of
-each stage is built from its own loads (CH1 carries the next Gm's input, CH2 the balance and SAR caps).
-The model then applies tones at 2 and 4 MHz and searches the five bits, MSB first, for the code whose two
-outputs balance, and the tone deck is replayed on transistors at that code. A code search that ends
-outside the range, a missing or unreadable parameter, or a failed replay prints an error and no figure.
+The trim bench (measure/trim.py) runs at each corner as one command, in MODE low as the bench trim and
+in MODE high as the bench octal_trim. It first characterises the blocks at the corner with
+benches/trim_blocks.sp, benches/octal_blocks.sp and benches/gap.sp: the Gm cell's transconductance from
+the source at full and at half current, its output resistance and capacitance, the next Gm's input
+admittance, stage 1's history capacitance with every phase off and its bank at every code (from the
+extracted stage), the octal stage's X, Y and merged node capacitances and its bank at every code, the SAR
+capacitor, and the non-overlap gap. The history capacitance of each node is built from its own loads
+(stage 1 carries the next Gm's input, stage 2's X nodes the Gm output, its Y nodes the SAR cap). The model
+then applies tones at 2 and 4 MHz and searches the five bits, MSB first, for the code whose two outputs
+stand at the mode's target ratio (equal in MODE low, -0.90 dB in MODE high), and the tone deck is
+replayed on transistors at that code and mode. The MODE-low run prints each stage's lossless centre at
+code 16 from its block figures (stage1_fc_mhz, stage2_fc_low_mhz, and stage2_fc_high_mhz for the 4/8
+pole). A code search that ends outside the range, a missing or unreadable parameter, or a failed replay
+prints an error and no figure. The tone bench replays the same deck at code 16 without the block runs and
+the search (measure/trim.py with --code 16).
 
-In a mismatch sample the block decks run on the kit's nominal sections, so the code is the corner's
-own, and only the replay runs on the sample's header. The sample's replay (benches/tone_inphase.sp)
-drives I and Q with one 3 MHz tone in phase, I = Q = 2 sqrt(2) A sin(wt) with A = 2 mV, for 96 clocks.
-This puts A at +3 MHz and at -3 MHz, so both share one 64-clock window from 0.5 us, every Gm cell carries
-signal, and the mirror that an I/Q mismatch makes enters both figures. The drive starts at a zero
-crossing, so the operating point holds no input that the coupling capacitors would release inside the
-window.
+In a mismatch sample the block decks run on the kit's nominal sections, so the code is the corner's own,
+and only the replay runs on the sample's header. The sample's replay (benches/tone_inphase.sp) drives I
+and Q with one 3 MHz tone in phase, I = Q = 2 sqrt(2) A sin(wt) with A = 2 mV, for 96 clocks (129 in MODE
+high, whose window starts at 1.0 us). This puts A at +3 MHz and at -3 MHz, so both share one 64-clock
+window from 0.5 us, every Gm cell carries signal, and the mirror that an I/Q mismatch makes enters both
+figures. The drive starts at a zero crossing, so the operating point holds no input that the coupling
+capacitors would release inside the window.
 
 Every whole-filter read fits an offset and a linear drift of each differential output by least squares,
-jointly with the phasors of the window's tones and their mirrors. A read whose fit cannot be made prints
-an error and no figure. The whole-filter decks hold the eight history nodes at 0.29 V while the operating
-point is found and let them go at the start (benches/running_start.inc). A DC solution holds the ring
-still, so each output would rest on the Gm's output resistance instead of the rotating ring's DC
-impedance of about 13 kOhm. Stage 2's coupling capacitors would then keep stage 1's static offset (up to
-265 mV in a sample) and release it inside the windows, while the running offset is a few mV.
+jointly with the phasors of the window's tones and their mirrors. In MODE high the read takes the samples
+at the end of the clocks in which SAMPLE is high, 16 a window. A read whose fit cannot be made prints an
+error and no figure. The whole-filter decks hold the twelve history nodes (stage 1's four, stage 2's X and
+Y) at 0.29 V while the operating point is found and let them go at the start (benches/running_start.inc).
+A DC solution holds the ring still, so each output would rest on the Gm's output resistance instead of the
+rotating ring's DC impedance of about 13 kOhm. Stage 2's coupling capacitors would then keep stage 1's
+static offset (up to 265 mV in a sample) and release it inside the windows, while the running offset is a
+few mV.
 
 Every replay starts its transient from a DC operating point found by Newton's method, whose node
 voltages, except the rotator's, are passed on as nodesets. Where a sample's own search fails, the same
@@ -326,15 +334,16 @@ largest resistors left are the bias's own rppd (the beta multiplier's degenerati
 
 The project is judged by `signoff`, a tool that it needs and does not build: `signoff run` on each
 configuration in signoff/ runs every bench at its corners and holds each figure to the specification's
-limits, which are locked in signoff/native_if_filter.limits.toml. signoff/native_if_filter.toml (kind
-models) holds every row of the whole filter, with the block benches and the project's own rows included from
-signoff/blocks.inc (block budgets), signoff/enable.inc (start-up), signoff/offset.inc (output offset in
-mismatch) and signoff/sar.inc (resetting SAR), and simulates the extracted cs_stage, and signoff/cs_stage.toml
-(kind analog) runs KLayout's DRC, netgen's LVS and Magic's extraction of the drawn stage with one row on it.
-Only a run that ends in SIGNOFF PASS is signed off. What is not met or not built yet is listed, each with
-its reason, in signoff/pending, which CI prints. Every row of the specification and every gating row of
-the project's own is met. The list holds one row, the project's own stretch row irr_margin_stretch (17.5 dB
-of image rejection at every corner), which reads 17.31 to 17.45 dB and gates nothing.
+limits, which are locked in signoff/native_if_filter.limits.toml. Only a run whose last line is SIGNOFF
+PASS is signed off. signoff/native_if_filter.toml (kind models) holds every row of the whole filter, with
+the project's own rows included from signoff/octal.inc (MODE high), signoff/blocks.inc (block budgets) and
+signoff/enable.inc (start-up), and simulates the extracted cs_stage. signoff/cs_stage.toml (kind analog)
+runs KLayout's DRC, netgen's LVS and Magic's extraction of the drawn stage with one row on it. The
+project's rows on the output offset in mismatch (signoff/offset.inc) and on the resetting SAR
+(signoff/sar.inc) left CI when the octal stage and the eight-flop ring raised every whole-filter clock
+about fourfold; they are run by records/records.toml as `make records-offset` and `make records-sar`, and
+their last figures are in doc/records. What is not met or not built yet is listed, each with its reason,
+in signoff/pending, which CI prints.
 
 The sign-off run of .ci/run on a clean clone ended with these last lines:
 
@@ -343,7 +352,7 @@ SIGNOFF PASS native_if_filter: 3 passed; not applicable: logic, liberty, arcs, r
 SIGNOFF PASS cs_stage: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-Four planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
+Five planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
 the same clean-clone run):
 
 | Fault | Slip | Caught by |
@@ -351,7 +360,8 @@ the same clean-clone run):
 | startup_enable_polarity | the bias's start-up pull-up takes EN instead of its inverse | row bias_startup (5.50 us at ss_cold) |
 | gm_nmos_short_length | the Gm NMOS drawn at 1 um length instead of 3 um, which moves the gm and output resistance that the model takes | row gm_output_resistance (165 kOhm at tt, 101 kOhm at ff_hot), and row stage_pole of the cs_stage configuration (0.742 at ff_hot) |
 | trim_unit_left_off | one trim unit of bank 2's bit 4 drawn as a dummy | LVS of the cs_stage configuration |
-| rotator_first_flop_nor | the ring's first flop takes NOR(S1, S2, S4) instead of NOR(S1, S2, S3) | row rotator_bench (542 failures, 271 on the RTL and 271 on the netlist) |
+| rotator_first_flop_nor | the ring's first flop takes NOR(R1..R6, R8) instead of NOR(R1..R7) | row rotator_bench (44,912 failures in the design run, 22,492 on the RTL and 22,420 on the netlist) |
+| rotator_mode_enable_only | the mode flop loads MODE only while EN is low, not at the wrap | row rotator_bench (18,618 failures in the design run, 9,309 on each) |
 
 ## Use
 
@@ -371,6 +381,8 @@ calls `make test`. Other targets run outside CI:
 | `make crossings` | the crossed corners (doc/crossings.md) |
 | `make flow` | the rotator through the stock OpenROAD flow into build/flow (doc/flow.md) |
 | `make records` | the long records on the model and on transistors (doc/records/README.md) |
+| `make records-offset`, `make records-sar` | the offset bench in ten ss_cold samples and the resetting SAR bench, out of CI |
+| `make records-octal-mismatch` | MODE high in ten ss_cold samples against octal_irr_mismatch (18 dB) |
 | `make record-values` | copies spec/values.csv of the last whole `signoff run` into doc/records |
 | `make datasheet` | writes doc/datasheet.md and its plots from doc/records |
 | `make layout-picture`, `make flow-picture` | remake the layout plots |

@@ -11,6 +11,9 @@ These records characterise the trimmed filter beyond the rows that CI judges. Th
 | records-linearity | the trim runs, gm_transfer | records/linearity.py | linearity.csv, linearity_sweep.csv, gm_transfer.csv |
 | records-mismatch | mismatch | records/mismatch.py | mismatch.csv, mismatch_summary.csv |
 | records-waveforms | startup, settle | records/waveforms.py | startup_enable.csv, startup_ramp.csv, settle.csv |
+| records-octal-mismatch | octal_mismatch | records/mismatch.py --bench octal_trim | octal_mismatch.csv, octal_mismatch_summary.csv |
+| records-offset | offset | a copy of the run's spec/values.csv and its log | values_offset.csv, run_offset.log |
+| records-sar | sar | a copy of the run's spec/values.csv and its log | values_sar.csv, run_sar.log |
 | records | all of the above | | |
 
 The runs are the following commands, each with `--out build/records/NAME` and its output in build/records/NAME.log. The exit status goes to build/records/NAME.status, and make runs a command again only when that file is missing. A failed run never stops make, because the record's script reports it.
@@ -18,15 +21,16 @@ The runs are the following commands, each with `--out build/records/NAME` and it
 | Run | Command |
 |---|---|
 | trim_CORNER | `signoff sim signoff/native_if_filter.toml trim --corner CORNER --samples 0 -j 1` |
-| tone_code0_CORNER | `signoff sim signoff/native_if_filter.toml tone --corner CORNER --at code4=0 -j 1` |
-| tone_code31_CORNER | `signoff sim signoff/native_if_filter.toml tone --corner CORNER --at code0=1 --at code1=1 --at code2=1 --at code3=1 -j 1` |
-| replay_codeN_CORNER | `signoff sim records/records.toml replay --corner CORNER --at code=N -j 1`, only where tone_codeN_CORNER failed |
+| replay_codeN_CORNER | `signoff sim records/records.toml replay --corner CORNER --at code=N -j 1` |
 | gm_transfer | `signoff sim records/records.toml gm_transfer -j 1` |
 | mismatch | `signoff sim signoff/native_if_filter.toml trim --corner ss_cold --samples 30 -j $(MISMATCH_CORES)` (4 by default) |
 | startup | `signoff sim signoff/native_if_filter.toml startup -j 1` |
 | settle | `signoff sim signoff/native_if_filter.toml settle --corner ss_cold -j 1` |
+| octal_mismatch | `signoff sim signoff/native_if_filter.toml octal_trim --corner ss_cold --samples 10 -j $(MISMATCH_CORES)` |
+| offset | `signoff sim records/records.toml offset --corner ss_cold --samples 10 -j $(MISMATCH_CORES)` |
+| sar | `signoff sim records/records.toml sar -j 3` |
 
-The figures below were made on the Gm cell with its cross-coupled pair and boost and on the bias with its settle generator, by one make command, `make -o layout -j4 records-mismatch records-response records-code records-linearity records-waveforms MISMATCH_CORES=4`, which ran every command above and wrote every file here. The replays were not run, because every tone run finished.
+The code record's end codes now run as the trim bench's replay, since the tone bench runs the same replay at code 16. The response, code, linearity, mismatch and waveform records below were made before the 4/8 mode, with cs_stage as stage 2 and the four-flop rotator, and have not been made again on the octal stage. They were made on the Gm cell with its cross-coupled pair and boost and on the bias with its settle generator, by one make command, `make -o layout -j4 records-mismatch records-response records-code records-linearity records-waveforms MISMATCH_CORES=4`, which ran every command above and wrote every file here. The replays were not run, because every tone run finished.
 
 A whole-filter run takes 5 to 7 minutes on one core, a settle point about 9 minutes, and the mismatch run holds 31 whole-filter runs. Every simulation runs on one thread with signoff's fixed seeds. `make records` runs one command at a time, and `make -j3 records` three, while the mismatch run takes MISMATCH_CORES cores of its own. While a long run is going, `make -o layout records-...` keeps the layout from being rebuilt under it.
 
