@@ -240,10 +240,11 @@ def code_params(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def run_from_operating_point(text, folder, fallback=None):
+def run_from_operating_point(text, folder, fallback=None, free_first=False):
     """The deck's transient from its Newton operating point, with the retries where it stalls.
 
     fallback is a (deck, folder) whose operating point seeds the deck's own search where that fails.
+    free_first tries the run without the deck's largest step first.
     """
     # the transient starts from the DC operating point, because its own search for one fails in some
     # samples; the rotator's latches are left out, because a DC solution can hold one near mid-rail and
@@ -267,6 +268,8 @@ def run_from_operating_point(text, folder, fallback=None):
     # with ngspice's own truncation tolerance as well
     attempts = [(lambda: text, "stalled.log"), (lambda: free_step(text), "stalled_free_step.log"),
                 (lambda: default_truncation(free_step(text)), None)]
+    if free_first:
+        attempts[:2] = [(attempts[1][0], "stalled_free_step.log"), (attempts[0][0], "stalled.log")]
     for deck, stalled in attempts:
         try:
             simulate(deck(), folder)
@@ -293,7 +296,9 @@ def replay(code, header, netlist, folder, sample, nominal=None, mode="low"):
     seed = None
     if sample:
         seed = (compose(deck, nominal, netlist, settings), folder / "op_nominal")
-    run_from_operating_point(text, folder, seed)
+
+    # MODE high stopped at a clock edge under the 2 ns step cap at tt (0.48 us) and ran on without it
+    run_from_operating_point(text, folder, seed, free_first=mode == "high")
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.columns(plan))
     if sample:

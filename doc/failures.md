@@ -426,3 +426,14 @@ the two stage types' centres move apart as CR changes. The fit now ties stage 1'
 at their ratio at 3 MHz, since both take the same bank, and scales each pole by a free loss factor, which
 keeps it within 0.10% of the true lossy pole at codes 0, 16 and 31. A flat response with the poles shrunk
 to nothing was accepted once, and the fit now refuses a 4/8 pole under 0.5.
+
+## MODE high stopped at clock edges
+
+MODE high's replay at tt stopped on a time step too small at 0.48 us, exactly on a CLK rising edge, under
+the 2 ns step cap. With 1 pF on IREF, with an ideal 5 uA source there, or with the default gmin it stopped
+at the same instant after the same 1,522 time points, so the node that ngspice names (iref) is not the
+cause. At reltol 1e-4 it stopped at the second edge, and a clock made smooth by a tanh before its kit
+buffer stopped at 62 ns in the buffer. Without the step cap the same deck ran through 0.7 us at 5.2 Newton
+iterations a point. MODE high's replays therefore try the run without the cap first, and the cause of the
+stall is not known. The settle and sar decks, which signoff ran bare, now run through the replay's
+operating point and retries (measure/deck.py), since the sar run at ss_cold stalled as well.
