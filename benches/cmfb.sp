@@ -39,8 +39,8 @@ xloadqp1 qp1 0 cap_cmim w=19.3u l=19.3u
 xloadqn1 qn1 0 cap_cmim w=19.3u l=19.3u
 
 * loop opened between the sensing amplifier and the core
-xcore vdd 0 en settle settleb boost inp2 inn2 outp2 outn2 vbn control vbn gm_core
-xsense vdd 0 en outp2 outn2 vbn vbc vcm sensed vbn gm_cmfb
+xcore vdd 0 en settle settleb boost inp2 inn2 outp2 outn2 vbn control 0 gm_core
+xsense vdd 0 en outp2 outn2 vbn vbc vcm sensed 0 gm_cmfb
 lbreak sensed control 1g
 cinject drive control 1
 vinject drive 0 dc 0 ac 1

@@ -1,4 +1,4 @@
-.subckt gm_core VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN CMC HALFBIAS
+.subckt gm_core VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN CMC HALFSOURCE
 
 * enable
 xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -8,7 +8,7 @@ xenbn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 * drawn as two halves, so that HALF halves every current of the cell and gm falls to about 0.65. a third or
 * less of the current lost the common mode at ss_cold, where the CMFB ran out of range
 xnb pbias VBN VSS VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xnbh pbias HALFBIAS VSS VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xnbh pbias VBN HALFSOURCE VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xpd pbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
 xpc nbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
 xnd nbias nbias VSS VSS sg13_lv_nmos w=12.2u l=3u ng=2 as=4.148p ad=4.148p ps=25.76u pd=25.76u
@@ -99,7 +99,7 @@ cwcmc CMC VSS 10f
 
 .ends gm_core
 
-.subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC HALFBIAS
+.subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC HALFSOURCE
 
 * tail bias
 xnt tail VBC VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
@@ -129,7 +129,7 @@ xdp CMC CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xtc CMC tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * split as the core's bias sink, so that it follows the core current down with HALF
 xnx CMC VBN VSS VSS sg13_lv_nmos w=1.3u l=3u as=0.442p ad=0.442p ps=3.28u pd=3.28u
-xnxh CMC HALFBIAS VSS VSS sg13_lv_nmos w=1.3u l=3u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xnxh CMC VBN HALFSOURCE VSS sg13_lv_nmos w=1.3u l=3u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 
 * disable clamps
 xclt tail EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -139,14 +139,15 @@ xclc CMC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 .ends gm_cmfb
 
 .subckt gm_cell VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN VBC VCM HALF
-xcore VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN cmc halfbias gm_core
-xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc halfbias gm_cmfb
+xcore VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN cmc halfsource_core gm_core
+xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc halfsource_cmfb gm_cmfb
 
 * half current
-* HALF parks the gates of the second halves of the bias sink and the CMFB balance device on VSS. a
-* switched gate keeps the mirrors' drains as they are, where a series switch would add its drop
+* HALF opens the sources of the second halves of the bias sink and the CMFB balance device. their gates
+* stay on VBN, because a pass gate there is in weak inversion at ss_cold and the simulator's shunt then
+* pulls the gate down. wide, so that the switch's drop moves the halves' currents by under 1%
 xhinvp full HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhinvn full HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhpass halfbias full VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhpark halfbias HALF VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhcore halfsource_core full VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhcmfb halfsource_cmfb full VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends gm_cell

@@ -437,3 +437,19 @@ buffer stopped at 62 ns in the buffer. Without the step cap the same deck ran th
 iterations a point. MODE high's replays therefore try the run without the cap first, and the cause of the
 stall is not known. The settle and sar decks, which signoff ran bare, now run through the replay's
 operating point and retries (measure/deck.py), since the sar run at ss_cold stalled as well.
+
+## Gate switch of the half-current Gm in weak inversion
+
+The first half-current Gm parked the gates of the second halves of its bias sink and CMFB balance device
+through an NMOS pass gate from VBN. At ss_cold the pass gate's Vgs (1.08 V less VBN) sits under Vth, so the
+gate node was held only in weak inversion, and the simulator's 1 nS shunt pulled it below VBN in every
+operating point, which lowered the MODE-low current as well. The second halves now keep their gates on VBN
+and have their sources switched by wide NMOS with the full supply on their gates.
+
+## Pole bench lost its operating point at ss_cold
+
+With the octal stage's driver lines and the split Gm, the pole bench's transient found no operating point
+at ss_cold (gmin and source stepping failed and the transient search left the stage dead), while an `op`
+of the same deck converged through source stepping. Old copies of the driver and of the Gm cell did not
+bring it back. The bench now runs through measure/deck.py, whose `op` result starts the transient as
+nodesets, and reads 0.794 at ss_cold.
