@@ -426,9 +426,11 @@ simulated.
      - costs input range, or fails the headroom rows
      - stage 2's Gm at half current in MODE high (gm_cell's HALF input), which leaves its gm at about
        0.65 times, and the headroom bench in MODE high at stage 2's own swing and offset
-     - rows octal_gm_headroom and octal_switch_overdrive (headroom_octal bench, stage 2 at 90 mV a side:
-       1.44 times MODE low's 50 mV basis, from the model's gains and the 4/8 stage's X to Y ratio, plus
-       15 mV of offset); the MODE-low bench now reads stage 2's Gm as well
+     - rows octal_gm_headroom and octal_switch_overdrive (headroom_octal bench, stage 2 at 91 mV a side:
+       1.52 times MODE low's 50 mV basis, from the model's MODE-high gain at tt and the 4/8 stage's X to Y
+       ratio, plus 15 mV of offset); the MODE-low bench now reads stage 2's Gm as well. The overdrive row
+       reads 0.1485 V at ss_cold against 0.15 V and stands in signoff/pending with four recorded attempts
+       (doc/attempts/octal_switch_overdrive.md)
    * - P4
      - The 4/4 fit reads a 3.000 MHz 4/4 plus 4/8 cascade 1.6 to 2.1% low.
      - costs margin
@@ -440,6 +442,8 @@ simulated.
      - The octal stage, its driver lines and the eight-flop ring raise every whole-filter clock, and
        MODE-high runs add to a run already near 30 minutes.
      - costs time
-     - MODE-high mismatch samples as a recorded make target (make records-octal-mismatch); one cap_cmim
-       instance per history node, fixed bank part and trim bit in the octal schematic
+     - MODE-high mismatch samples, MODE high's trimmed rows at ss_cold and ff_hot, the offset bench in ten
+       samples and the resetting SAR bench as recorded make targets (make records-octal-mismatch,
+       records-octal, records-offset, records-sar); one cap_cmim instance per history node, fixed bank part
+       and trim bit in the octal schematic
      - the CPU seconds per clock of both modes and the clean-clone run's time in the README

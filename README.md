@@ -105,7 +105,9 @@ The rows count a gate as settled only once SETTLE has let go and the gate is wit
 enable bench (benches/enable.sp) runs the 10 us and 50 us ramps with EN tied to VDD and EN low for 1 us and
 4 us with the supply up; the ramp bench (benches/ramp.sp) runs the 200 us and 1 ms ramps. Both use the
 bias, the four Gm cells and both stages held on phase 1, without the clock (benches/enable_chain.inc),
-because rotation moves charge only between nodes at the same common mode. A supply step of 100 mV upward
+because rotation moves charge only between nodes at the same common mode. The chain keeps cs_stage as
+stage 2, which stands in for the octal stage in MODE low with the same node capacitance (within 0.5%), and
+runs with stage 2's Gm at full current, so MODE high's start-up is not run. A supply step of 100 mV upward
 is below both slope thresholds at tt and ss_cold and is not detected; the history common mode then moves by
 0.50 and 0.78 V and settles in 26 and 86 us (a run outside the rows). A step downward keeps the common mode
 within 29 mV.
@@ -311,11 +313,12 @@ is 25,853 um2. The rotator's standard cells are not counted.
 | Block, one instance | MOS gate | MOS diffusion | MIM | rppd | Total |
 |---|---:|---:|---:|---:|---:|
 | bias | 268 | 56 | 2,094 | 1,816 | 4,234 |
-| gm_cell | 367 | 180 | 4,066 | 0 | 4,613 |
+| gm_cell | 368 | 186 | 4,066 | 0 | 4,621 |
 | cs_stage | 11 | 56 | 5,189 | 0 | 5,256 |
-| sw_driver | 14 | 70 | 0 | 0 | 84 |
-| nif_top, own devices (balance caps) | 0 | 0 | 1,225 | 0 | 1,225 |
-| whole IP (nif_top) | 1,772 | 957 | 29,963 | 1,816 | 34,507 |
+| cs_stage_octal | 55 | 286 | 7,586 | 0 | 7,926 |
+| sw_driver | 57 | 295 | 0 | 0 | 352 |
+| nif_top, own devices | 0 | 0 | 0 | 0 | 0 |
+| whole IP (nif_top) | 1,864 | 1,437 | 31,135 | 1,816 | 36,251 |
 
 | Part of gm_cell | MOS gate | MOS diffusion | MIM | rppd | Total | Share of gm_cell | Four cells |
 |---|---:|---:|---:|---:|---:|---:|---:|
@@ -325,10 +328,11 @@ is 25,853 um2. The rotator's standard cells are not counted.
 | gate bias boost | 23 | 15 | 0 | 0 | 38 | 0.8% | 152 |
 | cross-coupled pair with its coupling and bias | 4 | 1 | 134 | 0 | 139 | 3.0% | 556 |
 
-The IP's device area fell from 48,753 um2 to 34,507 um2 in this release. Each Gm cell had its own
-enable delay (an rppd of 2,920 by 0.5 um and a 36.5 um MIM) and a supply-ramp detector (another 36.5 um
-MIM), 16,770 um2 for the four cells, and one settle generator of 1,776 um2 in the bias replaces them. The
-largest resistors left are the bias's own rppd (the beta multiplier's degeneration and the VCM divider).
+The 4/8 mode raised the IP's device area from 34,507 um2 to 36,251 um2 (5%). The octal stage carries
+7,926 um2 of its own, most of it the same MIM that stage 2's cs_stage and the four balance caps held
+before, and the driver's twelve stage-2 lines and the X-Y gate add 268 um2. The rotator's standard cells
+(1,413 um2 of core after the stock flow, doc/flow.md) are not counted. The largest resistors are the bias's
+own rppd (the beta multiplier's degeneration and the VCM divider).
 
 ## Sign-off
 
@@ -395,7 +399,12 @@ and the default trtol it took 21.7 minutes, and with reltol 1e-3 and trtol 20 it
 two agreed within 0.006 dB in gain, 0.009 dB in image and 0.003 dB in image rejection, and within 0.016%
 in fc. The 1 nS shunt gives the floating plates of unselected trim units a path to ground, without which
 the operating point fails (doc/failures.md). The whole-filter harness sets nodesets on the history nodes,
-and the tone decks cap the time step at 2 ns (doc/failures.md).
+and the tone decks cap the time step at 2 ns (doc/failures.md). Every whole-filter deck (tone, trim,
+octal_trim, settle, sar) and the pole bench run through the replay's path (measure/trim.py, and
+measure/deck.py for plain decks): a Newton operating point passed on as nodesets, then the retries without
+the step cap and at ngspice's default truncation tolerance where a run stops on a time step too small.
+MODE high tries the run without the cap first, because at tt it stopped under the cap on a clock edge and
+ran through without it; the cause of those stalls is not known (doc/failures.md).
 
 ## Documents
 
