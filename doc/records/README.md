@@ -34,6 +34,16 @@ The code record's end codes now run as the trim bench's replay, since the tone b
 
 A whole-filter run takes 5 to 7 minutes on one core, a settle point about 9 minutes, and the mismatch run holds 31 whole-filter runs. Every simulation runs on one thread with signoff's fixed seeds. `make records` runs one command at a time, and `make -j3 records` three, while the mismatch run takes MISMATCH_CORES cores of its own. While a long run is going, `make -o layout records-...` keeps the layout from being rebuilt under it.
 
+## Rows run outside CI
+
+values_sar.csv and run_sar.log are the copy that `make records-sar` made of its run on the committed
+design: sar_gain 19.79, 15.14 and 23.58 dB and sar_irr 16.24, 16.27 and 16.16 dB at tt, ss_cold and
+ff_hot. values_octal.csv and run_octal.log come from two runs of the octal_trim bench on records/records.toml
+in place of the make target's one run, `signoff sim records/records.toml octal_trim --corner ff_hot
+--samples 0` and the same at ss_cold. The ff_hot run met every MODE-high row, and the ss_cold run gave no
+figure, because the replay's operating point fell back to a transient search in both of its searches, so
+values_octal.csv holds ff_hot alone. No offset record of the committed design is here (signoff/pending).
+
 ## Sign-off figures
 
 values_native_if_filter.csv and values_cs_stage.csv are copies of spec/values.csv of a whole `signoff run`
