@@ -240,11 +240,11 @@ def code_params(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def run_from_operating_point(text, folder, fallback=None, free_first=False):
+def run_from_operating_point(text, folder, fallback=None, free_first=True):
     """The deck's transient from its Newton operating point, with the retries where it stalls.
 
     fallback is a (deck, folder) whose operating point seeds the deck's own search where that fails.
-    free_first tries the run without the deck's largest step first.
+    free_first tries the run without the deck's largest step first, and the capped run second.
     """
     # the transient starts from the DC operating point, because its own search for one fails in some
     # samples; the rotator's latches are left out, because a DC solution can hold one near mid-rail and
@@ -297,8 +297,8 @@ def replay(code, header, netlist, folder, sample, nominal=None, mode="low"):
     if sample:
         seed = (compose(deck, nominal, netlist, settings), folder / "op_nominal")
 
-    # MODE high stopped at a clock edge under the 2 ns step cap at tt (0.48 us) and ran on without it
-    run_from_operating_point(text, folder, seed, free_first=mode == "high")
+    # the replays stopped at clock edges under the 2 ns step cap in both modes and ran on without it
+    run_from_operating_point(text, folder, seed)
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.columns(plan))
     if sample:

@@ -278,6 +278,10 @@ instances, 58 of them dummies.
 
 ![cs_stage layout](doc/cs_stage_layout.png)
 
+cs_stage_octal, stage 2, is not drawn yet: every whole-filter run simulates its schematic with estimated
+wire loads (70 fF on each history node, 40 fF on each bank and on each of its phase lines), and its fixed bank part is cut
+so that its bank tracks stage 1's extracted bank within 1.42% at every code and corner (octal_blocks).
+
 cs_stage is drawn in Magic by layout/cs_stage.tcl from the kit's cap_cmim and sg13_lv NMOS generators
 (`make layout` writes build/layout/cs_stage.gds). The history array is a 4 x 4 common centroid of 15 um
 units in which every row and column holds each node once, mirrored between I and Q. The 16 fixed bank
@@ -403,8 +407,8 @@ and the tone decks cap the time step at 2 ns (doc/failures.md). Every whole-filt
 octal_trim, settle, sar) and the pole bench run through the replay's path (measure/trim.py, and
 measure/deck.py for plain decks): a Newton operating point passed on as nodesets, then the retries without
 the step cap and at ngspice's default truncation tolerance where a run stops on a time step too small.
-MODE high tries the run without the cap first, because at tt it stopped under the cap on a clock edge and
-ran through without it; the cause of those stalls is not known (doc/failures.md).
+Each run tries the transient without the cap first, because replays in both modes stopped under the cap on
+clock edges and ran through without it; the cause of those stalls is not known (doc/failures.md).
 
 ## Documents
 

@@ -434,8 +434,9 @@ the 2 ns step cap. With 1 pF on IREF, with an ideal 5 uA source there, or with t
 at the same instant after the same 1,522 time points, so the node that ngspice names (iref) is not the
 cause. At reltol 1e-4 it stopped at the second edge, and a clock made smooth by a tanh before its kit
 buffer stopped at 62 ns in the buffer. Without the step cap the same deck ran through 0.7 us at 5.2 Newton
-iterations a point. MODE high's replays therefore try the run without the cap first, and the cause of the
-stall is not known. The settle and sar decks, which signoff ran bare, now run through the replay's
+iterations a point. Later MODE-low replays stalled under the cap as well (the trim replay at tt, a sar run
+at ss_cold, three of the first mismatch samples), so every replay and deck run now tries the run without
+the cap first and the capped run second. The cause of the stall is not known. The settle and sar decks, which signoff ran bare, now run through the replay's
 operating point and retries (measure/deck.py), since the sar run at ss_cold stalled as well.
 
 ## Gate switch of the half-current Gm in weak inversion
