@@ -157,122 +157,142 @@ stalled log (stalled.log, stalled_free_step.log).
 
 ## Results
 
-Every figure below comes from the sign-off run of .ci/run on a clean clone of the design as committed,
-`signoff run` of both configurations ending in SIGNOFF PASS (spec/values.csv, copied to
-doc/records/values_native_if_filter.csv and values_cs_stage.csv, and the trim bench's command.log at each
-corner and sample), unless it names a long record. The Run column names the bench of that run. In every
-whole-filter run (trim, tone, sar, settle) both stages simulate the extracted cs_stage and the other blocks
-are schematic, with junction areas and estimated wire loads. The block benches run their blocks on the
-schematic, and those that load a block with a stage (share, noise, cmfb, gap, headroom, enable, ramp,
+Every figure below comes from the sign-off run of .ci/run on a clean clone of db083da, `signoff run` of
+both configurations (spec/values.csv, copied to doc/records/values_native_if_filter.csv and
+values_cs_stage.csv, and each bench's command.log), unless its Run column names a record or the working
+tree. Records are the runs of the record benches (records/records.toml), whose figures are copied in
+doc/records. The trim bench's figures come from its run in the working tree on the commit that gave the
+trim bench the octal stage, since the clean-clone run's trim runs could not start (Run time, below). In every whole-filter run (trim, octal_trim, tone, sar, settle) stage 1 simulates the
+extracted cs_stage, stage 2 the cs_stage_octal schematic with estimated wire loads, and the other blocks are
+schematics with junction areas and estimated wire loads. The block benches run their blocks on the
+schematic, and those that load a block with stage 1 (share, noise, cmfb, gap, headroom, enable, ramp,
 offset, pole) load it with the extracted stage. Model figures come from the real-number model with the
 parameters that the same trim run measured.
 
-### After trim
+### MODE low after trim
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Trim code found on the model | 16 | 16 | 16 | | model | trim |
-| Gain at +3 MHz (gain_db) | 21.28 dB | 16.70 dB | 25.06 dB | 14 dB min | extracted core | trim |
-| Image rejection (irr_db) | 17.40 dB | 17.45 dB | 17.31 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted core | trim |
-| Centre (fc_mhz) | 2.974 MHz | 2.978 MHz | 2.981 MHz | | extracted core | trim |
-| Centre error (fc_error_pct) | -0.88% | -0.75% | -0.63% | within 3% | extracted core | trim |
-| Model gain at +3 MHz (model_gain_db) | 21.34 dB | 16.71 dB | 25.15 dB | | model | trim |
-| Model minus transistors (model_error_db) | +0.06 dB | +0.01 dB | +0.09 dB | within 1 dB | model, extracted core | trim |
-| Model centre (model_fc_mhz) | 2.989 MHz | 2.988 MHz | 3.001 MHz | | model | trim |
-| Model centre against transistors (model_fc_error_pct) | +0.53% | +0.34% | +0.67% | within 1% (own row) | model, extracted core | trim |
+| Trim code found on the model | no figure | no figure | 16 | | model | trim, working tree |
+| Gain at +3 MHz (gain_db) | no figure | no figure | 24.98 dB | 14 dB min | extracted stage 1 | trim, working tree |
+| Image rejection (irr_db) | no figure | no figure | 17.33 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted stage 1 | trim, working tree |
+| Centre (fc_mhz) | no figure | no figure | 2.982 MHz | | extracted stage 1 | trim, working tree |
+| Centre error (fc_error_pct) | no figure | no figure | -0.60% | within 3% | extracted stage 1 | trim, working tree |
+| Model gain at +3 MHz (model_gain_db) | no figure | no figure | 25.08 dB | | model | trim, working tree |
+| Model minus transistors (model_error_db) | no figure | no figure | +0.10 dB | within 1 dB | model, extracted stage 1 | trim, working tree |
+| Model centre against transistors (model_fc_error_pct) | no figure | no figure | +0.70% | within 1% (own row) | model, extracted stage 1 | trim, working tree |
+| Stage 1's lossless centre at code 16 (stage1_fc_mhz) | no figure | no figure | 2.979 MHz | | block decks | trim, working tree |
+| Stage 2's lossless centre at code 16, merged (stage2_fc_low_mhz) | no figure | no figure | 3.028 MHz | | block decks | trim, working tree |
 
-The model's search lands on code 16 at every corner, because the drawn stage centres within 0.9% of
-3 MHz at code 16 and a code step moves fc by about 0.9%. The Gm cell's cross-coupled pair doubled its
-output resistance (335, 468 and 271 kOhm before at tt, ss_cold and ff_hot), which raised the image rejection
-by 0.5 dB at tt and 0.8 dB at ff_hot. The stretch row of 17.5 dB at every corner is still missed by 0.1 to
-0.2 dB.
+### MODE high after trim
+
+| Figure | tt | ss_cold | ff_hot | Limit (own rows) | Source | Run |
+|---|---|---|---|---|---|---|
+| Trim code found on the model | 17 | no figure | 16 | | model | octal_trim (tt); record (ss_cold, ff_hot) |
+| Gain at +3 MHz (gain_db) | 23.60 dB | no figure | 27.62 dB | 14 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Image rejection (irr_db) | 23.46 dB | no figure | 23.44 dB | 20 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Centre, dominant 4/8 pole (fc_mhz) | 2.985 MHz | no figure | 2.973 MHz | | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Centre error (fc_error_pct) | -0.49% | no figure | -0.91% | within 3% | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model gain at +3 MHz (model_gain_db) | 23.61 dB | no figure | 27.65 dB | | model | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model minus transistors (model_error_db) | +0.01 dB | no figure | +0.03 dB | within 1 dB | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model centre against transistors (model_fc_error_pct) | +0.32% | no figure | +0.64% | | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Stage 2's lossless 4/8 centre at code 16 (stage2_fc_high_mhz) | 2.971 MHz | no figure | 2.994 MHz | | block decks | octal_trim (tt); record (ss_cold, ff_hot) |
+| Gm Vds - Vdsat, stage 2 at 91 mV a side (gm_margin_mv) | 100 mV | 114 mV | 89 mV | 50 mV min | schematic Gm, extracted stage 1, schematic octal stage | headroom_octal |
+| Switch overdrive, stage 2 at 91 mV a side (overdrive_v) | 0.3179 V | 0.1485 V | 0.4957 V | 0.15 V min, missed at ss_cold (signoff/pending) | schematic Gm, extracted stage 1, schematic octal stage | headroom_octal |
+
+At ss_cold MODE high's replay found no operating point by Newton's method in either of its two searches
+(the second seeded by the first), so that corner has no MODE-high figure (signoff/pending). In MODE high
+stage 2's Gm runs at half current, which leaves 0.65 of its gm, so MODE high's gain sits
+2.4 dB above MODE low's at tt while its image rejection rises by 6.0 dB. MODE high's trim code
+differs from MODE low's where the 4/8 stage's centre sits apart from stage 1's at code 16, since both stages
+take the one trim bus.
 
 ### Mismatch at ss_cold
 
-Ten fixed-seed samples at ss_cold, each at the corner's code (16, printed by every sample), driving I and
-Q in phase and read with the offset and a linear drift fitted out:
+CI runs ten fixed-seed samples at ss_cold, each at the corner's MODE-low code, driving I and Q in phase and
+read with the offset and a linear drift fitted out. Of the working-tree run of the mended commit,
+0 samples had finished when this was written, and their figures are these:
 
 | Figure | Least | Greatest | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Image rejection (irr_db) | 17.03 dB | 18.18 dB | 12 dB min in every sample | extracted core | trim, ten samples |
-| Gain at +3 MHz (gain_db) | 15.02 dB | 18.15 dB | | extracted core | trim, ten samples |
-| Output offset of each stage, I and Q, worst (offset_worst_mv) | 0.81 mV | 2.82 mV | 30 mV max (own row) | schematic Gm, extracted stage | offset, ten samples |
-| Gm Vds - Vdsat at the running node plus 50 mV (gm_margin_mv) | 114 mV | 143 mV | 50 mV min (own row) | schematic Gm, extracted stage | offset, ten samples |
-| Switch overdrive at the highest running node plus 50 mV (overdrive_v) | 0.201 V | 0.233 V | 0.15 V min (own row) | schematic Gm, extracted stage | offset, ten samples |
+| Image rejection (irr_db) | no figure dB | no figure dB | 12 dB min in every sample | extracted stage 1 | trim, samples named above |
+| Gain at +3 MHz (gain_db) | no figure dB | no figure dB | | extracted stage 1 | trim, samples named above |
 
-The offset bench rotates the ring from pulse sources through kit buffers and the phase driver, holds the
-Gm gate bypass for the first microsecond, and reads the mean of each differential history voltage over the
-last 64 clocks. The long record runs 30 samples at ss_cold in the same way as the trim bench
-(doc/records/README.md): all 30 give 16.84 to 18.26 dB of image rejection (mean 17.47 dB, sigma
-0.34 dB), against 13.78 to 20.01 dB (sigma 1.51 dB) when the replay drove I alone and the read removed a
-constant alone.
+The offset rows (output_offset, gm_headroom_offset and switch_overdrive_offset, ten samples at ss_cold) run
+by make records-offset. Their record on an earlier cut of the half-current Gm read 1.29 to 3.15 mV of
+offset, 107.7 mV of Gm margin and 0.195 V of overdrive at worst, and they were not recorded again on the
+committed design (signoff/pending). MODE high's ten samples (row octal_irr_mismatch, 18 dB) are not run yet.
 
 ### At code 16 and block figures
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Image rejection at code 16 (irr_db) | 17.40 dB | 17.45 dB | 17.31 dB | 14 dB min | extracted core | tone |
-| Supply current (idd_ma) | 0.243 mA | | | 0.55 mA max at tt | extracted core | tone |
-| Gain with a resetting SAR, one conversion a clock (gain_db) | 19.86 dB | 15.27 dB | 23.66 dB | 14 dB min (own row) | extracted core | sar |
-| Image rejection with a resetting SAR (irr_db) | 16.22 dB | 16.24 dB | 16.14 dB | 14 dB min (own row) | extracted core | sar |
-| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.8 uVrms | 21.5 uVrms | 24.0 uVrms | 60 uVrms max | schematic, extracted stage | noise |
-| Common mode settled after enable (t_cm_us) | | 1.52 us at -40 C, 0.88 us at 85 C | | 5 us max | extracted core | settle |
-| Gates released and settled after a 10 us supply ramp with EN high | 1.72 us | 2.64 us | 1.19 us | 5 us max (own row) | schematic, extracted stage | enable |
-| Gates released and settled after a 50 us supply ramp with EN high | 0 us | 3.49 us | 0 us | 5 us max (own row) | schematic, extracted stage | enable |
-| Gates and common mode settled after 200 us and 1 ms supply ramps | 0 us | 0 us | 0 us | 5 us max (own rows) | schematic, extracted stage | ramp |
-| Gates released and settled after EN low for 1 us and for 4 us | 1.87, 1.89 us | 3.18, 3.19 us | 1.37, 1.37 us | 5 us max (own rows) | schematic, extracted stage | enable |
-| CMFB phase margin (pm_deg) | 77.8 deg | 75.6 deg | 78.8 deg | 60 deg min | schematic Gm, extracted stage | cmfb |
+| Gain at code 16 (gain_db) | 21.21 dB | no figure | 24.98 dB | | extracted stage 1 | tone |
+| Image rejection at code 16 (irr_db) | 17.42 dB | no figure | 17.33 dB | 14 dB min | extracted stage 1 | tone |
+| Supply current (idd_ma) | 0.269 mA | no figure | 0.337 mA | 0.55 mA max at tt | extracted stage 1 | tone |
+| Gain with a resetting SAR, one conversion a clock (gain_db) | 19.79 dB | 15.14 dB | 23.58 dB | 14 dB min (own row) | extracted stage 1 | sar, record |
+| Image rejection with a resetting SAR (irr_db) | 16.24 dB | 16.27 dB | 16.16 dB | 14 dB min (own row) | extracted stage 1 | sar, record |
+| Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.8 uVrms | 21.6 uVrms | 24.0 uVrms | 60 uVrms max | schematic, extracted stage 1 | noise |
+| CMFB phase margin (pm_deg) | 77.7 deg | 75.5 deg | 78.8 deg | 60 deg min | schematic Gm, extracted stage 1 | cmfb |
 | Bias start-up (t_start_us) | 0.18 us | 0.11 us | 0.22 us | 2 us max | schematic | startup |
-| Phase gap (gap_min_ns) | 0.42 ns | 0.61 ns | 0.31 ns | 0.2 to 1.5 ns (own row) | schematic, extracted stage | gap |
-| Gm output resistance per side (rout_kohm) | 647 kOhm | 630 kOhm | 642 kOhm | 200 kOhm min (own row) | schematic | gm |
+| Phase gap, both stages and both modes (gap_min_ns) | 0.40 ns | 0.58 ns | 0.27 ns | 0.2 to 1.5 ns (own row) | schematic, extracted stage 1, schematic octal stage | gap |
+| Phase gap, longest (gap_max_ns) | 0.44 ns | 0.76 ns | 0.31 ns | 1.5 ns max (own row) | schematic, extracted stage 1, schematic octal stage | gap |
+| Gm output resistance per side (rout_kohm) | 647 kOhm | 631 kOhm | 642 kOhm | 200 kOhm min (own row) | schematic | gm |
 | Coupling loss per clock (loss_pct) | 0.21% | 0.15% | 0.29% | 0.4% max (own row) | schematic | gm |
-| Switch overdrive with 50 mV swing (overdrive_v) | 0.37 V | 0.21 V | 0.54 V | 0.15 V min (own row) | schematic, extracted stage | headroom |
-| Gm Vds - Vdsat with 50 mV swing (gm_margin_mv) | 128 mV | 136 mV | 110 mV, 73 mV at 1.08 V | 50 mV min (own row) | schematic, extracted stage | headroom |
-| Rotation switch on-resistance (ron_kohm) | 0.30 kOhm | 0.61 kOhm | 0.23 kOhm | 1 kOhm max (own row) | extracted stage | share |
-| Stage pole magnitude at code 16 on its own Gm cells (pole_mag) | 0.795 | 0.794 | 0.794 | 0.78 min (own row) | extracted stage, schematic Gm and bias | pole, cs_stage configuration |
+| Switch overdrive with 50 mV swing, both stages (overdrive_v) | 0.37 V | 0.21 V | 0.55 V | 0.15 V min (own row) | schematic, extracted stage 1 | headroom |
+| Gm Vds - Vdsat with 50 mV swing, both stages (gm_margin_mv) | 127 mV | 135 mV | 109 mV | 50 mV min (own row) | schematic, extracted stage 1 | headroom |
+| Rotation switch on-resistance (ron_kohm) | 0.30 kOhm | 0.61 kOhm | 0.23 kOhm | 1 kOhm max (own row) | extracted stage 1 | share |
+| Octal bank against stage 1's, worst code (cr_spread_pct) | 0.95% | 0.78% | 1.42% | 2% max (own row) | schematic octal stage, extracted stage 1 | octal_blocks |
+| Octal merged node against stage 1's node (ch_match_pct) | -0.00% | -0.48% | +0.57% | within 1% (own row) | schematic octal stage, extracted stage 1 | octal_blocks |
+| Stage pole magnitude at code 16 on its own Gm cells (pole_mag) | 0.795 | 0.794 | 0.794 | 0.78 min (own row) | extracted stage 1, schematic Gm and bias | pole, cs_stage configuration |
 
-A ramp figure of 0 means that the gates and the common mode were settled and SETTLE released when VDD
-reached 95%. The supply current counts the 5 uA reference, which the bench draws from the IP's supply. The
+The common mode settles in 1.52 us at -40 C, in 0.88 us at 85 C after enable at ss_cold (settle bench, 5 us max). The enable and ramp
+rows hold at every corner, worst 3.53 us (t_gate_ramp50_us at ss_cold) (gates released and settled after a 50 us ramp at
+ss_cold). The supply current counts the 5 uA reference, which the bench draws from the IP's supply. The
 noise figure is an estimate, because ngspice has no periodic noise analysis: .noise of the Gm cell with
 its stage as a static load, plus the kT/C charge that each sharing event leaves on a history node and the
 equal charge that the arriving bank carries in, referred to the input (measure/noise.py). The crossed
-corners (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, sf and fs at both ends) are in
-doc/crossings.md.
+corners in doc/crossings.md were run on the design before the 4/8 mode and were not run again.
 
 ### Rotator
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | Failures of the Icarus testbench and its reset test (failures) | 0 (0 on the RTL, 0 on the netlist) | 0 max | RTL and synthesised netlist (logic) | rotator |
-| Worst setup slack, slow and fast, 5% derate (setup_slack_ns) | 1.267 ns (slow) | 0 min | routed rotator | flow |
-| Worst hold slack, slow and fast, 5% derate (hold_slack_ns) | 0.105 ns (fast) | 0 min | routed rotator | flow |
+| Worst setup slack, slow and fast, 5% derate (setup_slack_ns) | 0.769 ns (slow) | 0 min | routed rotator | flow |
+| Worst hold slack, slow and fast, 5% derate (hold_slack_ns) | 0.0998 ns (fast) | 0 min | routed rotator | flow |
 | Routing, DRC and antenna violations and unrouted nets (violations) | 0 | 0 max | routed rotator | flow |
 
 The testbench and the flow are described in doc/rotator.md and doc/flow.md.
 
 ### Long records and datasheet
 
-The records too long for CI are make targets whose results are committed in doc/records with the
-commands that made them (doc/records/README.md): the response from -16 to +16 MHz and fc against every
-code at the three corners on the model with transistor points on it, linearity on the model from the Gm
-cell's transfer curve, and 30 mismatch samples at ss_cold on transistors, all made again on the Gm cell
-and bias of this design. The model's centre is within 0.3 to 0.9% of the transistors' at codes 0, 16 and 31
-at every corner, and the trim range on transistors is 2.52 to 3.34 MHz. doc/datasheet.md gives every figure with its condition,
-limits, source and run, with the main curves.
+The response, centre-against-code, linearity and 30-sample mismatch records in doc/records were made on
+the design before the 4/8 mode (cs_stage as stage 2 and the four-flop rotator) and have not been made
+again (signoff/pending). doc/datasheet.md gives every figure of this run with its condition, limits, source
+and run, and the rows run outside CI from their records.
 
 ### Run time
 
-`signoff run` of both configurations took 21.6 minutes (1,298 s, 146 CPU-minutes) for
-signoff/native_if_filter.toml and about 4 minutes for signoff/cs_stage.toml on 8 cores, with little
-else running, in the design's working tree on the same circuits as the clean-clone run, before the tone
-decks got their operating-point nodesets (benches/running_nodesets.inc), without which the tone bench at
-ss_cold fell back to a transient operating point and gave no figure. The whole-filter
-configuration holds three trim runs with 195-clock replays, ten 96-clock mismatch replays, three tone runs,
-three sar runs, two settle runs, the enable and ramp benches at three corners (about 75 and 70 s each; the
-1 ms ramp alone took 35.5 CPU seconds at ss_cold, so every ramp case stays in CI), the offset bench in ten
-samples, the rotator's Icarus bench and its stock flow. In that run the tt tone bench took 1.53 CPU seconds
-per clock, the tt trim replay 1.55 and the tt sar bench 1.34. The clean-clone `.ci/run` (packages, the build, 213 tests and both sign-off runs, with an empty HOME) took 29.9 minutes on 8 cores, for its first few minutes beside the end of the long mismatch record; there the tt tone bench took 1.73 CPU seconds per clock, the tt trim replay 1.76 and the tt sar bench 1.79. The extracted stage has 214 MIM
-instances, 58 of them dummies.
+The octal stage, its twelve driver lines and the eight-flop rotator raise the cost of every whole-filter
+clock, MODE low included. Under the load of a sign-off run the tt tone bench took 8.14 CPU seconds a
+clock and the tt MODE-high replay 8.77 (the clean-clone run of db083da), against 1.73 before the 4/8
+mode in the same kind of run. The rotator alone, simulated by itself at tt on one thread, takes 1.72 CPU
+seconds a clock against 0.45 for the four-flop ring, 0.42 of it for the five lines that come straight from
+flops so that no mode change can pulse a phase line. No whole-filter clock was measured on an idle
+machine, so the priced budget (clocks times CPU seconds a clock alone) is not given yet.
+
+CI's whole-filter runs hold 3,119 clocks: trim 585 and 960 in ten samples, octal_trim 259 at tt,
+tone 585 and settle 730. The offset bench's ten samples (1,920 clocks), the resetting SAR bench (585),
+MODE high at ss_cold and ff_hot (518) and its ten mismatch samples (1,290) run as make targets
+(doc/records/README.md). The clean-clone `.ci/run` of db083da, with an empty HOME and two to five record runs beside it, ran the
+tests (277 passed, one listed miss), printed the pending list and signed off the cs_stage configuration
+(SIGNOFF PASS, 6 checks, both faults caught). In the whole-filter configuration every trim run stopped at
+its first block deck, because the trim bench's cell list lacked the octal stage (mended in the next
+commit), so that run could not end in SIGNOFF PASS; its other benches gave the figures above. The trim
+bench of the mended commit then ran in the working tree (`signoff sim signoff/native_if_filter.toml trim
+-j 6`), which gave the MODE-low trimmed figures and the samples named above. No whole clean-clone run of
+the final commit was made, so its wall time and CPU-minutes are not known.
 
 ## Layout
 
