@@ -162,12 +162,13 @@ both configurations (spec/values.csv, copied to doc/records/values_native_if_fil
 values_cs_stage.csv, and each bench's command.log), unless its Run column names a record or the working
 tree. Records are the runs of the record benches (records/records.toml), whose figures are copied in
 doc/records. The trim bench's figures come from its run in the working tree on the commit that gave the
-trim bench the octal stage, since the clean-clone run's trim runs could not start (Run time, below). In every whole-filter run (trim, octal_trim, tone, sar, settle) stage 1 simulates the
-extracted cs_stage, stage 2 the cs_stage_octal schematic with estimated wire loads, and the other blocks are
-schematics with junction areas and estimated wire loads. The block benches run their blocks on the
-schematic, and those that load a block with stage 1 (share, noise, cmfb, gap, headroom, enable, ramp,
-offset, pole) load it with the extracted stage. Model figures come from the real-number model with the
-parameters that the same trim run measured.
+trim bench the octal stage, since the clean-clone run's trim runs could not start (Run time, below). In
+every whole-filter run (trim, octal_trim, tone, sar, settle) stage 1 simulates the extracted cs_stage,
+stage 2 the cs_stage_octal schematic with estimated wire loads, and the other blocks are schematics with
+junction areas and estimated wire loads. The block benches run their blocks on the schematic, and those
+that load a block with stage 1 (share, noise, cmfb, gap, headroom, enable, ramp, offset, pole) load it
+with the extracted stage. Model figures come from the real-number model with the parameters that the same
+trim run measured.
 
 ### MODE low after trim
 
@@ -211,12 +212,12 @@ take the one trim bus.
 
 CI runs ten fixed-seed samples at ss_cold, each at the corner's MODE-low code, driving I and Q in phase and
 read with the offset and a linear drift fitted out. Of the working-tree run of the mended commit,
-0 samples had finished when this was written, and their figures are these:
+3 (samples 1, 2 and 3) samples had finished when this was written, and their figures are these:
 
 | Figure | Least | Greatest | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Image rejection (irr_db) | no figure dB | no figure dB | 12 dB min in every sample | extracted stage 1 | trim, samples named above |
-| Gain at +3 MHz (gain_db) | no figure dB | no figure dB | | extracted stage 1 | trim, samples named above |
+| Image rejection (irr_db) | 17.47 dB | 17.85 dB | 12 dB min in every sample | extracted stage 1 | trim, samples named above |
+| Gain at +3 MHz (gain_db) | 16.51 dB | 16.81 dB | | extracted stage 1 | trim, samples named above |
 
 The offset rows (output_offset, gm_headroom_offset and switch_overdrive_offset, ten samples at ss_cold) run
 by make records-offset. Their record on an earlier cut of the half-current Gm read 1.29 to 3.15 mV of
@@ -227,9 +228,9 @@ committed design (signoff/pending). MODE high's ten samples (row octal_irr_misma
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at code 16 (gain_db) | 21.21 dB | no figure | 24.98 dB | | extracted stage 1 | tone |
-| Image rejection at code 16 (irr_db) | 17.42 dB | no figure | 17.33 dB | 14 dB min | extracted stage 1 | tone |
-| Supply current (idd_ma) | 0.269 mA | no figure | 0.337 mA | 0.55 mA max at tt | extracted stage 1 | tone |
+| Gain at code 16 (gain_db) | 21.21 dB | 16.56 dB | 24.98 dB | | extracted stage 1 | tone |
+| Image rejection at code 16 (irr_db) | 17.42 dB | 17.48 dB | 17.33 dB | 14 dB min | extracted stage 1 | tone |
+| Supply current (idd_ma) | 0.269 mA | 0.217 mA | 0.337 mA | 0.55 mA max at tt | extracted stage 1 | tone |
 | Gain with a resetting SAR, one conversion a clock (gain_db) | 19.79 dB | 15.14 dB | 23.58 dB | 14 dB min (own row) | extracted stage 1 | sar, record |
 | Image rejection with a resetting SAR (irr_db) | 16.24 dB | 16.27 dB | 16.16 dB | 14 dB min (own row) | extracted stage 1 | sar, record |
 | Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.8 uVrms | 21.6 uVrms | 24.0 uVrms | 60 uVrms max | schematic, extracted stage 1 | noise |
@@ -246,13 +247,13 @@ committed design (signoff/pending). MODE high's ten samples (row octal_irr_misma
 | Octal merged node against stage 1's node (ch_match_pct) | -0.00% | -0.48% | +0.57% | within 1% (own row) | schematic octal stage, extracted stage 1 | octal_blocks |
 | Stage pole magnitude at code 16 on its own Gm cells (pole_mag) | 0.795 | 0.794 | 0.794 | 0.78 min (own row) | extracted stage 1, schematic Gm and bias | pole, cs_stage configuration |
 
-The common mode settles in 1.52 us at -40 C, in 0.88 us at 85 C after enable at ss_cold (settle bench, 5 us max). The enable and ramp
-rows hold at every corner, worst 3.53 us (t_gate_ramp50_us at ss_cold) (gates released and settled after a 50 us ramp at
-ss_cold). The supply current counts the 5 uA reference, which the bench draws from the IP's supply. The
-noise figure is an estimate, because ngspice has no periodic noise analysis: .noise of the Gm cell with
-its stage as a static load, plus the kT/C charge that each sharing event leaves on a history node and the
-equal charge that the arriving bank carries in, referred to the input (measure/noise.py). The crossed
-corners in doc/crossings.md were run on the design before the 4/8 mode and were not run again.
+After enable at ss_cold the common mode settles in 1.52 us at -40 C, in 0.88 us at 85 C (settle bench, 5
+us max). The enable and ramp rows hold at every corner, the worst being the gates after a 50 us ramp at
+ss_cold (3.53 us). The supply current counts the 5 uA reference, which the bench draws from the IP's
+supply. The noise figure is an estimate, because ngspice has no periodic noise analysis: .noise of the Gm
+cell with its stage as a static load, plus the kT/C charge that each sharing event leaves on a history
+node and the equal charge that the arriving bank carries in, referred to the input (measure/noise.py). The
+crossed corners in doc/crossings.md were run on the design before the 4/8 mode and were not run again.
 
 ### Rotator
 
@@ -269,8 +270,9 @@ The testbench and the flow are described in doc/rotator.md and doc/flow.md.
 
 The response, centre-against-code, linearity and 30-sample mismatch records in doc/records were made on
 the design before the 4/8 mode (cs_stage as stage 2 and the four-flop rotator) and have not been made
-again (signoff/pending). doc/datasheet.md gives every figure of this run with its condition, limits, source
-and run, and the rows run outside CI from their records.
+again, and doc/datasheet.md stands on the sign-off run before the 4/8 mode (signoff/pending). The datasheet
+generator now also reads the copies of the rows run outside CI (values_sar.csv, values_octal.csv and
+values_offset.csv), and it stops while the offset record is missing.
 
 ### Run time
 
@@ -282,17 +284,20 @@ seconds a clock against 0.45 for the four-flop ring, 0.42 of it for the five lin
 flops so that no mode change can pulse a phase line. No whole-filter clock was measured on an idle
 machine, so the priced budget (clocks times CPU seconds a clock alone) is not given yet.
 
-CI's whole-filter runs hold 3,119 clocks: trim 585 and 960 in ten samples, octal_trim 259 at tt,
-tone 585 and settle 730. The offset bench's ten samples (1,920 clocks), the resetting SAR bench (585),
-MODE high at ss_cold and ff_hot (518) and its ten mismatch samples (1,290) run as make targets
-(doc/records/README.md). The clean-clone `.ci/run` of db083da, with an empty HOME and two to five record runs beside it, ran the
-tests (277 passed, one listed miss), printed the pending list and signed off the cs_stage configuration
-(SIGNOFF PASS, 6 checks, both faults caught). In the whole-filter configuration every trim run stopped at
+CI's whole-filter runs hold 3,119 clocks: trim 585 and 960 in ten samples, octal_trim 259 at tt, tone 585
+and settle 730. The offset bench's ten samples (1,920 clocks), the resetting SAR bench (585), MODE high at
+ss_cold and ff_hot (518) and its ten mismatch samples (1,290) run as make targets (doc/records/README.md).
+The clean-clone `.ci/run` of db083da, with an empty HOME and two to five record runs beside it, took 98
+minutes of wall time and 321 CPU-minutes (19,199 s user, 92 s system). It ran the tests (277 passed, one
+listed miss), printed the pending list and signed off the cs_stage configuration (SIGNOFF PASS, both
+faults caught), and ended in SIGNOFF FAIL on the whole filter for two causes. Every trim run stopped at
 its first block deck, because the trim bench's cell list lacked the octal stage (mended in the next
-commit), so that run could not end in SIGNOFF PASS; its other benches gave the figures above. The trim
-bench of the mended commit then ran in the working tree (`signoff sim signoff/native_if_filter.toml trim
--j 6`), which gave the MODE-low trimmed figures and the samples named above. No whole clean-clone run of
-the final commit was made, so its wall time and CPU-minutes are not known.
+commit), and the ramp bench at ss_cold stopped with a time step too small at the bench's reference mirror
+(its four rows now stand in signoff/pending). Its other 39 items passed, and all four faults were caught.
+The trim bench of the mended commit then ran in the working tree (`signoff sim
+signoff/native_if_filter.toml trim -j 6`), which gave the MODE-low trimmed figures and the samples named
+above. No whole clean-clone run of the final commit was made, so its time is not known; with the trim
+bench's thirteen runs it will be longer than this one.
 
 ## Layout
 

@@ -454,3 +454,16 @@ at ss_cold (gmin and source stepping failed and the transient search left the st
 of the same deck converged through source stepping. Old copies of the driver and of the Gm cell did not
 bring it back. The bench now runs through measure/deck.py, whose `op` result starts the transient as
 nodesets, and reads 0.794 at ss_cold.
+
+## Ramp bench stalled at ss_cold
+
+In the clean-clone run of db083da the ramp bench at ss_cold stopped with a time step too small at the
+bench's reference mirror (xcase.refd) at 1.11 ms, in the 1 ms ramp's record, so its four rows gave no
+figure there. The enable chain runs both ramps in one deck from its own control loop, which the replay's
+retries do not reach. The rows stand in signoff/pending until the chain gets a retry path.
+
+## Trim bench without the octal stage
+
+The trim bench's cell list lost cs_stage_octal when two edits of the configuration crossed, so in the
+clean-clone run every trim run stopped at its first octal block deck with "unknown subckt". The list holds
+the octal stage again, and the trim bench's corners and first samples were run in the working tree.
