@@ -212,7 +212,7 @@ take the one trim bus.
 
 CI runs ten fixed-seed samples at ss_cold, each at the corner's MODE-low code, driving I and Q in phase and
 read with the offset and a linear drift fitted out. Of the working-tree run of the mended commit,
-3 (samples 1, 2 and 3) samples had finished when this was written, and their figures are these:
+3 samples (1, 2 and 3) had finished when this was written, and their figures are these:
 
 | Figure | Least | Greatest | Limit | Source | Run |
 |---|---|---|---|---|---|
@@ -378,23 +378,24 @@ about fourfold; they are run by records/records.toml as `make records-offset` an
 their last figures are in doc/records. What is not met or not built yet is listed, each with its reason,
 in signoff/pending, which CI prints.
 
-The sign-off run of .ci/run on a clean clone ended with these last lines:
+The clean-clone run of db083da ended with these last lines (the trim bench's cell list and the ramp rows at
+ss_cold are named under Run time above):
 
 ```
-SIGNOFF PASS native_if_filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS cs_stage: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF FAIL native_if_filter (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-Five planted faults are run by signoff on a copy of the project, each a patch in tests/faults/ (figures from
-the same clean-clone run):
+Five planted faults are run by signoff on a copy of the project, each a patch in tests/faults/. All five
+were caught in the clean-clone run of db083da, with these figures:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_enable_polarity | the bias's start-up pull-up takes EN instead of its inverse | row bias_startup (5.50 us at ss_cold) |
-| gm_nmos_short_length | the Gm NMOS drawn at 1 um length instead of 3 um, which moves the gm and output resistance that the model takes | row gm_output_resistance (165 kOhm at tt, 101 kOhm at ff_hot), and row stage_pole of the cs_stage configuration (0.742 at ff_hot) |
+| gm_nmos_short_length | the Gm NMOS drawn at 1 um length instead of 3 um, which moves the gm and output resistance that the model takes | row gm_output_resistance (101 kOhm at ff_hot, two of three corners under 200 kOhm), and row stage_pole of the cs_stage configuration (0.742 at ff_hot) |
 | trim_unit_left_off | one trim unit of bank 2's bit 4 drawn as a dummy | LVS of the cs_stage configuration |
-| rotator_first_flop_nor | the ring's first flop takes NOR(R1..R6, R8) instead of NOR(R1..R7) | row rotator_bench (44,912 failures in the design run, 22,492 on the RTL and 22,420 on the netlist) |
-| rotator_mode_enable_only | the mode flop loads MODE only while EN is low, not at the wrap | row rotator_bench (18,618 failures in the design run, 9,309 on each) |
+| rotator_first_flop_nor | the ring's first flop takes NOR(R1..R6, R8) instead of NOR(R1..R7) | row rotator_bench (44,912 failures, 22,492 on the RTL and 22,420 on the netlist in the design run) |
+| rotator_mode_enable_only | the mode flop loads MODE only while EN is low, not at the wrap | row rotator_bench (18,618 failures, 9,309 on each in the design run) |
 
 ## Use
 
