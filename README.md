@@ -174,16 +174,16 @@ trim run measured.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Trim code found on the model | no figure | no figure | 16 | | model | trim, working tree |
-| Gain at +3 MHz (gain_db) | no figure | no figure | 24.98 dB | 14 dB min | extracted stage 1 | trim, working tree |
-| Image rejection (irr_db) | no figure | no figure | 17.33 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted stage 1 | trim, working tree |
-| Centre (fc_mhz) | no figure | no figure | 2.982 MHz | | extracted stage 1 | trim, working tree |
-| Centre error (fc_error_pct) | no figure | no figure | -0.60% | within 3% | extracted stage 1 | trim, working tree |
-| Model gain at +3 MHz (model_gain_db) | no figure | no figure | 25.08 dB | | model | trim, working tree |
-| Model minus transistors (model_error_db) | no figure | no figure | +0.10 dB | within 1 dB | model, extracted stage 1 | trim, working tree |
-| Model centre against transistors (model_fc_error_pct) | no figure | no figure | +0.70% | within 1% (own row) | model, extracted stage 1 | trim, working tree |
-| Stage 1's lossless centre at code 16 (stage1_fc_mhz) | no figure | no figure | 2.979 MHz | | block decks | trim, working tree |
-| Stage 2's lossless centre at code 16, merged (stage2_fc_low_mhz) | no figure | no figure | 3.028 MHz | | block decks | trim, working tree |
+| Trim code found on the model | 16 | no figure | 16 | | model | trim, working tree |
+| Gain at +3 MHz (gain_db) | 21.21 dB | no figure | 24.98 dB | 14 dB min | extracted stage 1 | trim, working tree |
+| Image rejection (irr_db) | 17.42 dB | no figure | 17.33 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted stage 1 | trim, working tree |
+| Centre (fc_mhz) | 2.979 MHz | no figure | 2.982 MHz | | extracted stage 1 | trim, working tree |
+| Centre error (fc_error_pct) | -0.69% | no figure | -0.60% | within 3% | extracted stage 1 | trim, working tree |
+| Model gain at +3 MHz (model_gain_db) | 21.31 dB | no figure | 25.08 dB | | model | trim, working tree |
+| Model minus transistors (model_error_db) | +0.10 dB | no figure | +0.10 dB | within 1 dB | model, extracted stage 1 | trim, working tree |
+| Model centre against transistors (model_fc_error_pct) | +0.52% | no figure | +0.70% | within 1% (own row) | model, extracted stage 1 | trim, working tree |
+| Stage 1's lossless centre at code 16 (stage1_fc_mhz) | 2.995 MHz | no figure | 2.979 MHz | | block decks | trim, working tree |
+| Stage 2's lossless centre at code 16, merged (stage2_fc_low_mhz) | 2.996 MHz | no figure | 3.028 MHz | | block decks | trim, working tree |
 
 ### MODE high after trim
 
