@@ -185,6 +185,11 @@ trim run measured.
 | Stage 1's lossless centre at code 16 (stage1_fc_mhz) | 2.995 MHz | no figure | 2.979 MHz | | block decks | trim, working tree |
 | Stage 2's lossless centre at code 16, merged (stage2_fc_low_mhz) | 2.996 MHz | no figure | 3.028 MHz | | block decks | trim, working tree |
 
+At ss_cold the trim replay stopped on a time step too small under the step cap and again without it, and its
+third attempt, at ngspice's default truncation tolerance, had not finished when this was written, so the
+MODE-low trimmed rows have no figure of the committed design there (16.70 dB of gain and 17.45 dB of image
+rejection before the 4/8 mode). The tone bench at ss_cold (code 16) is in the table further down.
+
 ### MODE high after trim
 
 | Figure | tt | ss_cold | ff_hot | Limit (own rows) | Source | Run |
