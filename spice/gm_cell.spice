@@ -5,7 +5,7 @@ xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xenbn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * local gate bias, so that each cell charges its own gate networks at enable
-* drawn as two halves, so that HALF halves every current of the cell and gm falls to about 0.65. a third or
+* drawn as two halves, so that HALF halves every current of the cell and gm falls to about 0.65. 45% or
 * less of the current lost the common mode at ss_cold, where the CMFB ran out of range
 xnb pbias VBN VSS VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xnbh pbias VBN HALFSOURCE VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
