@@ -4,7 +4,7 @@
 .param mode=0
 .param amp = 2m
 .param incm = {vdd/2}
-.param tswitch = 1.5u
+.param tswitch = 1u
 .param pi2 = 6.283185307179586
 
 .include benches/harness.inc
@@ -30,8 +30,8 @@ let reference = v(xdut.vcm)
 alterparam history_start = $&reference
 reset
 save clk outip outin outqp outqn srcip srcin srcqp srcqn sample vdd#branch
-tran 0.5n 3.05u 0 2n
-meas tran idd_avg avg i(vdd) from=0.5u to=1.5u
+tran 0.5n 2.05u 0 2n
+meas tran idd_avg avg i(vdd) from=0.5u to=1u
 let idd_ma = -1000*idd_avg
 echo "idd_ma = $&idd_ma"
 set wr_singlescale

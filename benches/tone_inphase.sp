@@ -28,8 +28,11 @@ op
 let reference = v(xdut.vcm)
 alterparam history_start = $&reference
 reset
-save clk outip outin outqp outqn srcip srcin srcqp srcqn sample
-tran 0.5n 1.52u 0 2n
+save clk outip outin outqp outqn srcip srcin srcqp srcqn sample vdd#branch
+tran 0.5n 1.02u 0 2n
+meas tran idd_avg avg i(vdd) from=0.5u to=1u
+let idd_ma = -1000*idd_avg
+echo "idd_ma = $&idd_ma"
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat clk outip outin outqp outqn srcip srcin srcqp srcqn sample

@@ -446,4 +446,7 @@ simulated.
        samples and the resetting SAR bench as recorded make targets (make records-octal-mismatch,
        records-octal, records-offset, records-sar); one cap_cmim instance per history node, fixed bank part
        and trim bit in the octal schematic
-     - the CPU seconds per clock of both modes and the clean-clone run's time in the README
+     - the CPU seconds per clock of both modes and of both rotator views, the clocks of every
+       whole-filter bench and the clean-clone run's time in the README; the whole-filter runs but the
+       tone bench's first read take the rotator's logic view (benches/rotator_logic.inc), whose
+       difference from the transistors rows rotator_view_gain and rotator_view_irr bound at every corner

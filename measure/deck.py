@@ -1,12 +1,13 @@
 """A whole-filter deck run as the trim bench's replay is, then read by its post script.
 
-Usage: python3 measure/deck.py DECK POST
+Usage: python3 measure/deck.py DECK POST [--rotator logic]
 
 Run by signoff as the command of a whole-filter bench, with $SIGNOFF_DIR, $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST set. The deck's transient starts from its Newton operating point, passed on as nodesets,
 and is run again without its largest step, then at ngspice's own truncation tolerance, where it stops on a
 time step too small. The figures that the deck echoes and those of POST (a script under measure/, given
-the run folder as $SIGNOFF_DIR) are printed.
+the run folder as $SIGNOFF_DIR) are printed, with the clocks that the transient spans. With --rotator
+logic the rotator runs in its logic view (benches/rotator_logic.inc), as the trim replays do.
 """
 
 import os
@@ -25,7 +26,28 @@ from waveform import WaveformError  # noqa: E402
 ECHOED = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.M | re.I)
 
 
-def run(deck, post, folder, header, netlist):
+FS = 64e6
+
+
+def clocks(deck_text):
+    """Clocks of the deck's transient, from its stop time."""
+    found = re.findall(r"^tran\s+\S+\s+(\S+)", deck_text, re.M)
+    if len(found) != 1:
+        raise trim.TrimError("the deck has no single transient")
+    return round(seconds(found[0]) * FS)
+
+
+def seconds(value):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", value.lower())
+    if not match:
+        raise trim.TrimError(f"transient stop {value!r} is not a time")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def run(deck, post, folder, header, netlist, view="transistor"):
+    if view == "logic":
+        netlist = trim.logic_netlist(netlist, folder / "logic")
     text = trim.compose(deck, header, netlist)
     trim.run_from_operating_point(text, folder)
     echoed = ECHOED.findall((folder / "run.log").read_text(errors="replace"))
@@ -33,12 +55,16 @@ def run(deck, post, folder, header, netlist):
                             env={**os.environ, "SIGNOFF_DIR": str(folder)})
     if result.returncode != 0:
         raise trim.TrimError(f"{post}: {result.stderr.strip() or f'exit {result.returncode}'}")
-    return [f"{name} = {value}" for name, value in echoed] + result.stdout.strip().splitlines()
+    return ([f"{name} = {value}" for name, value in echoed] + result.stdout.strip().splitlines()
+            + [f"clocks = {clocks(text)}"])
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: deck.py DECK POST", file=sys.stderr)
+    view = "transistor"
+    if len(argv) == 5 and argv[3] == "--rotator" and argv[4] in ("logic", "transistor"):
+        view = argv[4]
+    elif len(argv) != 3:
+        print("usage: deck.py DECK POST [--rotator logic]", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -47,7 +73,7 @@ def main(argv):
         print(f"deck: error: {missing.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        lines = run(argv[1], argv[2], folder / "run", header, netlist)
+        lines = run(argv[1], argv[2], folder / "run", header, netlist, view)
     except (trim.TrimError, WaveformError, model.ModelError, OSError) as error:
         print(f"deck: error: {error}", file=sys.stderr)
         return 1

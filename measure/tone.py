@@ -62,13 +62,19 @@ class TonePlan:
 
 
 def plan_for(mode):
+    """The windows of the whole-filter reads in a mode (TonePlan's own defaults are the resetting SAR
+    bench's)."""
     if mode not in MODE_RATE:
         raise WaveformError(f"mode {mode!r} is neither low nor high")
     if mode == "high":
         # the dominant 4/8 pole (0.93 lossless) still holds 9% of a step after 32 clocks, which read the
-        # ideal cascade's gain 0.34 dB and its rejection 0.44 dB low; 64 clocks bring both under 0.07 dB
+        # ideal cascade's gain 0.34 dB and its rejection 0.44 dB low; 64 clocks bring both under 0.07 dB.
+        # its windows keep 64 clocks, since one sample in four leaves 16 for the fit's eight terms
         return TonePlan(mode=mode, first_window=1e-6, switch_time=2e-6, discard=1e-6)
-    return TonePlan(mode=mode)
+    # 32-clock windows read the tt replay of 64-clock windows within 0.007 dB in gain and image rejection
+    # and 0.06% in fc, with the first window and the discard after the switch kept at 0.5 us: a 0.25 us
+    # discard read the image 0.18 dB off
+    return TonePlan(mode=mode, window_clocks=32, switch_time=1e-6)
 
 
 def columns(plan):

@@ -1,15 +1,18 @@
 """Production trim of one corner or mismatch sample: block runs, the model's code search, the replay.
 
-Usage: python3 measure/trim.py [low|high] [--code N]
+Usage: python3 measure/trim.py [low|high] [--code N] [--rotator transistor|logic|both]
 
 Run by signoff as the command of the trim bench (MODE low, the default) and of the octal_trim bench (MODE
 high), with $SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST set. With --code the block runs and the
-search are left out and the tone deck alone is replayed at that code, as the tone bench does.
+search are left out and the filter is read alone at that code with the in-phase drive, as the tone bench
+does. The replays run the rotator's logic view (benches/rotator_logic.inc) unless --rotator says otherwise;
+with both, the figures are the transistor view's and the logic view's differences from them are printed.
 """
 
 import argparse
-
 import cmath
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -32,6 +35,10 @@ OCTAL_BANK = [f"cr2_code{code}" for code in range(32)]
 BLOCK_FIGURES = ["gm1", "gm_half", "g_in2", "c_in2", "ch_stage", "c_load2", *BANK, "rout", "c_out", "rout_half"]
 OCTAL_FIGURES = ["ch_x2", "ch_y2", "ch_merged2", *OCTAL_BANK]
 MODES = ("low", "high")
+VIEWS = ("transistor", "logic", "both")
+ROTATOR_VIEW = ROOT / "benches" / "rotator_logic.inc"
+ROTATOR_SOURCES = [ROOT / "benches" / "rotator_logic.sv", ROOT / "rtl" / "rotator.sv"]
+DEFAULT_TRTOL = 7
 CENTRE_CODE = 16
 GAP_FIGURES = ["gap_min_ns", "gap_max_ns", "edge_ns"]
 FS = 64e6
@@ -79,8 +86,39 @@ def compose(deck, header, netlist, params=None):
         if count != 1:
             raise TrimError(f"{deck}: no single .param {name} to set")
     netlist_text = Path(netlist).read_text()
+    header_text = Path(header).read_text()
     cells = kit_cells(re.findall(r"\b(sg13g2_\w+)\s*$", body + "\n" + included, re.M), netlist_text)
-    return f"{lines[0]}\n{Path(header).read_text()}\n.include {netlist}\n{cells}\n{body}\n"
+    if "d_cosim" in netlist_text:
+        # ngspice cuts the truncation tolerance to 1 wherever XSPICE devices are present; the header's own
+        # holds instead, so that both rotator views step alike
+        found = re.findall(r"^\.options?\b.*\btrtol\s*=\s*(\S+)", header_text, re.M | re.I)
+        trtol = found[-1] if found else DEFAULT_TRTOL
+        body, count = re.subn(r"^\.control$", f".control\nset xtrtol={trtol}", body, count=1, flags=re.M)
+        if count != 1:
+            raise TrimError(f"{deck}: no .control block for the logic view's truncation tolerance")
+    return f"{lines[0]}\n{header_text}\n.include {netlist}\n{cells}\n{body}\n"
+
+
+def logic_netlist(netlist, folder):
+    """A copy of the netlist with the rotator's logic view in place of its transistors, and the view's RTL
+    compiled beside it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "rotator_logic.vvp"
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "rotator_logic", *map(str, ROTATOR_SOURCES)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise TrimError("iverilog is not on the path; the rotator's logic view needs it") from None
+    if result.returncode != 0 or not vvp.is_file():
+        raise TrimError(f"iverilog failed on the rotator's logic view: {result.stderr.strip() or result.returncode}")
+    view = ROTATOR_VIEW.read_text().replace('"rotator_logic.vvp"', f'"{vvp}"')
+    text, count = re.subn(r"^\.subckt\s+rotator\s.*?^\.ends\b[^\n]*\n", lambda _: view, Path(netlist).read_text(),
+                          flags=re.M | re.S | re.I)
+    if count != 1:
+        raise TrimError(f"{netlist}: no single rotator subcircuit to replace with its logic view")
+    path = folder / "cells_logic.spice"
+    path.write_text(text)
+    return path
 
 
 def spiceinit(folder):
@@ -92,6 +130,12 @@ def spiceinit(folder):
 
 def failure(text, status):
     """What voided an ngspice run, or None."""
+    # the rotator's logic view cannot step back when ngspice rejects a step that it has already run; the
+    # shim's error can sit at the end of a progress line, so it is looked for anywhere
+    reversal = re.search(r"time reversal \((\S+)->(\S+)\) in Icarus", text)
+    if reversal:
+        return (f"the rotator's logic view ran ahead of a rejected step ({reversal.group(1)} s back to "
+                f"{reversal.group(2)} s)")
     errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
     if status == 0 and not errors:
         return None
@@ -131,13 +175,44 @@ def figures_in(text, names, where):
     return values
 
 
-def characterise(header, netlist, folder, mode):
-    """Model parameters of the mode from the block decks, run one after another."""
-    blocks = figures_in(simulate(compose("benches/trim_blocks.sp", header, netlist), folder / "blocks"),
-                        BLOCK_FIGURES, "trim_blocks")
-    octal = figures_in(simulate(compose("benches/octal_blocks.sp", header, netlist), folder / "octal_blocks"),
-                       OCTAL_FIGURES, "octal_blocks")
-    gap = figures_in(simulate(compose("benches/gap.sp", header, netlist), folder / "gap"), GAP_FIGURES, "gap")
+def shared_run(deck_text, folder, netlist, cache):
+    """simulate(), once for each distinct deck among the runs that share the cache folder.
+
+    The block decks of a corner and of its mismatch samples are the same nominal decks, so the first run
+    made is read by the others, which wait for it; the deck is keyed by its text with the netlist's path
+    put as its content's hash.
+    """
+    netlist_hash = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+    key = hashlib.sha256(deck_text.replace(str(netlist), netlist_hash).encode()).hexdigest()[:20]
+    cache.mkdir(parents=True, exist_ok=True)
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = cache / f"{key}.log"
+        if done.is_file():
+            folder.mkdir(parents=True, exist_ok=True)
+            text = done.read_text(errors="replace")
+            (folder / "run.log").write_text(text)
+            (folder / "shared_from").write_text(f"{done}\n")
+            return text
+        text = simulate(deck_text, folder)
+        done.write_text(text)
+        return text
+
+
+def characterise(header, netlist, folder, mode, cache=None):
+    """Model parameters of the mode from the block decks, run one after another.
+
+    cache is a folder shared with the corner's other runs (see shared_run); without it every deck is run.
+    """
+    def run(deck, name):
+        text = compose(deck, header, netlist)
+        if cache is None:
+            return simulate(text, folder / name)
+        return shared_run(text, folder / name, netlist, cache)
+
+    blocks = figures_in(run("benches/trim_blocks.sp", "blocks"), BLOCK_FIGURES, "trim_blocks")
+    octal = figures_in(run("benches/octal_blocks.sp", "octal_blocks"), OCTAL_FIGURES, "octal_blocks")
+    gap = figures_in(run("benches/gap.sp", "gap"), GAP_FIGURES, "gap")
     # the switches change state between their thresholds, about one edge beyond the VDD/4 points
     gap_s = 1e-9 * (0.5 * (gap["gap_min_ns"] + gap["gap_max_ns"]) + gap["edge_ns"])
     return {
@@ -233,7 +308,27 @@ def free_step(deck_text):
 
 def default_truncation(deck_text):
     """The deck with ngspice's default truncation tolerance in place of the project's looser one."""
-    return deck_text.replace("\n.control\n", "\n.option trtol=7\n.control\n", 1)
+    text = re.sub(r"^set xtrtol=\S+$", f"set xtrtol={DEFAULT_TRTOL}", deck_text, flags=re.M)
+    return text.replace("\n.control\n", f"\n.option trtol={DEFAULT_TRTOL}\n.control\n", 1)
+
+
+def fixed_history_start(deck_text, voltages):
+    """The deck with its own operating point for the history nodes' start replaced by the one found here.
+
+    A deck of the running start finds VCM with an operating point, sets history_start to it and resets
+    before its transient; a logic view cannot run again once an analysis has run it, so the value comes
+    from the operating point found here, which is the same one, and no analysis precedes the transient.
+    """
+    if "alterparam history_start" not in deck_text:
+        return deck_text
+    if "xdut.vcm" not in voltages:
+        raise TrimError("the operating point printed no xdut.vcm for the history nodes' start")
+    fixed = f"alterparam history_start = {voltages['xdut.vcm']:.9g}\nreset\n"
+    text, count = re.subn(r"^op\nlet reference = v\(xdut\.vcm\)\nalterparam history_start = \$&reference\nreset\n",
+                          lambda _: fixed, deck_text, flags=re.M)
+    if count != 1:
+        raise TrimError("the deck's running start is not the operating point, alterparam and reset expected")
+    return text
 
 
 def code_params(code):
@@ -261,11 +356,12 @@ def run_from_operating_point(text, folder, fallback=None, free_first=True):
         seed = operating_point(*fallback)
         voltages = operating_point(text, folder / "op", seed)
     analog = {name: value for name, value in voltages.items() if not name.startswith("xdut.xrotator.")}
-    text = with_nodesets(text, analog)
+    text = with_nodesets(fixed_history_start(text, voltages), analog)
 
     # ngspice stops now and then with a time step too small on IREF, at points that move with any change
     # of step control, so such a run is made again without the deck's largest step, and then once more
-    # with ngspice's own truncation tolerance as well
+    # with ngspice's own truncation tolerance as well; so is a run whose logic view of the rotator ran
+    # ahead of a step that ngspice then rejected
     attempts = [(lambda: text, "stalled.log"), (lambda: free_step(text), "stalled_free_step.log"),
                 (lambda: default_truncation(free_step(text)), None)]
     if free_first:
@@ -275,23 +371,29 @@ def run_from_operating_point(text, folder, fallback=None, free_first=True):
             simulate(deck(), folder)
             return
         except TrimError:
-            if stalled is None or "Timestep too small" not in (folder / "run.log").read_text(errors="replace"):
+            log = (folder / "run.log").read_text(errors="replace")
+            if stalled is None or not ("Timestep too small" in log or "time reversal" in log):
                 raise
             (folder / "run.log").rename(folder / stalled)
 
 
-def replay(code, header, netlist, folder, sample, nominal=None, mode="low"):
-    """The tone deck at the code and mode on transistors; a mismatch sample drives I and Q in phase for one
-    window.
+def replay(code, header, netlist, folder, inphase, nominal=None, mode="low", view="logic", sample=False):
+    """The filter at the code and mode on transistors, with the rotator in the given view.
 
-    nominal is the header of the sample's corner without mismatch, which a sample needs.
+    inphase drives I and Q in phase for one window (+3 and -3 MHz at once), as the mismatch samples and the
+    tone bench are read; otherwise the wanted tones and the image have a window each. A mismatch sample's
+    operating point is seeded from its corner's, whose header is nominal.
     """
-    deck = "benches/tone_inphase.sp" if sample else "benches/tone.sp"
+    deck = "benches/tone_inphase.sp" if inphase else "benches/tone.sp"
     plan = tone.plan_for(mode)
     settings = {**code_params(code), "mode": int(mode == "high")}
-    if not sample:
+    if not inphase:
         settings["tswitch"] = f"{plan.switch_time:.6g}"
-    text = retimed(compose(deck, header, netlist, settings), plan.shared_stop if sample else plan.stop)
+    if view == "logic":
+        netlist = logic_netlist(netlist, folder / "logic")
+    elif view != "transistor":
+        raise TrimError(f"rotator view {view!r} is neither transistor nor logic")
+    text = retimed(compose(deck, header, netlist, settings), plan.shared_stop if inphase else plan.stop)
 
     seed = None
     if sample:
@@ -301,13 +403,14 @@ def replay(code, header, netlist, folder, sample, nominal=None, mode="low"):
     run_from_operating_point(text, folder, seed)
     tone.check_operating_point(folder / "run.log")
     table = read_table(folder / "tone.dat", tone.columns(plan))
-    if sample:
+    log = (folder / "run.log").read_text(errors="replace")
+    if inphase:
         figures = tone.measure_shared_window(table, plan)
     else:
         result = tone.measure(table, plan)
         figures = {"gain_db": result.gain_db, "image_db": result.image_db, "irr_db": result.irr_db,
-                   "fc_mhz": result.fc_mhz, "fc_error_pct": result.fc_error_pct, "pole_mag": result.pole_mag,
-                   **figures_in((folder / "run.log").read_text(errors="replace"), ["idd_ma"], "tone")}
+                   "fc_mhz": result.fc_mhz, "fc_error_pct": result.fc_error_pct, "pole_mag": result.pole_mag}
+    figures.update(figures_in(log, ["idd_ma"], "tone"))
     figures["clocks"] = tone.clocks(table, plan)
     figures["cpu_s_per_clock"] = tone.cpu_seconds_per_clock(folder / "run.log", table)
     return figures
@@ -321,7 +424,9 @@ def trim(folder, header_path, netlist_path, mode="low"):
     nominal = folder / "nominal.spice"
     nominal.write_text(nominal_header(header))
 
-    params = characterise(nominal, netlist_path, folder, mode)
+    # a corner and its samples are characterised on the same nominal decks, run once in the folder beside
+    # theirs
+    params = characterise(nominal, netlist_path, folder, mode, folder.parent / "shared_blocks")
     params_path = folder / "model.params"
     write_params(params, params_path)
 
@@ -329,7 +434,7 @@ def trim(folder, header_path, netlist_path, mode="low"):
     code = search["trim_code"]
     lines = {"trim_code": code, **stage_centres(params), "model_gain_db": search["model_gain_db"],
              "model_fc_mhz": model.fit_fc(search, mode=mode) / 1e6}
-    measured = replay(code, header_path, netlist_path, folder / "replay", sample, nominal, mode)
+    measured = replay(code, header_path, netlist_path, folder / "replay", sample, nominal, mode, "logic", sample)
     lines.update(measured)
     lines["model_error_db"] = lines["model_gain_db"] - lines["gain_db"]
     if "fc_mhz" in lines:
@@ -342,20 +447,37 @@ def model_options(mode):
     return {"mode": mode, "rate": tone.plan_for(mode).rate}
 
 
-def tone_at(folder, header_path, netlist_path, mode, code):
-    """The tone deck alone at a code, with the replay's operating point and retries."""
+def tone_at(folder, header_path, netlist_path, mode, code, view="both"):
+    """The filter alone at a code, read with the in-phase drive, with the replay's operating point and
+    retries.
+
+    With both views the transistor view's figures are printed, and the logic view's differences from them
+    as view_gain_db and view_irr_db.
+    """
     if not 0 <= code <= 31:
         raise TrimError(f"code {code} is not from 0 to 31")
     sample = "_mismatch" in Path(header_path).read_text()
     nominal = folder / "nominal.spice"
     nominal.write_text(nominal_header(Path(header_path).read_text()))
-    return {"code": code, **replay(code, header_path, netlist_path, folder / "replay", sample, nominal, mode)}
+    views = ["transistor", "logic"] if view == "both" else [view]
+    read = {name: replay(code, header_path, netlist_path, folder / f"replay_{name}", True, nominal, mode, name,
+                         sample) for name in views}
+    lines = {"code": code, **read[views[0]]}
+    if view == "both":
+        lines["view_gain_db"] = read["logic"]["gain_db"] - read["transistor"]["gain_db"]
+        lines["view_irr_db"] = read["logic"]["irr_db"] - read["transistor"]["irr_db"]
+        lines["clocks_transistor"] = read["transistor"]["clocks"]
+        lines["clocks_logic"] = read["logic"]["clocks"]
+        lines["cpu_s_per_clock_logic"] = read["logic"]["cpu_s_per_clock"]
+        lines["clocks"] = lines["clocks_transistor"] + lines["clocks_logic"]
+    return lines
 
 
 def main(argv):
     arguments = argparse.ArgumentParser(prog="trim.py")
     arguments.add_argument("mode", nargs="?", default="low", choices=MODES)
-    arguments.add_argument("--code", type=int, help="replay the tone deck alone at this code")
+    arguments.add_argument("--code", type=int, help="read the filter alone at this code")
+    arguments.add_argument("--rotator", choices=VIEWS, help="rotator view of the run (--code: both, else logic)")
     options = arguments.parse_args(argv[1:])
     mode = options.mode
     try:
@@ -366,9 +488,11 @@ def main(argv):
         return 1
     try:
         if options.code is None:
+            if options.rotator not in (None, "logic"):
+                raise TrimError("the trim replays run the rotator's logic view")
             lines = trim(folder, header, netlist, mode)
         else:
-            lines = tone_at(folder, header, netlist, mode, options.code)
+            lines = tone_at(folder, header, netlist, mode, options.code, options.rotator or "both")
     except (TrimError, WaveformError, model.ModelError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1

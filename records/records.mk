@@ -9,7 +9,7 @@ RECORD_CORNERS = tt ss_cold ff_hot
 WHOLE_FILTER = $(BUILD)/rotator.spice layout $(VENV)/ready
 
 .PHONY: records records-response records-code records-linearity records-mismatch records-waveforms \
-	records-octal-mismatch records-offset records-sar records-octal
+	records-octal-mismatch records-offset records-sar records-octal records-clock-cost
 
 records: records-response records-code records-linearity records-mismatch records-waveforms records-octal-mismatch \
 	records-offset records-sar records-octal
@@ -49,6 +49,14 @@ $(RECORDS_RUNS)/octal.status: | $(WHOLE_FILTER)
 # MODE high in ten samples, too long for CI
 $(RECORDS_RUNS)/octal_mismatch.status: | $(WHOLE_FILTER)
 	$(call record_run,$(RECORDS_SIM) octal_trim --corner ss_cold --samples 10 -j $(MISMATCH_CORES))
+
+# the cost of a clock of each whole-filter circuit; run it with nothing else on the machine
+$(RECORDS_RUNS)/clock_cost.status: | $(WHOLE_FILTER)
+	$(call record_run,$(RECORDS_OWN) clock_cost --corner tt -j 1)
+
+records-clock-cost: $(RECORDS_RUNS)/clock_cost.status
+	grep -q "cpu_s_per_clock_logic_high" $(RECORDS_RUNS)/clock_cost.log || { echo "clock_cost: no figures, see $(RECORDS_RUNS)/clock_cost.log" >&2; exit 1; }
+	cp $(RECORDS_RUNS)/clock_cost.log $(RECORDS_DOC)/run_clock_cost.log
 
 $(RECORDS_RUNS)/startup.status: | $(VENV)/ready
 	$(call record_run,$(RECORDS_SIM) startup -j 1)

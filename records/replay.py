@@ -1,4 +1,4 @@
-"""The trim bench's transistor replay at a code given by the run, for the code record's end codes.
+"""The trim bench's replay (rotator logic view) at a code given by the run, for the code record's end codes.
 
 Run by signoff as the command of bench replay in records/records.toml, with --at code=N.
 """
@@ -31,7 +31,7 @@ def main():
         print(f"replay: error: code {text!r} is not a whole number from 0 to 31", file=sys.stderr)
         return 1
     try:
-        figures = trim.replay(int(code), header, netlist, folder / "replay", sample=False)
+        figures = trim.replay(int(code), header, netlist, folder / "replay", inphase=False)
     except (trim.TrimError, WaveformError, model.ModelError, OSError) as error:
         print(f"replay: error: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 
 [[bench]]
 name = "sar"
-command = "python3 measure/deck.py benches/sar.sp measure/tone.py"
+command = "python3 measure/deck.py benches/sar.sp measure/tone.py --rotator logic"
 cell = ["bias", "gm_cell", "cs_stage", "cs_stage_octal", "sw_driver", "rotator"]
 
 [[spec]]

@@ -283,3 +283,13 @@ def test_singular_fit_fails():
     aliased = np.arange(64) / PLAN.fs
     with pytest.raises(WaveformError, match="singular"):
         tone.fit_phasors(aliased, np.zeros(64, complex), (3e6, 67e6))
+
+
+def test_ideal_pole_in_the_short_windows_of_mode_low():
+    low = tone.plan_for("low")
+    assert low.window_clocks == 32 and low.first_window == PLAN.first_window and low.discard == PLAN.discard
+    result = tone.measure(ideal_filter.ideal_table(low, POLE, stop=low.stop), low)
+    gain_db, image_db, centre = ideal_filter.analytic(low, POLE)
+    assert result.gain_db == pytest.approx(gain_db, abs=0.01)
+    assert result.image_db == pytest.approx(image_db, abs=0.01)
+    assert result.fc_mhz * 1e6 == pytest.approx(centre, rel=0.002)

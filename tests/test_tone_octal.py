@@ -130,6 +130,6 @@ def test_unknown_mode_is_refused():
 
 def test_high_mode_runs_longer():
     low, high = tone.plan_for("low"), tone.plan_for("high")
-    assert low.stop == pytest.approx(3.05e-6)
+    assert low.stop == pytest.approx(2.05e-6) and low.shared_stop == pytest.approx(1.02e-6)
     assert high.stop == pytest.approx(4.05e-6)
     assert high.rate == 4 and low.rate == 1

@@ -131,3 +131,110 @@ def test_seeded_operating_point_starts_from_the_seed(tmp_path):
     voltages = trim.operating_point(deck, tmp_path / "op", {"b": 0.5})
     assert ".nodeset v(b)=0.5\n" in (tmp_path / "op" / "first" / "deck.sp").read_text()
     assert voltages["b"] == pytest.approx(0.5)
+
+
+RUNNING = """* running
+.param history_start=0.29
+.control
+set num_threads=1
+op
+let reference = v(xdut.vcm)
+alterparam history_start = $&reference
+reset
+tran 0.5n 1.52u 0 2n
+.endc
+"""
+
+
+def test_running_start_takes_vcm_from_the_operating_point():
+    deck = trim.fixed_history_start(RUNNING, {"xdut.vcm": 0.2993608})
+    assert "set num_threads=1\nalterparam history_start = 0.2993608\nreset\ntran 0.5n 1.52u 0 2n\n" in deck
+    assert "\nop\n" not in deck
+
+
+def test_running_start_without_vcm_fails():
+    with pytest.raises(trim.TrimError, match="xdut.vcm"):
+        trim.fixed_history_start(RUNNING, {"outip": 0.3})
+
+
+def test_deck_without_running_start_is_left_alone():
+    deck = "* settle\n.control\ntran 0.5n 5.7u 0 2n\n.endc\n"
+    assert trim.fixed_history_start(deck, {}) == deck
+
+
+def test_logic_view_replaces_the_rotator_and_compiles_its_rtl(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gm_cell A B\n.ends\n.subckt rotator CLK EN MODE VDD VSS\nx1 a b c d sg13g2_inv_1\n"
+                       ".ends\n.subckt rotator_spare A\n.ends\n")
+    path = trim.logic_netlist(netlist, tmp_path / "logic")
+    text = path.read_text()
+    assert "sg13g2_inv_1" not in text and ".subckt rotator_spare A" in text and ".subckt gm_cell A B" in text
+    assert f'sim_args=["{tmp_path / "logic" / "rotator_logic.vvp"}"]' in text
+    assert (tmp_path / "logic" / "rotator_logic.vvp").is_file()
+
+
+def test_logic_view_needs_one_rotator(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gm_cell A B\n.ends\n")
+    with pytest.raises(trim.TrimError, match="no single rotator"):
+        trim.logic_netlist(netlist, tmp_path / "logic")
+
+
+def test_logic_view_keeps_the_header_truncation_tolerance(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rotator CLK\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1 method=gear reltol=1e-3 trtol=20 rshunt=1e9\n")
+    deck = trim.compose("benches/tone_inphase.sp", header, trim.logic_netlist(netlist, tmp_path / "logic"))
+    assert "\n.control\nset xtrtol=20\nset num_threads=1\n" in deck
+    retry = trim.default_truncation(deck)
+    assert "set xtrtol=7\n" in retry and "\n.option trtol=7\n.control\n" in retry
+
+
+def test_shared_run_simulates_a_deck_once(tmp_path):
+    netlist = tmp_path / "a" / "cells.spice"
+    netlist.parent.mkdir()
+    netlist.write_text("* cells\n")
+    deck = f"shared\n.include {netlist}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"va = $&v(a)\"\n.endc\n.end\n"
+    first = trim.shared_run(deck, tmp_path / "a" / "run", netlist, tmp_path / "cache")
+    assert "va = 1" in first
+
+    # the same cells under another path share the run; other cells do not
+    other = tmp_path / "b" / "cells.spice"
+    other.parent.mkdir()
+    other.write_text("* cells\n")
+    second = trim.shared_run(deck.replace(str(netlist), str(other)), tmp_path / "b" / "run", other, tmp_path / "cache")
+    assert second == first
+    assert (tmp_path / "b" / "run" / "shared_from").is_file()
+    other.write_text("* other cells\n")
+    trim.shared_run(deck.replace(str(netlist), str(other)), tmp_path / "c" / "run", other, tmp_path / "cache")
+    assert not (tmp_path / "c" / "run" / "shared_from").exists()
+
+
+def test_tone_with_both_views_prints_the_transistors_and_the_differences(monkeypatch, tmp_path):
+    reads = {"transistor": {"gain_db": 21.2, "irr_db": 17.4, "idd_ma": 0.269, "clocks": 97, "cpu_s_per_clock": 5.8},
+             "logic": {"gain_db": 21.25, "irr_db": 17.38, "idd_ma": 0.243, "clocks": 97, "cpu_s_per_clock": 2.4}}
+    views = []
+
+    def replay(code, header, netlist, folder, inphase, nominal, mode, view, sample):
+        views.append((view, inphase, folder.name))
+        return dict(reads[view])
+
+    monkeypatch.setattr(trim, "replay", replay)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n")
+    lines = trim.tone_at(tmp_path, header, tmp_path / "cells.spice", "low", 16)
+    assert views == [("transistor", True, "replay_transistor"), ("logic", True, "replay_logic")]
+    assert lines["gain_db"] == 21.2 and lines["idd_ma"] == 0.269
+    assert lines["view_gain_db"] == pytest.approx(0.05) and lines["view_irr_db"] == pytest.approx(-0.02)
+    assert lines["clocks"] == 194 and lines["clocks_logic"] == 97
+
+
+def test_code_outside_the_trim_range_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="not from 0 to 31"):
+        trim.tone_at(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "low", 32)
+
+
+def test_logic_view_behind_a_rejected_step_voids_the_run():
+    log = " Reference value :  2.66025e-07Error: time reversal (2.66438e-07->2.664125869e-07) in Icarus Shim VPI!\n"
+    assert "ran ahead of a rejected step (2.66438e-07 s back to 2.664125869e-07 s)" in trim.failure(log, 0)

@@ -441,6 +441,20 @@ the step cap and at ngspice's default truncation tolerance where a run stops on 
 Each run tries the transient without the cap first, because replays in both modes stopped under the cap on
 clock edges and ran through without it; the cause of those stalls is not known (doc/failures.md).
 
+The rotator has two views in whole-filter runs. The tone bench reads the filter with the rotator's
+transistors (build/rotator.spice, the synthesised netlist in the kit's cells), which give the supply
+current and the function rows, and reads it again with the logic view, benches/rotator_logic.inc, which
+every other whole-filter run (trim, octal_trim, settle, sar) takes: rtl/rotator.sv runs in Icarus through
+ngspice's d_cosim (wrapped by benches/rotator_logic.sv, which delays its lines by 300 ps for the kit flop's
+clock-to-output and gives the unknown power-up state one EN edge), its inputs carry the synthesised
+netlist's pin loads (44.3 fF on CLK, 10.2 fF on EN, 2.87 fF on MODE), and the kit's buf_2 output drivers
+stay transistors. The rotator's bench proves the RTL and the netlist equal over all 256 ring states in both
+modes, and the tone bench's rows rotator_view_gain and rotator_view_irr bound the two views' difference in
+gain and image rejection at code 16 to 0.1 dB at every corner. The logic view draws none of the rotator's
+own supply current (about 29 uA at tt by the ring bench), so no current is read on it. ngspice sets the
+truncation tolerance to 1 wherever XSPICE devices are present; measure/trim.py sets it back to the header's
+20 (`set xtrtol`), so both views step alike.
+
 ## Documents
 
 | File | Contents |

@@ -467,3 +467,28 @@ retries do not reach. The rows stand in signoff/pending until the chain gets a r
 The trim bench's cell list lost cs_stage_octal when two edits of the configuration crossed, so in the
 clean-clone run every trim run stopped at its first octal block deck with "unknown subckt". The list holds
 the octal stage again, and the trim bench's corners and first samples were run in the working tree.
+
+## CI past its time limit
+
+The CI run of the first commit with the 4/8 mode did not finish within CI's 7200 s. In the clean-clone run
+of db083da on this machine the whole-filter runs had cost 8 to 9 CPU seconds a clock under load (the tone
+bench at tt, two windows, 195 clocks, took 1,750 s), and the tone bench at ss_cold stopped twice on a
+time step too small before its third attempt finished: 5,278 s of wall time for one corner. About half of
+each clock's device evaluations were the rotator's 740 transistors (16 flops clocked every cycle), and the
+op of the transistor rotator alone took minutes. The cause was the cost of the clock, not a single run.
+
+Fix: every whole-filter run but the tone bench's first read runs the rotator's logic view
+(benches/rotator_logic.inc): the RTL in Icarus through ngspice's d_cosim, with the kit's buf_2 output
+drivers and the netlist's pin loads kept. At tt a whole-filter clock then costs 2.2 to 2.7 CPU s under the
+same load against 5.8 to 7.3 with the transistors, and the capped tt replay that stalled at 1.656 us with
+the transistors ran to its end. The tone bench reads the filter with both views at every corner and its
+rows rotator_view_gain and rotator_view_irr bound the difference; it reads with the in-phase drive in one
+window (97 clocks) instead of two windows (195). A corner's mismatch samples share its nominal block runs
+instead of each making them again.
+
+## Logic view two nanoseconds late
+
+The first logic view read the gain at tt 0.237 dB below the transistors (image rejection within 0.03 dB).
+Its lines switched 2.4 ns after the clock edge against the transistors' 0.41 ns: ngspice's adc_bridge and
+d_cosim each add 1 ns of their own by default. Both are cut to 1 ps, so the wrapper's 300 ps and the
+bridge and buffer edges give 0.42 ns at tt.

@@ -15,6 +15,7 @@ These records characterise the trimmed filter beyond the rows that CI judges. Th
 | records-offset | offset | a copy of the run's spec/values.csv and its log | values_offset.csv, run_offset.log |
 | records-sar | sar | a copy of the run's spec/values.csv and its log | values_sar.csv, run_sar.log |
 | records | all of the above | | |
+| records-clock-cost | clock_cost, on a machine doing nothing else | a copy of the run's log | run_clock_cost.log |
 
 The runs are the following commands, each with `--out build/records/NAME` and its output in build/records/NAME.log. The exit status goes to build/records/NAME.status, and make runs a command again only when that file is missing. A failed run never stops make, because the record's script reports it.
 
@@ -29,6 +30,7 @@ The runs are the following commands, each with `--out build/records/NAME` and it
 | octal_mismatch | `signoff sim signoff/native_if_filter.toml octal_trim --corner ss_cold --samples 10 -j $(MISMATCH_CORES)` |
 | offset | `signoff sim records/records.toml offset --corner ss_cold --samples 10 -j $(MISMATCH_CORES)` |
 | sar | `signoff sim records/records.toml sar -j 3` |
+| clock_cost | `signoff sim records/records.toml clock_cost --corner tt -j 1` |
 
 The code record's end codes now run as the trim bench's replay, since the tone bench runs the same replay at code 16. The response, code, linearity, mismatch and waveform records below were made before the 4/8 mode, with cs_stage as stage 2 and the four-flop rotator, and have not been made again on the octal stage. They were made on the Gm cell with its cross-coupled pair and boost and on the bias with its settle generator, by one make command, `make -o layout -j4 records-mismatch records-response records-code records-linearity records-waveforms MISMATCH_CORES=4`, which ran every command above and wrote every file here. The replays were not run, because every tone run finished.
 
@@ -56,7 +58,7 @@ signoff_runs.csv.
 
 | Source | Meaning |
 |---|---|
-| transistors | `signoff sim` of signoff/native_if_filter.toml. Both stages are the extraction of the drawn cs_stage (build/layout/cs_stage.gds), the rotator is the synthesised netlist and the other cells are schematics, so signoff's own tables label these runs "schematic". |
+| transistors | `signoff sim` of signoff/native_if_filter.toml. Both stages are the extraction of the drawn cs_stage (build/layout/cs_stage.gds), the rotator is its logic view (benches/rotator_logic.inc) in the trim and settle runs made since the view came in and the synthesised netlist in the records made before it, and the other cells are schematics, so signoff's own tables label these runs "schematic". |
 | model | the real-number model (Real-number model, section Running), run on model.params of the corner's trim run at the code that the run found |
 | transistor Gm transfer | the gm_transfer bench of records/records.toml on the schematics of bias and gm_cell, at the specification's three corners. records/records.toml includes signoff/native_if_filter.toml and adds the gm_transfer and replay benches |
 
