@@ -66,12 +66,10 @@ def main(argv):
     elif len(argv) != 3:
         print("usage: deck.py DECK POST [--rotator logic]", file=sys.stderr)
         return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"deck: error: {missing.args[0]} is not set", file=sys.stderr)
+    signoff = trim.signoff_run("deck")
+    if signoff is None:
         return 1
+    folder, header, netlist = signoff
     try:
         lines = run(argv[1], argv[2], folder / "run", header, netlist, view)
     except (trim.TrimError, WaveformError, model.ModelError, OSError) as error:

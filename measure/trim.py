@@ -473,6 +473,16 @@ def tone_at(folder, header_path, netlist_path, mode, code, view="both"):
     return lines
 
 
+def signoff_run(name):
+    """The run folder, header and netlist that signoff gives a command bench, or None with the error
+    printed under the command's name."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"{name}: error: {missing.args[0]} is not set", file=sys.stderr)
+        return None
+
+
 def main(argv):
     arguments = argparse.ArgumentParser(prog="trim.py")
     arguments.add_argument("mode", nargs="?", default="low", choices=MODES)
@@ -480,12 +490,10 @@ def main(argv):
     arguments.add_argument("--rotator", choices=VIEWS, help="rotator view of the run (--code: both, else logic)")
     options = arguments.parse_args(argv[1:])
     mode = options.mode
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"trim: error: {missing.args[0]} is not set", file=sys.stderr)
+    run = signoff_run("trim")
+    if run is None:
         return 1
+    folder, header, netlist = run
     try:
         if options.code is None:
             if options.rotator not in (None, "logic"):

@@ -6,7 +6,6 @@ transistors in MODE low, and with its logic view in MODE low and in MODE high. E
 transient's CPU time (ngspice's rusage) over the clocks it simulated; the operating points are left out.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -22,12 +21,10 @@ CODE = 16
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"clock_cost: error: {missing.args[0]} is not set", file=sys.stderr)
+    run = trim.signoff_run("clock_cost")
+    if run is None:
         return 1
+    folder, header, netlist = run
     lines = []
     for view, mode in CIRCUITS:
         try:

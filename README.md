@@ -74,7 +74,7 @@ centres near 3 MHz, and both modes trim on the one bus.
 | Output rate | every clock | every fourth clock, during R4 and R8 of the ring (SAMPLE high) |
 | Trim target | 2 and 4 MHz outputs equal | 2 and 4 MHz outputs at the ideal 4/4 plus 4/8 ratio at 3 MHz, -0.90 dB |
 | Centre read | angle of the per-stage pole of the 4/4 fit | angle of the dominant 4/8 pole of the 4/4 times 4/8 fit (measure/octal_fit.py) |
-| Tone windows | 0.5 us start, 0.5 us discard | 1.0 us start, 1.0 us discard, since the dominant 4/8 pole (0.93 lossless) holds 9% of a step after 32 clocks |
+| Tone windows | 32 clocks, 0.5 us start, 0.5 us discard | 64 clocks (16 samples), 1.0 us start, 1.0 us discard, since the dominant 4/8 pole (0.93 lossless) holds 9% of a step after 32 clocks |
 
 The ring takes MODE while EN is low and again at every wrap from R8 to R1, so a power-up or
 operating-point state of the mode flop is replaced within eight clocks and a change lands in the gap
@@ -127,16 +127,24 @@ stand at the mode's target ratio (equal in MODE low, -0.90 dB in MODE high), and
 replayed on transistors at that code and mode. The MODE-low run prints each stage's lossless centre at
 code 16 from its block figures (stage1_fc_mhz, stage2_fc_low_mhz, and stage2_fc_high_mhz for the 4/8
 pole). A code search that ends outside the range, a missing or unreadable parameter, or a failed replay
-prints an error and no figure. The tone bench replays the same deck at code 16 without the block runs and
-the search (measure/trim.py with --code 16).
+prints an error and no figure. The replay (benches/tone.sp) drives the wanted tones at +2, +3 and +4 MHz
+and then the image at -3 MHz alone, each read in a window of its own: in MODE low 32 clocks from 0.5 us,
+the switch at 1.0 us and the image's window from 1.5 us, 131 clocks in all (259 in MODE high, whose
+windows hold 64 clocks). The tone bench reads the filter at code 16 without the block runs and the search
+(measure/trim.py with --code 16), with the in-phase drive below, once with the rotator's transistors and
+once with its logic view (Simulation settings).
 
 In a mismatch sample the block decks run on the kit's nominal sections, so the code is the corner's own,
-and only the replay runs on the sample's header. The sample's replay (benches/tone_inphase.sp) drives I
-and Q with one 3 MHz tone in phase, I = Q = 2 sqrt(2) A sin(wt) with A = 2 mV, for 96 clocks (129 in MODE
-high, whose window starts at 1.0 us). This puts A at +3 MHz and at -3 MHz, so both share one 64-clock
-window from 0.5 us, every Gm cell carries signal, and the mirror that an I/Q mismatch makes enters both
-figures. The drive starts at a zero crossing, so the operating point holds no input that the coupling
-capacitors would release inside the window.
+and only the replay runs on the sample's header. A corner and its samples make the same block runs, so the
+first run of each deck is kept in the bench's folder (shared_blocks) and read by the others. The sample's
+replay (benches/tone_inphase.sp) drives I and Q with one 3 MHz tone in phase, I = Q = 2 sqrt(2) A sin(wt)
+with A = 2 mV, for 65 clocks (129 in MODE high, whose window starts at 1.0 us). This puts A at +3 MHz and
+at -3 MHz, so both share one 32-clock window from 0.5 us (64 clocks in MODE high), every Gm cell carries
+signal, and the mirror that an I/Q mismatch makes enters both figures. The drive starts at a zero
+crossing, so the operating point holds no input that the coupling capacitors would release inside the
+window. The 32-clock windows of MODE low read the tt replay of 64-clock windows (the two-window deck, run
+in /tmp with the logic view) within 0.007 dB in gain and image rejection and 0.06% in fc; a discard of
+0.25 us after the switch instead of 0.5 us read the image 0.18 dB off, so the discard stays.
 
 Every whole-filter read fits an offset and a linear drift of each differential output by least squares,
 jointly with the phasors of the window's tones and their mirrors. In MODE high the read takes the samples
@@ -149,11 +157,14 @@ static offset (up to 265 mV in a sample) and release it inside the windows, whil
 few mV.
 
 Every replay starts its transient from a DC operating point found by Newton's method, whose node
-voltages, except the rotator's, are passed on as nodesets. Where a sample's own search fails, the same
-deck is solved on the nominal sections and its node voltages start the sample's search. A replay that
-ngspice stops with a time step too small is run again without the deck's 2 ns largest step, and then
-once more with ngspice's default truncation tolerance (trtol 7) as well. Its run folder keeps each
-stalled log (stalled.log, stalled_free_step.log).
+voltages, except the rotator's, are passed on as nodesets; the deck's own operating point for the
+history nodes' start is replaced by VCM from that one, since a logic view cannot run again after an
+analysis has run it. Where a sample's own search fails, the same deck is solved on the nominal sections
+and its node voltages start the sample's search. A replay that ngspice stops with a time step too small,
+or whose logic view printed a time reversal (a step that ngspice rejected after the logic had run past
+it), is run again without the deck's 2 ns largest step, and then once more with ngspice's default
+truncation tolerance (trtol 7) as well. Its run folder keeps each stalled log (stalled.log,
+stalled_free_step.log).
 
 ## Results
 
@@ -281,28 +292,33 @@ values_offset.csv), and it stops while the offset record is missing.
 
 ### Run time
 
-The octal stage, its twelve driver lines and the eight-flop rotator raise the cost of every whole-filter
-clock, MODE low included. Under the load of a sign-off run the tt tone bench took 8.14 CPU seconds a
-clock and the tt MODE-high replay 8.77 (the clean-clone run of db083da), against 1.73 before the 4/8
-mode in the same kind of run. The rotator alone, simulated by itself at tt on one thread, takes 1.72 CPU
-seconds a clock against 0.45 for the four-flop ring, 0.42 of it for the five lines that come straight from
-flops so that no mode change can pulse a phase line. No whole-filter clock was measured on an idle
-machine, so the priced budget (clocks times CPU seconds a clock alone) is not given yet.
+CI's budget is priced, not timed: each whole-filter bench prints the clocks it simulated (clocks, and for
+the tone bench clocks_transistor and clocks_logic), and their sum times each circuit's CPU seconds a clock
+measured alone at tt must stay at or under 120 CPU-minutes with both modes.
 
-CI's whole-filter runs hold 3,119 clocks: trim 585 and 960 in ten samples, octal_trim 259 at tt, tone 585
-and settle 730. The offset bench's ten samples (1,920 clocks), the resetting SAR bench (585), MODE high at
-ss_cold and ff_hot (518) and its ten mismatch samples (1,290) run as make targets (doc/records/README.md).
-The clean-clone `.ci/run` of db083da, with an empty HOME and two to five record runs beside it, took 98
-minutes of wall time and 321 CPU-minutes (19,199 s user, 92 s system). It ran the tests (277 passed, one
-listed miss), printed the pending list and signed off the cs_stage configuration (SIGNOFF PASS, both
-faults caught), and ended in SIGNOFF FAIL on the whole filter for two causes. Every trim run stopped at
-its first block deck, because the trim bench's cell list lacked the octal stage (mended in the next
-commit), and the ramp bench at ss_cold stopped with a time step too small at the bench's reference mirror
-(its four rows now stand in signoff/pending). Its other 39 items passed, and all four faults were caught.
-The trim bench of the mended commit then ran in the working tree (`signoff sim
-signoff/native_if_filter.toml trim -j 6`), which gave the MODE-low trimmed figures and the samples named
-above. No whole clean-clone run of the final commit was made, so its time is not known; with the trim
-bench's thirteen runs it will be longer than this one.
+| Bench | Runs in CI | Circuit | Clocks a run | Clocks |
+|---|---|---|---|---|
+| tone | tt, ss_cold, ff_hot | rotator transistors, MODE low | 65 | 195 |
+| tone | tt, ss_cold, ff_hot | rotator logic view, MODE low | 65 | 195 |
+| trim | tt, ss_cold, ff_hot | logic view, MODE low | 131 | 393 |
+| trim | ten samples at ss_cold | logic view, MODE low | 65 | 650 |
+| settle | ss_cold at -40 C and 85 C | logic view, MODE low | 365 | 730 |
+| octal_trim | tt | logic view, MODE high | 259 | 259 |
+
+CLOCK_COST_TEXT
+
+The octal stage, its twelve driver lines and the eight-flop rotator raised the cost of a whole-filter
+clock about fourfold, and about half of each clock's device evaluations were the rotator's 740 transistors.
+The commit before these changes did not finish CI within its 7200 s (doc/failures.md). The logic view of
+the rotator, the tone bench's one-window read, 32-clock MODE-low windows and the shared block runs of a
+corner's samples bring CI's whole-filter clocks from 3,119 to 2,422 and most of them to the logic view's
+price. The solver tolerances were not loosened: reltol 2e-3 cut the tt replay's CPU by only 5% with the
+logic view, and a reltol 2e-4 run of the same replay read gain, image rejection and fc within 0.004 dB,
+0.003 dB and 0.01% of reltol 1e-3's (the two-window tt replay at code 16, made with measure/trim.py's
+replay in /tmp). The offset bench's ten samples, the resetting SAR bench, MODE high at ss_cold and ff_hot
+and its ten mismatch samples run as make targets (doc/records/README.md).
+
+CI_RUN_TEXT
 
 ## Layout
 
