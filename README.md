@@ -26,8 +26,10 @@ rejection by about 5.5 dB.
 The circuit is hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd devices, one block a file
 in spice/. The charge-sharing stage cs_stage is drawn in Magic (layout/cs_stage.tcl) and stage 1 of every
 whole-filter run simulates its extraction. Stage 2, cs_stage_octal, is a schematic with estimated wire
-loads until it is drawn. The rotator is SystemVerilog in rtl/, mapped by Yosys onto sg13g2_stdcell and
-simulated at transistor level inside every whole-filter transient. A real-number SystemVerilog model of
+loads until it is drawn. The rotator is SystemVerilog in rtl/, mapped by Yosys onto sg13g2_stdcell; the
+tone bench simulates it at transistor level inside the whole filter, and the other whole-filter runs take
+its logic view, the RTL in Icarus under ngspice's d_cosim with the kit's output buffers, whose difference
+from the transistors the tone bench bounds at every corner. A real-number SystemVerilog model of
 the two stages (model/) finds the trim code of each mode, which is then replayed on transistors.
 
 ## Blocks
@@ -168,13 +170,12 @@ stalled_free_step.log).
 
 ## Results
 
-Every figure below comes from the sign-off run of .ci/run on a clean clone of db083da, `signoff run` of
-both configurations (spec/values.csv, copied to doc/records/values_native_if_filter.csv and
-values_cs_stage.csv, and each bench's command.log), unless its Run column names a record or the working
-tree. Records are the runs of the record benches (records/records.toml), whose figures are copied in
-doc/records. The trim bench's figures come from its run in the working tree on the commit that gave the
-trim bench the octal stage, since the clean-clone run's trim runs could not start (Run time, below). In
-every whole-filter run (trim, octal_trim, tone, sar, settle) stage 1 simulates the extracted cs_stage,
+Every figure below comes from the sign-off run of .ci/run on a clean clone of 4297ac7, `signoff run` of
+both configurations (spec/values.csv and each bench's command.log), unless its Run column names a record.
+Records are the runs of the record benches (records/records.toml), whose figures are copied in
+doc/records. The rotator runs as its logic view in the trim, octal_trim, settle and sar runs and as its
+transistors in the tone bench's first read, which reads it again with the logic view (Simulation
+settings). In every whole-filter run (trim, octal_trim, tone, sar, settle) stage 1 simulates the extracted cs_stage,
 stage 2 the cs_stage_octal schematic with estimated wire loads, and the other blocks are schematics with
 junction areas and estimated wire loads. The block benches run their blocks on the schematic, and those
 that load a block with stage 1 (share, noise, cmfb, gap, headroom, enable, ramp, offset, pole) load it
@@ -185,55 +186,53 @@ trim run measured.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Trim code found on the model | 16 | no figure | 16 | | model | trim, working tree |
-| Gain at +3 MHz (gain_db) | 21.21 dB | no figure | 24.98 dB | 14 dB min | extracted stage 1 | trim, working tree |
-| Image rejection (irr_db) | 17.42 dB | no figure | 17.33 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted stage 1 | trim, working tree |
-| Centre (fc_mhz) | 2.979 MHz | no figure | 2.982 MHz | | extracted stage 1 | trim, working tree |
-| Centre error (fc_error_pct) | -0.69% | no figure | -0.60% | within 3% | extracted stage 1 | trim, working tree |
-| Model gain at +3 MHz (model_gain_db) | 21.31 dB | no figure | 25.08 dB | | model | trim, working tree |
-| Model minus transistors (model_error_db) | +0.10 dB | no figure | +0.10 dB | within 1 dB | model, extracted stage 1 | trim, working tree |
-| Model centre against transistors (model_fc_error_pct) | +0.52% | no figure | +0.70% | within 1% (own row) | model, extracted stage 1 | trim, working tree |
-| Stage 1's lossless centre at code 16 (stage1_fc_mhz) | 2.995 MHz | no figure | 2.979 MHz | | block decks | trim, working tree |
-| Stage 2's lossless centre at code 16, merged (stage2_fc_low_mhz) | 2.996 MHz | no figure | 3.028 MHz | | block decks | trim, working tree |
+| Trim code found on the model | 16 | 16 | 16 | | model | trim |
+| Gain at +3 MHz (gain_db) | 21.23 dB | 16.61 dB | 25.00 dB | 14 dB min | extracted stage 1 | trim |
+| Image rejection (irr_db) | 17.44 dB | 17.48 dB | 17.36 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted stage 1 | trim |
+| Centre (fc_mhz) | 2.979 MHz | 2.985 MHz | 2.986 MHz | | extracted stage 1 | trim |
+| Centre error (fc_error_pct) | -0.69% | -0.51% | -0.48% | within 3% | extracted stage 1 | trim |
+| Model gain at +3 MHz (model_gain_db) | 21.31 dB | 16.69 dB | 25.08 dB | | model | trim |
+| Model minus transistors (model_error_db) | +0.08 dB | +0.08 dB | +0.08 dB | within 1 dB | model, extracted stage 1 | trim |
+| Model centre against transistors (model_fc_error_pct) | +0.52% | +0.39% | +0.58% | within 1% (own row) | model, extracted stage 1 | trim |
+| Stage 1's lossless centre at code 16 (stage1_fc_mhz) | 2.995 MHz | 3.020 MHz | 2.979 MHz | | block decks | trim |
+| Stage 2's lossless centre at code 16, merged (stage2_fc_low_mhz) | 2.996 MHz | 2.975 MHz | 3.028 MHz | | block decks | trim |
 
-At ss_cold the trim replay stopped on a time step too small under the step cap and again without it, and its
-third attempt, at ngspice's default truncation tolerance, had not finished when this was written, so the
-MODE-low trimmed rows have no figure of the committed design there (16.70 dB of gain and 17.45 dB of image
-rejection before the 4/8 mode). The tone bench at ss_cold (code 16) is in the table further down.
+The trim replays run the rotator's logic view (Simulation settings). The replay at ss_cold, which had
+stopped on a time step too small with the rotator's transistors, ran to its end at its first attempt.
 
 ### MODE high after trim
 
 | Figure | tt | ss_cold | ff_hot | Limit (own rows) | Source | Run |
 |---|---|---|---|---|---|---|
-| Trim code found on the model | 17 | no figure | 16 | | model | octal_trim (tt); record (ss_cold, ff_hot) |
-| Gain at +3 MHz (gain_db) | 23.60 dB | no figure | 27.62 dB | 14 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Image rejection (irr_db) | 23.46 dB | no figure | 23.44 dB | 20 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Centre, dominant 4/8 pole (fc_mhz) | 2.985 MHz | no figure | 2.973 MHz | | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Centre error (fc_error_pct) | -0.49% | no figure | -0.91% | within 3% | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Model gain at +3 MHz (model_gain_db) | 23.61 dB | no figure | 27.65 dB | | model | octal_trim (tt); record (ss_cold, ff_hot) |
-| Model minus transistors (model_error_db) | +0.01 dB | no figure | +0.03 dB | within 1 dB | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Model centre against transistors (model_fc_error_pct) | +0.32% | no figure | +0.64% | | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Stage 2's lossless 4/8 centre at code 16 (stage2_fc_high_mhz) | 2.971 MHz | no figure | 2.994 MHz | | block decks | octal_trim (tt); record (ss_cold, ff_hot) |
+| Trim code found on the model | 17 | 18 | 16 | | model | octal_trim (tt); record (ss_cold, ff_hot) |
+| Gain at +3 MHz (gain_db) | 23.62 dB | 18.79 dB | 27.62 dB | 14 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Image rejection (irr_db) | 23.47 dB | 23.51 dB | 23.44 dB | 20 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Centre, dominant 4/8 pole (fc_mhz) | 2.985 MHz | 3.003 MHz | 2.972 MHz | | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Centre error (fc_error_pct) | -0.50% | +0.11% | -0.92% | within 3% | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model gain at +3 MHz (model_gain_db) | 23.61 dB | 18.76 dB | 27.65 dB | | model | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model minus transistors (model_error_db) | -0.01 dB | -0.04 dB | +0.03 dB | within 1 dB | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model centre against transistors (model_fc_error_pct) | +0.33% | +0.10% | +0.65% | | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Stage 2's lossless 4/8 centre at code 16 (stage2_fc_high_mhz) | 2.971 MHz | 2.956 MHz | 2.994 MHz | | block decks | octal_trim (tt); record (ss_cold, ff_hot) |
 | Gm Vds - Vdsat, stage 2 at 91 mV a side (gm_margin_mv) | 100 mV | 114 mV | 89 mV | 50 mV min | schematic Gm, extracted stage 1, schematic octal stage | headroom_octal |
 | Switch overdrive, stage 2 at 91 mV a side (overdrive_v) | 0.3179 V | 0.1485 V | 0.4957 V | 0.15 V min, missed at ss_cold (signoff/pending) | schematic Gm, extracted stage 1, schematic octal stage | headroom_octal |
 
-At ss_cold MODE high's replay found no operating point by Newton's method in either of its two searches
-(the second seeded by the first), so that corner has no MODE-high figure (signoff/pending). In MODE high
-stage 2's Gm runs at half current, which leaves 0.65 of its gm, so MODE high's gain sits
+The ss_cold and ff_hot columns are the record of `make records-octal` on the rotator's logic view
+(doc/records/values_octal.csv); with the rotator's transistors the replay at ss_cold had found no operating
+point by Newton's method in either of its two searches. CI holds MODE high's rows at tt (signoff/pending).
+In MODE high stage 2's Gm runs at half current, which leaves 0.65 of its gm, so MODE high's gain sits
 2.4 dB above MODE low's at tt while its image rejection rises by 6.0 dB. MODE high's trim code
 differs from MODE low's where the 4/8 stage's centre sits apart from stage 1's at code 16, since both stages
 take the one trim bus.
 
 ### Mismatch at ss_cold
 
-CI runs ten fixed-seed samples at ss_cold, each at the corner's MODE-low code, driving I and Q in phase and
-read with the offset and a linear drift fitted out. Of the working-tree run of the mended commit,
-3 samples (1, 2 and 3) had finished when this was written, and their figures are these:
+CI runs ten fixed-seed samples at ss_cold, each at the corner's MODE-low code (16), driving I and Q in
+phase and read with the offset and a linear drift fitted out:
 
-| Figure | Least | Greatest | Limit | Source | Run |
-|---|---|---|---|---|---|
-| Image rejection (irr_db) | 17.47 dB | 17.85 dB | 12 dB min in every sample | extracted stage 1 | trim, samples named above |
-| Gain at +3 MHz (gain_db) | 16.51 dB | 16.81 dB | | extracted stage 1 | trim, samples named above |
+| Figure | Least | Greatest | Mean | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Image rejection (irr_db) | 17.04 dB | 17.95 dB | 17.49 dB | 12 dB min in every sample | extracted stage 1 | trim, ten samples |
+| Gain at +3 MHz (gain_db) | 15.93 dB | 17.93 dB | 16.80 dB (0.56 dB sigma) | | extracted stage 1 | trim, ten samples |
 
 The offset rows (output_offset, gm_headroom_offset and switch_overdrive_offset, ten samples at ss_cold) run
 by make records-offset. Their record on an earlier cut of the half-current Gm read 1.29 to 3.15 mV of
@@ -244,9 +243,11 @@ committed design (signoff/pending). MODE high's ten samples (row octal_irr_misma
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at code 16 (gain_db) | 21.21 dB | 16.56 dB | 24.98 dB | | extracted stage 1 | tone |
-| Image rejection at code 16 (irr_db) | 17.42 dB | 17.48 dB | 17.33 dB | 14 dB min | extracted stage 1 | tone |
-| Supply current (idd_ma) | 0.269 mA | 0.217 mA | 0.337 mA | 0.55 mA max at tt | extracted stage 1 | tone |
+| Gain at code 16, in-phase read, rotator transistors (gain_db) | 21.22 dB | 16.57 dB | 24.99 dB | | extracted stage 1 | tone |
+| Image rejection at code 16, in-phase read, rotator transistors (irr_db) | 17.43 dB | 17.48 dB | 17.33 dB | 14 dB min | extracted stage 1 | tone |
+| Logic view less transistors, gain at code 16 (view_gain_db) | +0.009 dB | +0.057 dB | -0.014 dB | within 0.1 dB (own row) | extracted stage 1 | tone |
+| Logic view less transistors, image rejection (view_irr_db) | +0.012 dB | +0.011 dB | +0.006 dB | within 0.1 dB (own row) | extracted stage 1 | tone |
+| Supply current (idd_ma) | 0.270 mA | 0.217 mA | 0.337 mA | 0.55 mA max at tt | extracted stage 1 | tone |
 | Gain with a resetting SAR, one conversion a clock (gain_db) | 19.79 dB | 15.14 dB | 23.58 dB | 14 dB min (own row) | extracted stage 1 | sar, record |
 | Image rejection with a resetting SAR (irr_db) | 16.24 dB | 16.27 dB | 16.16 dB | 14 dB min (own row) | extracted stage 1 | sar, record |
 | Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.8 uVrms | 21.6 uVrms | 24.0 uVrms | 60 uVrms max | schematic, extracted stage 1 | noise |
@@ -263,9 +264,11 @@ committed design (signoff/pending). MODE high's ten samples (row octal_irr_misma
 | Octal merged node against stage 1's node (ch_match_pct) | -0.00% | -0.48% | +0.57% | within 1% (own row) | schematic octal stage, extracted stage 1 | octal_blocks |
 | Stage pole magnitude at code 16 on its own Gm cells (pole_mag) | 0.795 | 0.794 | 0.794 | 0.78 min (own row) | extracted stage 1, schematic Gm and bias | pole, cs_stage configuration |
 
-After enable at ss_cold the common mode settles in 1.52 us at -40 C, in 0.88 us at 85 C (settle bench, 5
-us max). The enable and ramp rows hold at every corner, the worst being the gates after a 50 us ramp at
-ss_cold (3.53 us). The supply current counts the 5 uA reference, which the bench draws from the IP's
+After enable at ss_cold the common mode settles in 1.52 us at -40 C, in 0.88 us at 85 C (settle bench on
+the logic view, 5 us max; the same to 0.001 us as the transistor rotator's run in the clean clone of
+db083da). The enable and ramp rows hold at tt and ff_hot and at ss_cold up to the 50 us ramp, the worst
+being the gates after a 50 us ramp at ss_cold (3.53 us); the ramp bench at ss_cold stops on a time step
+too small at 1.11 ms, so the 200 us and 1 ms ramp rows have no figure there (signoff/pending). The supply current counts the 5 uA reference, which the bench draws from the IP's
 supply. The noise figure is an estimate, because ngspice has no periodic noise analysis: .noise of the Gm
 cell with its stage as a static load, plus the kT/C charge that each sharing event leaves on a history
 node and the equal charge that the arriving bank carries in, referred to the input (measure/noise.py). The
@@ -305,7 +308,13 @@ measured alone at tt must stay at or under 120 CPU-minutes with both modes.
 | settle | ss_cold at -40 C and 85 C | logic view, MODE low | 365 | 730 |
 | octal_trim | tt | logic view, MODE high | 259 | 259 |
 
-CLOCK_COST_TEXT
+Each circuit's cost was measured alone at tt, one run after another on an idle 8-core machine, by `make
+records-clock-cost` (doc/records/run_clock_cost.log): a clock with the rotator's transistors costs 6.52 CPU
+s in MODE low, one with its logic view 2.43 CPU s in MODE low and 2.85 in MODE high (each the transient's
+CPU time over its clocks, the operating point left out). The priced sum is 195 x 6.522 + 1,968 x 2.425 +
+259 x 2.846 = 6,781 CPU s, 113 CPU-minutes, against the budget of 120. MODE high's trimmed rows at ss_cold
+and ff_hot (518 clocks, 25 CPU-minutes more) would take it past the budget, so they run by make
+records-octal (signoff/pending).
 
 The octal stage, its twelve driver lines and the eight-flop rotator raised the cost of a whole-filter
 clock about fourfold, and about half of each clock's device evaluations were the rotator's 740 transistors.
@@ -313,12 +322,21 @@ The commit before these changes did not finish CI within its 7200 s (doc/failure
 the rotator, the tone bench's one-window read, 32-clock MODE-low windows and the shared block runs of a
 corner's samples bring CI's whole-filter clocks from 3,119 to 2,422 and most of them to the logic view's
 price. The solver tolerances were not loosened: reltol 2e-3 cut the tt replay's CPU by only 5% with the
-logic view, and a reltol 2e-4 run of the same replay read gain, image rejection and fc within 0.004 dB,
+first cut of the logic view, and a reltol 2e-4 run of the same replay read gain, image rejection and fc within 0.004 dB,
 0.003 dB and 0.01% of reltol 1e-3's (the two-window tt replay at code 16, made with measure/trim.py's
 replay in /tmp). The offset bench's ten samples, the resetting SAR bench, MODE high at ss_cold and ff_hot
 and its ten mismatch samples run as make targets (doc/records/README.md).
 
-CI_RUN_TEXT
+The clean-clone `.ci/run` of 4297ac7, with an empty HOME on the idle 8-core machine (the last minutes of a
+working-tree trim sample ran beside its first minutes, while the tests ran), took 55.5 minutes of wall time
+and 300 CPU-minutes (17,894 s user, 131 s system, 540% of a core on average). It ran the tests (289
+passed, one listed miss), printed the pending list, signed off cs_stage (SIGNOFF PASS) and ended the whole
+filter SIGNOFF OPEN, every failing row being on the pending list (Sign-off). The whole filter's rows took
+2,486 s of it. Under the full load of eight cores a clock cost 2.95 to 4.40 CPU s with the logic view and
+7.43 to 10.56 with the transistors, 1.2 to 1.8 times their cost alone, and the rest of the 300
+CPU-minutes went to the operating points, the block decks, the block benches, the cs_stage configuration
+and the faults. A 2-core machine needs those 300
+CPU-minutes to fall by a fifth to finish within 120 minutes; this was not measured on one.
 
 ## Layout
 
@@ -399,16 +417,20 @@ about fourfold; they are run by records/records.toml as `make records-offset` an
 their last figures are in doc/records. What is not met or not built yet is listed, each with its reason,
 in signoff/pending, which CI prints.
 
-The clean-clone run of db083da ended with these last lines (the trim bench's cell list and the ramp rows at
-ss_cold are named under Run time above):
+The clean-clone `.ci/run` of 4297ac7 ended with these last lines of the two configurations:
 
 ```
 SIGNOFF PASS cs_stage: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF FAIL native_if_filter (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF OPEN native_if_filter (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
+The whole filter is not signed off: what failed is the five rows on the pending list, the switch
+overdrive in MODE high at ss_cold (0.1485 V against 0.15 V) and the four ramp rows that the ramp bench at
+ss_cold gives no figure for. Every other row of the 52 was met, and the stretch row irr_margin_stretch is
+printed as missed (17.36 to 17.48 dB against 17.5 dB).
+
 Five planted faults are run by signoff on a copy of the project, each a patch in tests/faults/. All five
-were caught in the clean-clone run of db083da, with these figures:
+were caught in the clean-clone run of 4297ac7, with these figures:
 
 | Fault | Slip | Caught by |
 |---|---|---|

@@ -479,12 +479,14 @@ op of the transistor rotator alone took minutes. The cause was the cost of the c
 
 Fix: every whole-filter run but the tone bench's first read runs the rotator's logic view
 (benches/rotator_logic.inc): the RTL in Icarus through ngspice's d_cosim, with the kit's buf_2 output
-drivers and the netlist's pin loads kept. At tt a whole-filter clock then costs 2.2 to 2.7 CPU s under the
-same load against 5.8 to 7.3 with the transistors, and the capped tt replay that stalled at 1.656 us with
-the transistors ran to its end. The tone bench reads the filter with both views at every corner and its
-rows rotator_view_gain and rotator_view_irr bound the difference; it reads with the in-phase drive in one
-window (97 clocks) instead of two windows (195). A corner's mismatch samples share its nominal block runs
-instead of each making them again.
+drivers and the netlist's pin loads kept. In the working-tree runs of the tone, trim, settle and
+octal_trim benches side by side (nine to ten runs on eight cores) a logic-view clock cost 3.0 to 4.4 CPU s
+and a transistor one 8.4 to 11.7; the trim replay at ss_cold and the settle runs finished without a stall,
+and a capped tt replay that had stalled at 1.656 us with the transistors ran to its end with the view. The
+tone bench reads the filter with both views at every corner and its rows rotator_view_gain and
+rotator_view_irr bound the difference (+0.057 dB of gain at ss_cold at most in that run); it reads with the
+in-phase drive in one window. MODE low's windows hold 32 clocks instead of 64, and a corner's mismatch
+samples share its nominal block runs instead of each making them again.
 
 ## Logic view two nanoseconds late
 
@@ -492,3 +494,14 @@ The first logic view read the gain at tt 0.237 dB below the transistors (image r
 Its lines switched 2.4 ns after the clock edge against the transistors' 0.41 ns: ngspice's adc_bridge and
 d_cosim each add 1 ns of their own by default. Both are cut to 1 ps, so the wrapper's 300 ps and the
 bridge and buffer edges give 0.42 ns at tt.
+
+## Logic view behind rejected steps
+
+With the bridges' delays cut to 1 ps and the 300 ps in the RTL wrapper, the settle and trim runs printed
+"time reversal ... in Icarus Shim VPI" every few clocks (251 times in the settle run at 85 C): ngspice
+rejected analog steps that the logic had already run past, and Icarus cannot step back. The run went on,
+so a timing slip of up to 25 ps went unseen. The 300 ps now sits in d_cosim's output delay, with the
+RTL and the input bridge undelayed; a settle run at ss and 85 C to 0.6 us then printed none, against 25 to
+28 with the delay in the input bridge. A run that prints a time reversal is now void and is retried as a
+stalled one is.
+

@@ -40,11 +40,19 @@ A whole-filter run takes 5 to 7 minutes on one core, a settle point about 9 minu
 
 values_sar.csv and run_sar.log are the copy that `make records-sar` made of its run on the committed
 design: sar_gain 19.79, 15.14 and 23.58 dB and sar_irr 16.24, 16.27 and 16.16 dB at tt, ss_cold and
-ff_hot. values_octal.csv and run_octal.log come from two runs of the octal_trim bench on records/records.toml
-in place of the make target's one run, `signoff sim records/records.toml octal_trim --corner ff_hot
---samples 0` and the same at ss_cold. The ff_hot run met every MODE-high row, and the ss_cold run gave no
-figure, because the replay's operating point fell back to a transient search in both of its searches, so
-values_octal.csv holds ff_hot alone. No offset record of the committed design is here (signoff/pending).
+ff_hot. values_octal.csv and run_octal.log are the copy that `make records-octal` made of its run on the
+rotator's logic view (the octal_trim bench at tt, ss_cold and ff_hot): every MODE-high row met, with 23.47,
+23.51 and 23.44 dB of image rejection, 23.62, 18.79 and 27.62 dB of gain and -0.50, +0.11 and -0.92% of
+centre error at tt, ss_cold and ff_hot. The run before the logic view gave no figure at ss_cold, because
+the replay's operating point fell back to a transient search in both of its searches with the
+transistor rotator. No offset record of the committed design is here (signoff/pending).
+
+## Cost of a clock
+
+run_clock_cost.log is the copy that `make records-clock-cost` made of its run at tt on an idle 8-core
+machine, one run after another: 6.522 CPU s a clock with the rotator's transistors in MODE low, 2.425 with
+its logic view in MODE low and 2.846 in MODE high, each the transient's CPU time over its clocks. The
+README's run-time section prices CI's whole-filter clocks with them.
 
 ## Sign-off figures
 
