@@ -381,8 +381,9 @@ def replay(code, header, netlist, folder, inphase, nominal=None, mode="low", vie
     """The filter at the code and mode on transistors, with the rotator in the given view.
 
     inphase drives I and Q in phase for one window (+3 and -3 MHz at once), as the mismatch samples and the
-    tone bench are read; otherwise the wanted tones and the image have a window each. A mismatch sample's
-    operating point is seeded from its corner's, whose header is nominal.
+    tone bench are read; otherwise the wanted tones and the image have a window each. Where a mismatch
+    sample's own operating point search fails, the search starts again from its corner's operating point,
+    found on nominal, the header without mismatch.
     """
     deck = "benches/tone_inphase.sp" if inphase else "benches/tone.sp"
     plan = tone.plan_for(mode)
