@@ -237,7 +237,10 @@ phase and read with the offset and a linear drift fitted out:
 The offset rows (output_offset, gm_headroom_offset and switch_overdrive_offset, ten samples at ss_cold) run
 by make records-offset. Their record on an earlier cut of the half-current Gm read 1.29 to 3.15 mV of
 offset, 107.7 mV of Gm margin and 0.195 V of overdrive at worst, and they were not recorded again on the
-committed design (signoff/pending). MODE high's ten samples (row octal_irr_mismatch, 18 dB) are not run yet.
+committed design (signoff/pending). MODE high's ten samples at ss_cold (own row octal_irr_mismatch, 18 dB in every sample) run by make
+records-octal-mismatch: its record on the logic view, at the corner's MODE-high code 18, read 23.12 to
+23.98 dB of image rejection and 18.08 to 20.25 dB of gain (0.61 dB sigma), with no sample under 18 dB
+(doc/records/octal_mismatch_summary.csv).
 
 ### At code 16 and block figures
 
@@ -263,6 +266,10 @@ committed design (signoff/pending). MODE high's ten samples (row octal_irr_misma
 | Octal bank against stage 1's, worst code (cr_spread_pct) | 0.95% | 0.78% | 1.42% | 2% max (own row) | schematic octal stage, extracted stage 1 | octal_blocks |
 | Octal merged node against stage 1's node (ch_match_pct) | -0.00% | -0.48% | +0.57% | within 1% (own row) | schematic octal stage, extracted stage 1 | octal_blocks |
 | Stage pole magnitude at code 16 on its own Gm cells (pole_mag) | 0.795 | 0.794 | 0.794 | 0.78 min (own row) | extracted stage 1, schematic Gm and bias | pole, cs_stage configuration |
+
+The tone bench's read with the rotator's transistors at ss_cold stopped twice on a time step too small at
+the first clock edge (0.84 ns, named at iref), with the step cap and without it, and ran through at
+ngspice's default truncation tolerance; no run with the logic view stopped in the clean-clone run.
 
 After enable at ss_cold the common mode settles in 1.52 us at -40 C, in 0.88 us at 85 C (settle bench on
 the logic view, 5 us max; the same to 0.001 us as the transistor rotator's run in the clean clone of

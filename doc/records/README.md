@@ -47,6 +47,13 @@ centre error at tt, ss_cold and ff_hot. The run before the logic view gave no fi
 the replay's operating point fell back to a transient search in both of its searches with the
 transistor rotator. No offset record of the committed design is here (signoff/pending).
 
+## MODE high in mismatch
+
+octal_mismatch.csv and octal_mismatch_summary.csv come from `make records-octal-mismatch MISMATCH_CORES=6`
+on the rotator's logic view: the octal_trim bench at ss_cold and in ten samples at its code 18, read with
+the in-phase drive. Image rejection 23.12 to 23.98 dB and gain 18.08 to 20.25 dB (0.61 dB sigma); no
+sample fell under the row's 18 dB, and no run failed (failures_octal_mismatch.csv holds its header alone).
+
 ## Cost of a clock
 
 run_clock_cost.log is the copy that `make records-clock-cost` made of its run at tt on an idle 8-core
