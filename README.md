@@ -467,6 +467,8 @@ calls `make test`. Other targets run outside CI:
 | `make records` | the long records on the model and on transistors (doc/records/README.md) |
 | `make records-offset`, `make records-sar` | the offset bench in ten ss_cold samples and the resetting SAR bench, out of CI |
 | `make records-octal-mismatch` | MODE high in ten ss_cold samples against octal_irr_mismatch (18 dB) |
+| `make records-octal` | MODE high's trimmed rows at tt, ss_cold and ff_hot (records/octal.inc) |
+| `make records-clock-cost` | the CPU seconds a whole-filter clock costs for each circuit of CI's runs; run it on an idle machine |
 | `make record-values` | copies spec/values.csv of the last whole `signoff run` into doc/records |
 | `make datasheet` | writes doc/datasheet.md and its plots from doc/records |
 | `make layout-picture`, `make flow-picture` | remake the layout plots |
