@@ -450,3 +450,38 @@ simulated.
        whole-filter bench and the clean-clone run's time in the README; the whole-filter runs but the
        tone bench's first read take the rotator's logic view (benches/rotator_logic.inc), whose
        difference from the transistors rows rotator_view_gain and rotator_view_irr bound at every corner
+
+Review of the start-up, offset and true-read release, and of the Release 3 plan
+-------------------------------------------------------------------------------
+
+Reviewers of the built design and of its next plan worked the findings N1 to N6 and V1 to V5 through by
+reading the runs and by arithmetic. Only the two rows on CI's cost are taken up so far; N1, N2, N3, N5, N6
+and V1 to V4 (gain in mismatch, start-up in mismatch, supply and mode steps, the clock stop) have no test
+or run of their own yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N4
+     - CI's whole-filter clocks cost 2.9 to 3.4 CPU s each under full load, and a 2-core machine would not
+       finish the run within its 120 minutes.
+     - risks every landing
+     - cheaper clocks, no run made twice, long records as make targets; here the rotator's logic view in
+       every whole-filter run but the tone bench's first read, 32-clock MODE-low windows, the tone bench's
+       one-window read and a corner's samples sharing its block runs
+     - rows rotator_view_gain and rotator_view_irr (tone bench, every corner); the clean-clone run's wall
+       time and CPU-minutes in the README; its run on a 2-core machine is not made
+   * - V5
+     - A budget in 4/4 clocks hides the octal stage's dearer clock.
+     - costs time, risks a 2-core landing
+     - the budget priced: clocks times each circuit's CPU s a clock measured alone, at most 120
+       CPU-minutes with both modes
+     - the clocks that every whole-filter bench prints; make records-clock-cost
+       (doc/records/run_clock_cost.log) for the alone costs; the priced sum, 113 CPU-minutes, in the
+       README's run-time section
