@@ -25,17 +25,10 @@ module rotator_logic (
         #1 power_on = 1'b1;
     end
 
-    logic [17:0] lines;
-
     rotator core (
-        .CLK(CLK), .EN(EN & power_on), .MODE(MODE),
-        .S1(lines[0]), .S2(lines[1]), .S3(lines[2]), .S4(lines[3]),
-        .T1(lines[4]), .T2(lines[5]), .T3(lines[6]), .T4(lines[7]),
-        .T5(lines[8]), .T6(lines[9]), .T7(lines[10]), .T8(lines[11]),
-        .T1O(lines[12]), .T3O(lines[13]), .T5O(lines[14]), .T7O(lines[15]),
-        .MERGE(lines[16]), .SAMPLE(lines[17])
+        .CLK(CLK), .EN(EN & power_on), .MODE(MODE), .S1(S1), .S2(S2), .S3(S3), .S4(S4),
+        .T1(T1), .T2(T2), .T3(T3), .T4(T4), .T5(T5), .T6(T6), .T7(T7), .T8(T8),
+        .T1O(T1O), .T3O(T3O), .T5O(T5O), .T7O(T7O), .MERGE(MERGE), .SAMPLE(SAMPLE)
     );
-
-    assign {SAMPLE, MERGE, T7O, T5O, T3O, T1O, T8, T7, T6, T5, T4, T3, T2, T1, S4, S3, S2, S1} = lines;
 
 endmodule

@@ -6,8 +6,9 @@ Run by signoff as the command of a whole-filter bench, with $SIGNOFF_DIR, $SIGNO
 $SIGNOFF_NETLIST set. The deck's transient starts from its Newton operating point, passed on as nodesets,
 and is run again without its largest step, then at ngspice's own truncation tolerance, where it stops on a
 time step too small. The figures that the deck echoes and those of POST (a script under measure/, given
-the run folder as $SIGNOFF_DIR) are printed, with the clocks that the transient spans. With --rotator
-logic the rotator runs in its logic view (benches/rotator_logic.inc), as the trim replays do.
+the run folder as $SIGNOFF_DIR) are printed; the whole-filter post scripts print the clocks that the
+record spans. With --rotator logic the rotator runs in its logic view (benches/rotator_logic.inc), as the
+trim replays do.
 """
 
 import os
@@ -26,25 +27,6 @@ from waveform import WaveformError  # noqa: E402
 ECHOED = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.M | re.I)
 
 
-FS = 64e6
-
-
-def clocks(deck_text):
-    """Clocks of the deck's transient, from its stop time."""
-    found = re.findall(r"^tran\s+\S+\s+(\S+)", deck_text, re.M)
-    if len(found) != 1:
-        raise trim.TrimError("the deck has no single transient")
-    return round(seconds(found[0]) * FS)
-
-
-def seconds(value):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", value.lower())
-    if not match:
-        raise trim.TrimError(f"transient stop {value!r} is not a time")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def run(deck, post, folder, header, netlist, view="transistor"):
     if view == "logic":
         netlist = trim.logic_netlist(netlist, folder / "logic")
@@ -55,8 +37,7 @@ def run(deck, post, folder, header, netlist, view="transistor"):
                             env={**os.environ, "SIGNOFF_DIR": str(folder)})
     if result.returncode != 0:
         raise trim.TrimError(f"{post}: {result.stderr.strip() or f'exit {result.returncode}'}")
-    return ([f"{name} = {value}" for name, value in echoed] + result.stdout.strip().splitlines()
-            + [f"clocks = {clocks(text)}"])
+    return [f"{name} = {value}" for name, value in echoed] + result.stdout.strip().splitlines()
 
 
 def main(argv):

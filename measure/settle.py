@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import Settling, WaveformError, command, first_rise, read_table  # noqa: E402
+from waveform import Settling, WaveformError, clocks, command, first_rise, read_table  # noqa: E402
 
 PAIRS = ["cm_i1", "cm_q1", "cm_i2", "cm_q2"]
 COLUMNS = ["en", "vcm"] + PAIRS
@@ -41,10 +41,11 @@ def measure(table):
 
 
 def figures(path, run_folder=None):
-    result = measure(read_table(path, COLUMNS))
+    table = read_table(path, COLUMNS)
+    result = measure(table)
     for note in result["notes"]:
         print(f"settle: {note}", file=sys.stderr)
-    return [f"t_cm_us = {result['t_cm_us']:.4f}", f"vcm_v = {result['vcm_v']:.4f}"]
+    return [f"t_cm_us = {result['t_cm_us']:.4f}", f"vcm_v = {result['vcm_v']:.4f}", f"clocks = {clocks(table['time'])}"]
 
 
 def main(argv):

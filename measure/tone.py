@@ -18,6 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import octal_fit  # noqa: E402
+import waveform  # noqa: E402
 from waveform import WaveformError, command, db, read_table, rising_crossings, sample  # noqa: E402
 
 COLUMNS = ["clk", "outip", "outin", "outqp", "outqn", "srcip", "srcin", "srcqp", "srcqn"]
@@ -83,7 +84,7 @@ def columns(plan):
 
 
 def clocks(table, plan):
-    return int(round((table["time"][-1] - table["time"][0]) * plan.fs))
+    return waveform.clocks(table["time"], plan.fs)
 
 
 @dataclass
@@ -279,15 +280,14 @@ def cpu_seconds_per_clock(log_path, table, plan=TonePlan()):
     match = re.search(r"^Transient analysis time = ([0-9.eE+-]+)", Path(log_path).read_text(errors="replace"), re.M)
     if not match:
         raise WaveformError(f"{log_path}: no transient analysis time")
-    clocks = (table["time"][-1] - table["time"][0]) * plan.fs
-    return float(match.group(1)) / clocks
+    return float(match.group(1)) / clocks(table, plan)
 
 
 def figures(path, run_folder=None):
     if run_folder:
         check_operating_point(os.path.join(run_folder, "run.log"))
     table = read_table(path, COLUMNS)
-    lines = measure(table).lines()
+    lines = measure(table).lines() + [f"clocks = {clocks(table, TonePlan())}"]
     if run_folder:
         seconds = cpu_seconds_per_clock(os.path.join(run_folder, "run.log"), table)
         lines.append(f"cpu_s_per_clock = {seconds:.3f}")

@@ -8,8 +8,17 @@ from pathlib import Path
 import numpy as np
 
 
+# the filter's clock
+FS = 64e6
+
+
 class WaveformError(Exception):
     pass
+
+
+def clocks(time, fs=FS):
+    """Clocks that a record's time column spans."""
+    return int(round((time[-1] - time[0]) * fs))
 
 
 def read_table(path, columns):

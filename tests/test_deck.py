@@ -23,7 +23,7 @@ def fake_run(monkeypatch):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.log").write_text(LOG)
 
-    monkeypatch.setattr(trim, "compose", lambda name, header, netlist: "* deck\n.control\ntran 0.5n 5.7u 0 2n\n.endc\n")
+    monkeypatch.setattr(trim, "compose", lambda name, header, netlist: "deck")
     monkeypatch.setattr(trim, "run_from_operating_point", run_from_operating_point)
 
 
@@ -39,14 +39,6 @@ def test_echoed_and_post_figures(fake_run, tmp_path):
     assert lines[:2] == ["sample_ns = 0.0412", "vcm_v = 2.93e-01"]
     assert lines[2] == "gain_db = 19.9"
     assert lines[3] == str(tmp_path / "run")
-    assert lines[-1] == "clocks = 365"
-
-
-def test_clocks_of_a_deck_without_a_single_transient_fail():
-    with pytest.raises(trim.TrimError, match="no single transient"):
-        deck.clocks("* deck\n.control\nop\n.endc\n")
-    with pytest.raises(trim.TrimError, match="not a time"):
-        deck.clocks("tran 0.5n 5.7x\n")
 
 
 def test_failing_post_fails_the_run(fake_run, tmp_path):

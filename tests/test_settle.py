@@ -99,3 +99,12 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time en vcm cm_i1\n0 0 0 0\n1e-9 0 0 0\n")
     with pytest.raises(WaveformError, match="no column"):
         settle.measure(settle.read_table(path, settle.COLUMNS))
+
+
+def test_figures_count_the_clocks_of_the_record(tmp_path):
+    data = table()
+    path = tmp_path / "settle.dat"
+    columns = ["time", *settle.COLUMNS]
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{data[name][row]:.9g}" for name in columns)
+                                                        for row in range(len(TIME))) + "\n")
+    assert settle.figures(path)[-1] == "clocks = 512"

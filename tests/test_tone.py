@@ -151,7 +151,7 @@ def test_run_folder_with_a_transient_operating_point_prints_nothing(tmp_path):
 
 def test_cpu_seconds_per_clock_from_the_log():
     table = ideal_filter.ideal_table(PLAN, POLE)
-    clocks = (table["time"][-1] - table["time"][0]) * PLAN.fs
+    clocks = round((table["time"][-1] - table["time"][0]) * PLAN.fs)
     assert tone.cpu_seconds_per_clock(CASES / "run_direct_op.log", table) == pytest.approx(402.5 / clocks)
 
 
@@ -293,3 +293,14 @@ def test_ideal_pole_in_the_short_windows_of_mode_low():
     assert result.gain_db == pytest.approx(gain_db, abs=0.01)
     assert result.image_db == pytest.approx(image_db, abs=0.01)
     assert result.fc_mhz * 1e6 == pytest.approx(centre, rel=0.002)
+
+
+def test_figures_count_the_clocks_of_the_record(tmp_path):
+    table = ideal_filter.ideal_table(PLAN, POLE)
+    path = tmp_path / "tone.dat"
+    columns = ["time", *tone.COLUMNS]
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{table[name][row]:.12g}" for name in columns)
+                                                        for row in range(len(table["time"]))) + "\n")
+    lines = tone.figures(path)
+    assert f"clocks = {tone.clocks(table, PLAN)}" in lines
+    assert tone.clocks(table, PLAN) == round((table["time"][-1] - table["time"][0]) * 64e6)
