@@ -170,7 +170,7 @@ stalled_free_step.log).
 
 ## Results
 
-Every figure below comes from the sign-off run of .ci/run on a clean clone of 4297ac7, `signoff run` of
+Every figure below comes from the sign-off run of .ci/run on a clean clone of 971a7b9, `signoff run` of
 both configurations (spec/values.csv and each bench's command.log), unless its Run column names a record.
 Records are the runs of the record benches (records/records.toml), whose figures are copied in
 doc/records. The rotator runs as its logic view in the trim, octal_trim, settle and sar runs and as its
@@ -334,16 +334,17 @@ first cut of the logic view, and a reltol 2e-4 run of the same replay read gain,
 replay in /tmp). The offset bench's ten samples, the resetting SAR bench, MODE high at ss_cold and ff_hot
 and its ten mismatch samples run as make targets (doc/records/README.md).
 
-The clean-clone `.ci/run` of 4297ac7, with an empty HOME on the idle 8-core machine (the last minutes of a
-working-tree trim sample ran beside its first minutes, while the tests ran), took 55.5 minutes of wall time
-and 300 CPU-minutes (17,894 s user, 131 s system, 540% of a core on average). It ran the tests (289
-passed, one listed miss), printed the pending list, signed off cs_stage (SIGNOFF PASS) and ended the whole
-filter SIGNOFF OPEN, every failing row being on the pending list (Sign-off). The whole filter's rows took
-2,486 s of it. Under the full load of eight cores a clock cost 2.95 to 4.40 CPU s with the logic view and
-7.43 to 10.56 with the transistors, 1.2 to 1.8 times their cost alone, and the rest of the 300
-CPU-minutes went to the operating points, the block decks, the block benches, the cs_stage configuration
-and the faults. A 2-core machine needs those 300
-CPU-minutes to fall by a fifth to finish within 120 minutes; this was not measured on one.
+The clean-clone `.ci/run` of 971a7b9 (`git clone`, an empty HOME, the 8-core machine otherwise idle),
+timed by /usr/bin/time, took 52.4 minutes of wall time and 285 CPU-minutes (16,983 s user, 130 s system,
+544% of a core on average). It ran the tests (290 passed, one listed miss), printed the pending list,
+signed off cs_stage (SIGNOFF PASS) and ended the whole filter SIGNOFF OPEN, every failing row being on the
+pending list (Sign-off); its figures are the same to the last digit as those of the first clean-clone run
+of the logic view, of 4297ac7 (55.5 minutes, 300 CPU-minutes, with a trim sample of a working-tree run
+beside its first minutes). Under the full load of eight cores a clock cost 2.95 to 3.41 CPU s with the
+logic view and 6.37 to 10.17 with the transistors, 1.0 to 1.6 times their cost alone at tt, and the rest of the
+285 CPU-minutes went to the operating points, the block decks, the block benches, the cs_stage configuration
+and the faults. A 2-core machine needs those 285
+CPU-minutes to fall by a sixth to finish within 120 minutes; this was not measured on one.
 
 ## Layout
 
@@ -424,7 +425,7 @@ about fourfold; they are run by records/records.toml as `make records-offset` an
 their last figures are in doc/records. What is not met or not built yet is listed, each with its reason,
 in signoff/pending, which CI prints.
 
-The clean-clone `.ci/run` of 4297ac7 ended with these last lines of the two configurations:
+The clean-clone `.ci/run` of 971a7b9 ended with these last lines of the two configurations:
 
 ```
 SIGNOFF PASS cs_stage: 6 passed; not applicable: lef, rebuilt, goals
@@ -437,7 +438,7 @@ ss_cold gives no figure for. Every other row of the 52 was met, and the stretch 
 printed as missed (17.36 to 17.48 dB against 17.5 dB).
 
 Five planted faults are run by signoff on a copy of the project, each a patch in tests/faults/. All five
-were caught in the clean-clone run of 4297ac7, with these figures:
+were caught in the clean-clone run of 971a7b9, with these figures:
 
 | Fault | Slip | Caught by |
 |---|---|---|
