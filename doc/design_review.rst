@@ -382,6 +382,11 @@ Found while mending the built design
      - none; the offset bench lets the bypass go with the ring rotating in ten ss_cold samples, and every
        history node ends within 25 mV of VCM with the offset settled
      - offset bench rows in ten ss_cold samples; a whole-filter start-up in mismatch was not run
+   * - B3
+     - Half-current Gm's common-mode loop had no gain at ss_cold (PMOS gates pulled 14 mV).
+     - blocks MODE high's loop
+     - replicas keep full-current gate resistors; CMC feeds the core's sources 2:1
+     - row octal_cmfb_phase_margin (cmfb_octal bench, every corner)
 
 Review of the 4/8 mode plan
 ---------------------------

@@ -17,7 +17,7 @@ SCALE = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k
 
 # instance names in gm_core, by purpose
 GM_PARTS = {
-    "gate bias network (MOS resistors, replicas, their currents)": re.compile(r"^x(r[np][np]|rep[np]|srcn|snkp)$"),
+    "gate bias network (MOS resistors, replicas, their currents)": re.compile(r"^x(r[np][np]|rep[np]|srcnh?|snkph?)$"),
     "gate load caps": re.compile(r"^xcg[np][np]$"),
     "gate bypass switches": re.compile(r"^x(sn[pn]|sp[pn]|tn[pn])$"),
     "gate bias boost": re.compile(r"^xb(inv[pn]|t[np][np]|to[np]|n[pn]|p[pn])$"),

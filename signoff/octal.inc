@@ -65,3 +65,16 @@ about = "Rotation switch gate overdrive in MODE high at the highest history node
 figure = "headroom_octal.overdrive_v"
 min = 0.15
 unit = "V"
+
+# stage 2's Gm at half current, as MODE high runs it, with its common-mode loop opened on its own stage
+
+[[bench]]
+name = "cmfb_octal"
+deck = "benches/cmfb_octal.sp"
+
+[[spec]]
+name = "octal_cmfb_phase_margin"
+about = "Phase margin of the half-current Gm cell's common-mode loop, loaded by the 4/8 stage as in MODE high"
+figure = "cmfb_octal.pm_deg"
+min = 60
+unit = "deg"

@@ -1,14 +1,14 @@
-.subckt gm_core VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN CMC HALFSOURCE
+.subckt gm_core VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN CMC HALF
 
 * enable
 xenbp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenbn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * local gate bias, so that each cell charges its own gate networks at enable
-* drawn as two halves, so that HALF halves every current of the cell and gm falls to about 0.65. 45% or
-* less of the current lost the common mode at ss_cold, where the CMFB ran out of range
+* drawn as two halves, so that HALF halves the core's current and gm falls to about 0.62. 45% or less of
+* the current lost the common mode at ss_cold, where the CMFB ran out of range
 xnb pbias VBN VSS VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xnbh pbias VBN HALFSOURCE VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xnbh pbias VBN halfsource VSS sg13_lv_nmos w=2.5u l=3u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xpd pbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
 xpc nbias pbias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u
 xnd nbias nbias VSS VSS sg13_lv_nmos w=12.2u l=3u ng=2 as=4.148p ad=4.148p ps=25.76u pd=25.76u
@@ -23,6 +23,12 @@ xrepn ctrln ctrln nbias VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.816p ad=0.816p ps
 xsrcn ctrln pbias VDD VDD sg13_lv_pmos w=1u l=2.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrepp ctrlp ctrlp pbias VDD sg13_lv_pmos w=2.4u l=2u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
 xsnkp ctrlp nbias VSS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* at half current a second pair keeps the replicas' currents, and so the resistors, at their full-current
+* value, so that leakage on a gate (the simulator's 1 nS shunt among it) moves it no further than at full
+* current: the pmos is in weak inversion at ss_cold, where 14 mV on its gate is 66% more current, which
+* is more than the CMFB can take back
+xsrcnh ctrln pbias srchalf VDD sg13_lv_pmos w=1u l=2.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsnkph ctrlp nbias snkhalf VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boost
 * while BOOST is high, a device on the same gate voltage with 15 (nmos) and 28 (pmos) times the
@@ -97,9 +103,20 @@ xrxn gxn ctrln nbias VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 * estimated wire load
 cwcmc CMC VSS 10f
 
+* half current
+* HALF opens the source of the bias sink's second half and closes those of the replicas' second pair. the
+* gates stay on their bias, because a pass gate on VBN is in weak inversion at ss_cold and the simulator's
+* shunt then pulls the gate down. the sink's switch is wide, so that its drop moves the half's current by
+* under 1%; the replicas carry tens of nA, so theirs are small
+xhinvp full HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhinvn full HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhcore halfsource full VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhsrc srchalf full VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhsnk snkhalf HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 .ends gm_core
 
-.subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC HALFSOURCE
+.subckt gm_cmfb VDD VSS EN OUTP OUTN VBN VBC VCM CMC HALF
 
 * tail bias
 xnt tail VBC VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
@@ -120,34 +137,32 @@ xdr reference reference VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68
 xnr return reference VSS VSS sg13_lv_nmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpr return return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xpm CMC return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* drawn as the core's current sources, so that CMC copies its own current onto them 1:1
+* drawn as the core's current sources, so that CMC copies its own current onto them 1:1. at half current
+* a second one joins it and the core's sources take half of CMC's current, so the balance copy stays
+* whole, and the loop gain halves where the 4/8 stage's X nodes load the core less than cs_stage does
 xdp CMC CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xdph CMC CMC diodehalf VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * balance point, set by a copy of the core current rather than by the tail current
 * xnx is sized from simulation with the 1 nS simulator shunt removed, which leaves the output common
-* mode within 1 mV of VCM at every corner
+* mode within 1.7 mV of VCM at full current and within 5.7 mV at half, at tt, ss_cold and ff_hot
 xtc CMC tail VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* split as the core's bias sink, so that it follows the core current down with HALF
-xnx CMC VBN VSS VSS sg13_lv_nmos w=1.3u l=3u as=0.442p ad=0.442p ps=3.28u pd=3.28u
-xnxh CMC VBN HALFSOURCE VSS sg13_lv_nmos w=1.3u l=3u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xnx CMC VBN VSS VSS sg13_lv_nmos w=2.6u l=3u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * disable clamps
 xclt tail EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclr return EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclc CMC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* half current: HALF closes the second diode's source, through a switch whose drop is a few mV
+xhinvp full HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhinvn full HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhcmfb diodehalf full VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
 .ends gm_cmfb
 
 .subckt gm_cell VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN VBC VCM HALF
-xcore VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN cmc halfsource_core gm_core
-xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc halfsource_cmfb gm_cmfb
-
-* half current
-* HALF opens the sources of the second halves of the bias sink and the CMFB balance device. their gates
-* stay on VBN, because a pass gate there is in weak inversion at ss_cold and the simulator's shunt then
-* pulls the gate down. wide, so that the switch's drop moves the halves' currents by under 1%
-xhinvp full HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhinvn full HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhcore halfsource_core full VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xhcmfb halfsource_cmfb full VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* HALF halves the core's current, and gm falls to about 0.62
+xcore VDD VSS EN SETTLE SETTLEB BOOST INP INN OUTP OUTN VBN cmc HALF gm_core
+xcmfb VDD VSS EN OUTP OUTN VBN VBC VCM cmc HALF gm_cmfb
 .ends gm_cell

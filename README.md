@@ -38,7 +38,7 @@ the two stages (model/) finds the trim code of each mode, which is then replayed
 |---|---|---|
 | nif_top | spice/nif_top.spice | top level, included by the whole-filter testbenches |
 | bias | spice/bias.spice | beta-multiplier constant-gm bias with start-up, CMFB tail bias from IREF, VCM reference, the settle generator of the Gm gates (SETTLE, SETTLEB, BOOST), off with EN low |
-| gm_cell | spice/gm_cell.spice | pseudo-differential inverter Gm with AC-coupled gates biased through weak-inversion MOS resistors, a gate bypass and boost for start-up, a cross-coupled pair that raises its output resistance, and a gate-sensing CMFB, used four times; HALF halves every current of the cell (stage 2 in MODE high) |
+| gm_cell | spice/gm_cell.spice | pseudo-differential inverter Gm with AC-coupled gates biased through weak-inversion MOS resistors, a gate bypass and boost for start-up, a cross-coupled pair that raises its output resistance, and a gate-sensing CMFB, used four times; HALF halves the core's current (stage 2 in MODE high), with the gate resistors and the CMFB's balance copy kept at their full-current value |
 | cs_stage | spice/cs_stage.spice, drawn in layout/cs_stage.tcl | stage 1: four history nodes, four trimmed CR banks, 16 rotation and 20 trim switches |
 | cs_stage_octal | spice/cs_stage_octal.spice | stage 2: eight history nodes (X and Y), eight trimmed CR banks on the same trim bits, 64 rotation and 40 trim switches, four X-Y switches that merge X and Y into four nodes in MODE low |
 | sw_driver | spice/sw_driver.spice | break-before-make phases from the rotator's states, self-timed gap: four lines for stage 1, twelve for stage 2, and the X-Y switch gate |
@@ -72,7 +72,7 @@ centres near 3 MHz, and both modes trim on the one bus.
 | Item | MODE low | MODE high |
 |---|---|---|
 | Stage 2 | X and Y merged by the X-Y switches into four nodes, the even banks alone rotating on PH1, PH3, PH5, PH7 | eight nodes, every bank on every phase line, the odd banks on lines of their own (OPH1O to OPH7O) |
-| Stage 2's Gm | full current | half current (HALF taken from the MODE pin), so the X swing stays near MODE low's output swing |
+| Stage 2's Gm | full current | half current (HALF taken from the MODE pin), so the X swing stays near MODE low's output swing; its CMC node feeds the core's common-mode sources 2:1, so that the loop's gain halves with the 4/8 stage's lighter load |
 | Output rate | every clock | every fourth clock, during R4 and R8 of the ring (SAMPLE high) |
 | Trim target | 2 and 4 MHz outputs equal | 2 and 4 MHz outputs at the ideal 4/4 plus 4/8 ratio at 3 MHz, -0.90 dB |
 | Centre read | angle of the per-stage pole of the 4/4 fit | angle of the dominant 4/8 pole of the 4/4 times 4/8 fit (measure/octal_fit.py) |
@@ -238,8 +238,8 @@ The offset rows (output_offset, gm_headroom_offset and switch_overdrive_offset, 
 by make records-offset. Their record on an earlier cut of the half-current Gm read 1.29 to 3.15 mV of
 offset, 107.7 mV of Gm margin and 0.195 V of overdrive at worst, and they were not recorded again on the
 committed design (signoff/pending). MODE high's ten samples at ss_cold (own row octal_irr_mismatch, 18 dB in every sample) run by make
-records-octal-mismatch: its record on the logic view, at the corner's MODE-high code 18, read 23.12 to
-23.98 dB of image rejection and 18.08 to 20.25 dB of gain (0.61 dB sigma), with no sample under 18 dB
+records-octal-mismatch: its record on the logic view, at the corner's MODE-high code 18, read 23.08 to
+23.64 dB of image rejection and 17.79 to 20.01 dB of gain (0.68 dB sigma), with no sample under 18 dB
 (doc/records/octal_mismatch_summary.csv).
 
 ### At code 16 and block figures
@@ -389,22 +389,23 @@ is 25,853 um2. The rotator's standard cells are not counted.
 | Block, one instance | MOS gate | MOS diffusion | MIM | rppd | Total |
 |---|---:|---:|---:|---:|---:|
 | bias | 268 | 56 | 2,094 | 1,816 | 4,234 |
-| gm_cell | 368 | 186 | 4,066 | 0 | 4,621 |
+| gm_cell | 402 | 192 | 4,066 | 0 | 4,660 |
 | cs_stage | 11 | 56 | 5,189 | 0 | 5,256 |
 | cs_stage_octal | 55 | 286 | 7,586 | 0 | 7,926 |
 | sw_driver | 57 | 295 | 0 | 0 | 352 |
 | nif_top, own devices | 0 | 0 | 0 | 0 | 0 |
-| whole IP (nif_top) | 1,864 | 1,437 | 31,135 | 1,816 | 36,251 |
+| whole IP (nif_top) | 1,998 | 1,461 | 31,135 | 1,816 | 36,409 |
 
 | Part of gm_cell | MOS gate | MOS diffusion | MIM | rppd | Total | Share of gm_cell | Four cells |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| gate bias network (MOS resistors, replicas, their currents) | 39 | 5 | 0 | 0 | 45 | 1.0% | 179 |
-| gate load caps | 0 | 0 | 536 | 0 | 536 | 11.6% | 2,145 |
+| gate bias network (MOS resistors, replicas, their currents) | 67 | 7 | 0 | 0 | 74 | 1.6% | 294 |
+| gate load caps | 0 | 0 | 536 | 0 | 536 | 11.5% | 2,145 |
 | gate bypass switches | 2 | 11 | 0 | 0 | 13 | 0.3% | 52 |
 | gate bias boost | 23 | 15 | 0 | 0 | 38 | 0.8% | 152 |
 | cross-coupled pair with its coupling and bias | 4 | 1 | 134 | 0 | 139 | 3.0% | 556 |
 
-The 4/8 mode raised the IP's device area from 34,507 um2 to 36,251 um2 (5%). The octal stage carries
+The 4/8 mode raised the IP's device area from 34,507 um2 to 36,251 um2 (5%), and the half-current Gm's
+replica pair and second CMC diode to 36,409 um2. The octal stage carries
 7,926 um2 of its own, most of it the same MIM that stage 2's cs_stage and the four balance caps held
 before, and the driver's twelve stage-2 lines and the X-Y gate add 268 um2. The rotator's standard cells
 (1,413 um2 of core after the stock flow, doc/flow.md) are not counted. The largest resistors are the bias's

@@ -505,3 +505,31 @@ RTL and the input bridge undelayed; a settle run at ss and 85 C to 0.6 us then p
 28 with the delay in the input bridge. A run that prints a time reversal is now void and is retried as a
 stalled one is.
 
+
+## Stage 2's common-mode loop without gain in MODE high at ss_cold
+
+With HALF high, as stage 2 runs in MODE high, the Gm cell's common-mode loop had no gain at ss_cold. The
+first run of the cmfb_octal bench (the half-current cell loaded by the 4/8 stage, `signoff sim
+signoff/native_if_filter.toml cmfb_octal --corner ss_cold,tt,ff_hot`) read a DC loop gain of -58.2 dB and
+no unity-gain crossing at ss_cold, with the output common mode at 0.2956 V against VCM 0.2770 V, the
+CMC node at 0.944 V and the core's common-mode sources at 3 pA; tt and ff_hot gave 61.8 and 63.4 deg.
+The cmfb bench and its row held HALF low only, and the MODE-high records read gain and image rejection,
+which do not look at the loop.
+
+Cause: the simulator's 1 nS shunt draws 0.65 nA from each PMOS gate, through a gate-bias MOS resistor
+whose replica current halved with HALF, so the gate sat 14.4 mV under pbias (8 mV at full current). At
+ss_cold the PMOS is in weak inversion, and its current rose 66% (0.77 to 1.29 uA, against 1.27 uA in the
+NMOS), more than the common-mode sources carry, so the CMFB cut them off and still could not bring the
+output down. With the shunt removed the same cell regulates (sources at 0.72 uA, output within 0.4 mV of
+VCM). The leakage that the review of the gate-bias change found on a gate is 26 pA at most, so the shunt
+is the larger pull.
+
+Fix: at half current a second pair of replica currents keeps the gate resistors at their full-current
+value, which halves the pull (0.46 uA left in the sources at ss_cold); that alone gave 63.0, 64.4 and
+65.1 deg, since the 4/8 stage's X nodes load the core less than cs_stage does and the loop's crossing
+moved to 7.3 to 8.5 MHz. The CMC node now feeds the core's sources 2:1 at half current through a second
+diode, with the balance copy whole, which halves the loop gain: 79.3, 81.9 and 83.7 deg at ss_cold, tt
+and ff_hot, and the full-current cell keeps 74.6 to 78.1 deg. Halving the CMFB's tail current at half
+current instead gave 69.7 deg at tt and lost the open side's operating point at ss_cold (its output
+common mode at 1.06 V). Stage 2's history common mode in MODE high at ss_cold fell from 0.2956 to 0.2818 V,
+and the rotation switch's overdrive there rose from 0.1485 to 0.1635 V (row octal_switch_overdrive).
