@@ -59,6 +59,13 @@ CONDITIONS = {
 }
 
 
+# what a bench holds beyond its corners, named after them in the condition column
+HELD = {
+    "cmfb": "HALF low (full current)",
+    "cmfb_octal": "HALF high (half current), 4/8 stage",
+}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -182,7 +189,8 @@ def characteristics(config, values_path, run):
             typical_text = f"{figure_format(statistics.mean(samples))} (mean)"
         else:
             typical_text = ""
-        line = [row["about"], CONDITIONS.get(bench, condition(entries)), figure_format(min(figures)), typical_text,
+        where = CONDITIONS.get(bench, condition(entries)) + (f", {HELD[bench]}" if bench in HELD else "")
+        line = [row["about"], where, figure_format(min(figures)), typical_text,
                 figure_format(max(figures)), row.get("unit", ""), limit_text(row), source(row), f"{bench} bench, {run}"]
         table["specification" if row["locked"] else "own"].append(line)
     return table

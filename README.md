@@ -103,7 +103,9 @@ to 210 us after a slow ramp, and while it is high each stage loses about 3.5% of
 into the coupling networks instead of 0.15 to 0.29% (gm bench with BOOST forced high), which lowers the gain
 and the image rejection for that time. Its end moves no gate, since the gates are at their bias already.
 
-The rows count a gate as settled only once SETTLE has let go and the gate is within 5 mV of its bias. The
+The rows count a gate as settled only once SETTLE has let go and the gate is within 5 mV of its bias, and
+the settle bench's row (cm_settle) counts each history pair as settled once its common mode is within
+25 mV of VCM and stays there, for at least 1 us, to the end of its record. The
 enable bench (benches/enable.sp) runs the 10 us and 50 us ramps with EN tied to VDD and EN low for 1 us and
 4 us with the supply up; the ramp bench (benches/ramp.sp) runs the 200 us and 1 ms ramps. Both use the
 bias, the four Gm cells and both stages held on phase 1, without the clock (benches/enable_chain.inc),

@@ -56,7 +56,7 @@ Min and max are taken over every corner, temperature and sample in the condition
 | Rotator after the stock flow: routing and DRC violations | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 64 MHz | 0 |  | 0 |  | at most 0 | routed rotator, OpenROAD | flow bench, sign-off run |
 | Rotator: failures of the self-checking bench and the reset test in Icarus | logic simulation, 64 MHz | 0 |  | 0 |  | at most 0 | RTL and synthesised netlist in Icarus | rotator bench, sign-off run |
 | Input-referred noise, 2.5 to 3.5 MHz (estimate: .noise of the Gm cells plus kT/C) | tt, ss_cold, ff_hot | 21.54 | 22.76 | 23.96 | uVrms | at most 60 | estimate from .noise and kT/C, cs_stage extracted | noise bench, sign-off run |
-| Phase margin of the Gm cell's common-mode loop, loaded by its stage | tt, ss_cold, ff_hot | 75.63 | 77.76 | 78.79 | deg | at least 60 | transistors, cs_stage extracted | cmfb bench, sign-off run |
+| Phase margin of the Gm cell's common-mode loop, loaded by its stage | tt, ss_cold, ff_hot, HALF low (full current) | 75.63 | 77.76 | 78.79 | deg | at least 60 | transistors, cs_stage extracted | cmfb bench, sign-off run |
 | Constant-gm bias reaches 90% of its current after enable or a supply ramp | tt, ss_cold, ff_hot | 0.112 | 0.18 | 0.222 | us | at most 2 | transistors, schematic | startup bench, sign-off run |
 
 ### Block figures
