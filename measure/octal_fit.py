@@ -15,6 +15,9 @@ from waveform import WaveformError
 
 EIGHTH_TURN = cmath.exp(1j * math.pi / 4)
 DESIGN_CENTRE = 3e6
+# rms of the fit's residual (log magnitude and phase in radians) above which the form does not hold: the
+# MODE-high replays at tt, ss_cold and ff_hot leave 0.003, a reversed response 0.023
+MAX_MISFIT = 0.01
 
 
 def quartet_ratio(angle):
@@ -99,16 +102,21 @@ def fit_octal(frequencies, gains, fs):
     else:
         raise WaveformError("octal fit did not converge")
 
+    # a response without a passband fits with the poles shrunk towards zero, where the angle means nothing;
+    # the scale may then land on either side of zero, so the magnitude is tested before the stability
     quartet, _ = stage_ratios(angle, fs)
+    dominant = abs(octal_pole(octal_ratio(angle), scale))
+    if dominant < 0.5:
+        raise WaveformError(f"octal fit finds no passband (4/8 pole magnitude {dominant:.3f})")
     if not 0 < scale * abs(complex(1, quartet)) / (1 + quartet) < 1:
         raise WaveformError(f"octal fit gives an unstable 4/4 pole (scale {scale:.4f})")
-    dominant = abs(octal_pole(octal_ratio(angle), scale))
     if dominant >= 1:
         raise WaveformError(f"octal fit gives an unstable 4/8 pole (scale {scale:.4f})")
 
-    # a response without a passband fits with the poles shrunk towards zero, where the angle means nothing
-    if dominant < 0.5:
-        raise WaveformError(f"octal fit finds no passband (4/8 pole magnitude {dominant:.3f})")
+    # the form must fit: a response of another shape can converge on a poor fit, whose angle is no centre
+    misfit = math.sqrt(np.mean(_residual(angle, scale, frequencies, gains, fs) ** 2))
+    if misfit > MAX_MISFIT:
+        raise WaveformError(f"octal fit does not fit the gains (rms residual {misfit:.4f}, at most {MAX_MISFIT})")
     return angle, scale
 
 

@@ -60,7 +60,7 @@ def test_ideal_cascade_at_three_megahertz():
     (WANTED, [1, float("nan"), 1], "zero or not finite"),
     (WANTED, [1, 1, 1], "no passband"),
     (WANTED, fitted_form(angle_of(3e6), 1.1), "unstable 4/8 pole"),
-    (WANTED, fitted_form(angle_of(3e6), 0.97)[::-1], "did not converge"),
+    (WANTED, fitted_form(angle_of(3e6), 0.97)[::-1], "did not converge|does not fit"),
 ])
 def test_fit_failures(frequencies, gains, message):
     with pytest.raises(WaveformError, match=message):

@@ -533,3 +533,23 @@ and ff_hot, and the full-current cell keeps 74.6 to 78.1 deg. Halving the CMFB's
 current instead gave 69.7 deg at tt and lost the open side's operating point at ss_cold (its output
 common mode at 1.06 V). Stage 2's history common mode in MODE high at ss_cold fell from 0.2956 to 0.2818 V,
 and the rotation switch's overdrive there rose from 0.1485 to 0.1635 V (row octal_switch_overdrive).
+
+The same change costs MODE high headroom at one crossed corner. MODE high's block rows are not in make
+crossings. A single run added signoff/octal.inc to corners/crossings.toml and ran the cmfb_octal and
+headroom_octal benches at the seven crossed corners. The half-current loop kept 78.5 to 84.1 deg at
+every one. At ff, 1.08 V, 85 C stage 2's Gm NMOS kept 42.1 mV of Vds - Vdsat at the bench's 91 mV swing,
+against the 50 mV that octal_gm_headroom asks at the project's corners. The design before the change
+kept 49.9 mV there: its common mode sat 3.7 mV above VCM on the shunt's pull, and it now sits 3.6 mV
+below (signoff/pending, octal_crossings).
+
+## Octal fit's failure cases hung on rounding
+
+On a new machine two failure cases of the octal fit's tests failed, with the same code and the same NumPy
+versions (2.2.6 to 2.4.6) that had passed before.
+- Flat gains: the fit shrank its poles to a scale of -0.0000 and reported an unstable 4/4 pole instead of
+  no passband. The sign of the scale there is rounding.
+- A reversed response: it had not converged before, and now converged on a poor fit (rms residual 0.023)
+  with a centre of 3.12 MHz.
+
+Fix: the fit tests the dominant pole's magnitude before the poles' stability. It also fails any fit whose
+rms residual passes 0.01. The MODE-high replays at tt, ss_cold and ff_hot leave 0.003.
