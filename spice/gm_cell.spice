@@ -27,8 +27,8 @@ xsnkp ctrlp nbias VSS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=
 * value, so that leakage on a gate (the simulator's 1 nS shunt among it) moves it no further than at full
 * current: the pmos is in weak inversion at ss_cold, where 14 mV on its gate is 66% more current, which
 * is more than the CMFB can take back
-xsrcnh ctrln pbias srchalf VDD sg13_lv_pmos w=1u l=2.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsnkph ctrlp nbias snkhalf VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsrcnh srcdrain pbias VDD VDD sg13_lv_pmos w=1u l=2.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsnkph snkdrain nbias VSS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boost
 * while BOOST is high, a device on the same gate voltage with 15 (nmos) and 28 (pmos) times the
@@ -104,15 +104,17 @@ xrxn gxn ctrln nbias VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 cwcmc CMC VSS 10f
 
 * half current
-* HALF opens the source of the bias sink's second half and closes those of the replicas' second pair. the
-* gates stay on their bias, because a pass gate on VBN is in weak inversion at ss_cold and the simulator's
-* shunt then pulls the gate down. the sink's switch is wide, so that its drop moves the half's current by
-* under 1%; the replicas carry tens of nA, so theirs are small
+* HALF opens the source of the bias sink's second half and closes the drains of the replicas' second pair.
+* the gates stay on their bias, because a pass gate on VBN is in weak inversion at ss_cold and the
+* simulator's shunt then pulls the gate down. the sink's switch is wide, so that its drop moves the half's
+* current by under 1%; the replicas carry tens of nA, so theirs are small. the replicas' switches sit at
+* the drains, so that an open one leaves its node on a conducting device rather than floating, which had
+* cost the whole filter's operating point at ss_cold
 xhinvp full HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhinvn full HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhcore halfsource full VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xhsrc srchalf full VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhsnk snkhalf HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhsrc ctrln full srcdrain VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhsnk ctrlp HALF snkdrain VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends gm_core
 
@@ -139,9 +141,10 @@ xpr return return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=1
 xpm CMC return VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * drawn as the core's current sources, so that CMC copies its own current onto them 1:1. at half current
 * a second one joins it and the core's sources take half of CMC's current, so the balance copy stays
-* whole, and the loop gain halves where the 4/8 stage's X nodes load the core less than cs_stage does
+* whole, and the loop gain halves where the 4/8 stage's X nodes load the core less than cs_stage does.
+* its drain is the switched end, so that at full current it sits on VDD through its own channel
 xdp CMC CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xdph CMC CMC diodehalf VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xdph diodedrain CMC VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * balance point, set by a copy of the core current rather than by the tail current
 * xnx is sized from simulation with the 1 nS simulator shunt removed, which leaves the output common
@@ -154,10 +157,10 @@ xclt tail EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xclr return EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclc CMC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* half current: HALF closes the second diode's source, through a switch whose drop is a few mV
+* half current: HALF closes the second diode's drain onto CMC, through a switch whose drop is a few mV
 xhinvp full HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhinvn full HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhcmfb diodehalf full VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xhcmfb CMC full diodedrain VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 .ends gm_cmfb
 

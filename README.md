@@ -396,7 +396,7 @@ is 25,853 um2. The rotator's standard cells are not counted.
 | cs_stage_octal | 55 | 286 | 7,586 | 0 | 7,926 |
 | sw_driver | 57 | 295 | 0 | 0 | 352 |
 | nif_top, own devices | 0 | 0 | 0 | 0 | 0 |
-| whole IP (nif_top) | 1,998 | 1,461 | 31,135 | 1,816 | 36,409 |
+| whole IP (nif_top) | 1,998 | 1,462 | 31,135 | 1,816 | 36,410 |
 
 | Part of gm_cell | MOS gate | MOS diffusion | MIM | rppd | Total | Share of gm_cell | Four cells |
 |---|---:|---:|---:|---:|---:|---:|---:|
@@ -407,7 +407,7 @@ is 25,853 um2. The rotator's standard cells are not counted.
 | cross-coupled pair with its coupling and bias | 4 | 1 | 134 | 0 | 139 | 3.0% | 556 |
 
 The 4/8 mode raised the IP's device area from 34,507 um2 to 36,251 um2 (5%), and the half-current Gm's
-replica pair and second CMC diode to 36,409 um2. The octal stage carries
+replica pair and second CMC diode to 36,410 um2. The octal stage carries
 7,926 um2 of its own, most of it the same MIM that stage 2's cs_stage and the four balance caps held
 before, and the driver's twelve stage-2 lines and the X-Y gate add 268 um2. The rotator's standard cells
 (1,413 um2 of core after the stock flow, doc/flow.md) are not counted. The largest resistors are the bias's

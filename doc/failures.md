@@ -528,8 +528,8 @@ Fix: at half current a second pair of replica currents keeps the gate resistors 
 value, which halves the pull (0.46 uA left in the sources at ss_cold); that alone gave 63.0, 64.4 and
 65.1 deg, since the 4/8 stage's X nodes load the core less than cs_stage does and the loop's crossing
 moved to 7.3 to 8.5 MHz. The CMC node now feeds the core's sources 2:1 at half current through a second
-diode, with the balance copy whole, which halves the loop gain: 79.3, 81.9 and 83.7 deg at ss_cold, tt
-and ff_hot, and the full-current cell keeps 74.6 to 78.1 deg. Halving the CMFB's tail current at half
+diode, with the balance copy whole, which halves the loop gain: 79.2, 81.9 and 83.8 deg at ss_cold, tt
+and ff_hot, and the full-current cell keeps 72.2 to 76.1 deg (with the switches as drawn now; see below). Halving the CMFB's tail current at half
 current instead gave 69.7 deg at tt and lost the open side's operating point at ss_cold (its output
 common mode at 1.06 V). Stage 2's history common mode in MODE high at ss_cold fell from 0.2956 to 0.2818 V,
 and the rotation switch's overdrive there rose from 0.1485 to 0.1635 V (row octal_switch_overdrive).
@@ -553,3 +553,19 @@ versions (2.2.6 to 2.4.6) that had passed before.
 
 Fix: the fit tests the dominant pole's magnitude before the poles' stability. It also fails any fit whose
 rms residual passes 0.01. The MODE-high replays at tt, ss_cold and ff_hot leave 0.003.
+
+## Whole filter's operating point lost on the half-current switches
+
+The first cut of the half-current repair switched the sources of the replicas' second pair and of the
+second CMC diode. At full current, which is every MODE-low run, those three nodes then floated behind
+open switches. In the clean-clone run of 647070b the tone bench's operating point at ss_cold, with the
+rotator's transistors, failed gmin and source stepping and then the transient operating point (8 minutes,
+"timestep too small" at iref). The design before the repair had needed the transient operating point
+there as well (67 s in a rerun of the same deck). The switches now sit at the drains, so an open one
+leaves its node on VDD or VSS through a conducting channel. The same deck's operating point then
+converged by gmin stepping in 39 s.
+
+The second diode's gate stays on CMC and adds its channel's capacitance there at full current, so the
+full-current loop keeps 72.2, 74.8 and 76.1 deg at ss_cold, tt and ff_hot, against 74.6 to 78.1 deg with
+the floating source. A diode whose own gate sits on its switched drain kept 75.4 to 78.7 deg, but its
+deck's operating point again needed the transient operating point (80 s), so it was not kept.
