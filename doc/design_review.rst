@@ -430,12 +430,12 @@ simulated.
        would still pass.
      - costs input range, or fails the headroom rows
      - stage 2's Gm at half current in MODE high (gm_cell's HALF input), which leaves its gm at about
-       0.65 times, and the headroom bench in MODE high at stage 2's own swing and offset
+       0.62 times, and the headroom bench in MODE high at stage 2's own swing and offset
      - rows octal_gm_headroom and octal_switch_overdrive (headroom_octal bench, stage 2 at 91 mV a side:
        1.52 times MODE low's 50 mV basis, from the model's MODE-high gain at tt and the 4/8 stage's X to Y
        ratio, plus 15 mV of offset); the MODE-low bench now reads stage 2's Gm as well. The overdrive row
-       reads 0.1485 V at ss_cold against 0.15 V and stands in signoff/pending with four recorded attempts
-       (doc/attempts/octal_switch_overdrive.md)
+       reads 0.1635 V at ss_cold against 0.15 V since the half-current common-mode loop's repair (B3,
+       doc/attempts/octal_switch_overdrive.md)
    * - P4
      - The 4/4 fit reads a 3.000 MHz 4/4 plus 4/8 cascade 1.6 to 2.1% low.
      - costs margin

@@ -172,7 +172,7 @@ stalled_free_step.log).
 
 ## Results
 
-Every figure below comes from the sign-off run of .ci/run on a clean clone of 971a7b9, `signoff run` of
+Every figure below comes from the sign-off run of .ci/run on a clean clone of e8f12f8, `signoff run` of
 both configurations (spec/values.csv and each bench's command.log), unless its Run column names a record.
 Records are the runs of the record benches (records/records.toml), whose figures are copied in
 doc/records. The rotator runs as its logic view in the trim, octal_trim, settle and sar runs and as its
@@ -189,13 +189,13 @@ trim run measured.
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | Trim code found on the model | 16 | 16 | 16 | | model | trim |
-| Gain at +3 MHz (gain_db) | 21.23 dB | 16.61 dB | 25.00 dB | 14 dB min | extracted stage 1 | trim |
-| Image rejection (irr_db) | 17.44 dB | 17.48 dB | 17.36 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted stage 1 | trim |
-| Centre (fc_mhz) | 2.979 MHz | 2.985 MHz | 2.986 MHz | | extracted stage 1 | trim |
-| Centre error (fc_error_pct) | -0.69% | -0.51% | -0.48% | within 3% | extracted stage 1 | trim |
-| Model gain at +3 MHz (model_gain_db) | 21.31 dB | 16.69 dB | 25.08 dB | | model | trim |
-| Model minus transistors (model_error_db) | +0.08 dB | +0.08 dB | +0.08 dB | within 1 dB | model, extracted stage 1 | trim |
-| Model centre against transistors (model_fc_error_pct) | +0.52% | +0.39% | +0.58% | within 1% (own row) | model, extracted stage 1 | trim |
+| Gain at +3 MHz (gain_db) | 21.22 dB | 16.63 dB | 24.99 dB | 14 dB min | extracted stage 1 | trim |
+| Image rejection (irr_db) | 17.43 dB | 17.47 dB | 17.36 dB | 14 dB min, 16 dB stretch at tt, 17.5 dB stretch (own) | extracted stage 1 | trim |
+| Centre (fc_mhz) | 2.979 MHz | 2.984 MHz | 2.986 MHz | | extracted stage 1 | trim |
+| Centre error (fc_error_pct) | -0.70% | -0.54% | -0.47% | within 3% | extracted stage 1 | trim |
+| Model gain at +3 MHz (model_gain_db) | 21.32 dB | 16.70 dB | 25.09 dB | | model | trim |
+| Model minus transistors (model_error_db) | +0.09 dB | +0.08 dB | +0.09 dB | within 1 dB | model, extracted stage 1 | trim |
+| Model centre against transistors (model_fc_error_pct) | +0.53% | +0.42% | +0.58% | within 1% (own row) | model, extracted stage 1 | trim |
 | Stage 1's lossless centre at code 16 (stage1_fc_mhz) | 2.995 MHz | 3.020 MHz | 2.979 MHz | | block decks | trim |
 | Stage 2's lossless centre at code 16, merged (stage2_fc_low_mhz) | 2.996 MHz | 2.975 MHz | 3.028 MHz | | block decks | trim |
 
@@ -207,22 +207,24 @@ stopped on a time step too small with the rotator's transistors, ran to its end 
 | Figure | tt | ss_cold | ff_hot | Limit (own rows) | Source | Run |
 |---|---|---|---|---|---|---|
 | Trim code found on the model | 17 | 18 | 16 | | model | octal_trim (tt); record (ss_cold, ff_hot) |
-| Gain at +3 MHz (gain_db) | 23.62 dB | 18.79 dB | 27.62 dB | 14 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Image rejection (irr_db) | 23.47 dB | 23.51 dB | 23.44 dB | 20 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Centre, dominant 4/8 pole (fc_mhz) | 2.985 MHz | 3.003 MHz | 2.972 MHz | | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Centre error (fc_error_pct) | -0.50% | +0.11% | -0.92% | within 3% | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Model gain at +3 MHz (model_gain_db) | 23.61 dB | 18.76 dB | 27.65 dB | | model | octal_trim (tt); record (ss_cold, ff_hot) |
-| Model minus transistors (model_error_db) | -0.01 dB | -0.04 dB | +0.03 dB | within 1 dB | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
-| Model centre against transistors (model_fc_error_pct) | +0.33% | +0.10% | +0.65% | | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Gain at +3 MHz (gain_db) | 23.13 dB | 18.28 dB | 27.14 dB | 14 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Image rejection (irr_db) | 23.32 dB | 23.38 dB | 23.26 dB | 20 dB min | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Centre, dominant 4/8 pole (fc_mhz) | 2.987 MHz | 3.003 MHz | 2.978 MHz | | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Centre error (fc_error_pct) | -0.44% | +0.10% | -0.75% | within 3% | extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model gain at +3 MHz (model_gain_db) | 23.15 dB | 18.21 dB | 27.22 dB | | model | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model minus transistors (model_error_db) | +0.02 dB | -0.07 dB | +0.09 dB | within 1 dB | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
+| Model centre against transistors (model_fc_error_pct) | +0.27% | +0.11% | +0.48% | | model, extracted stage 1 | octal_trim (tt); record (ss_cold, ff_hot) |
 | Stage 2's lossless 4/8 centre at code 16 (stage2_fc_high_mhz) | 2.971 MHz | 2.956 MHz | 2.994 MHz | | block decks | octal_trim (tt); record (ss_cold, ff_hot) |
-| Gm Vds - Vdsat, stage 2 at 91 mV a side (gm_margin_mv) | 100 mV | 114 mV | 89 mV | 50 mV min | schematic Gm, extracted stage 1, schematic octal stage | headroom_octal |
-| Switch overdrive, stage 2 at 91 mV a side (overdrive_v) | 0.3179 V | 0.1485 V | 0.4957 V | 0.15 V min, missed at ss_cold (signoff/pending) | schematic Gm, extracted stage 1, schematic octal stage | headroom_octal |
+| Gm Vds - Vdsat, stage 2 at 91 mV a side (gm_margin_mv) | 95 mV | 100 mV | 80 mV | 50 mV min | schematic Gm, extracted stage 1, schematic octal stage | headroom_octal |
+| Switch overdrive, stage 2 at 91 mV a side (overdrive_v) | 0.3234 V | 0.1635 V | 0.5050 V | 0.15 V min | schematic Gm, extracted stage 1, schematic octal stage | headroom_octal |
+| CMFB phase margin, half current (HALF high) on the 4/8 stage (pm_deg) | 81.9 deg | 79.2 deg | 83.8 deg | 60 deg min | schematic Gm, schematic octal stage | cmfb_octal |
 
 The ss_cold and ff_hot columns are the record of `make records-octal` on the rotator's logic view
 (doc/records/values_octal.csv); with the rotator's transistors the replay at ss_cold had found no operating
 point by Newton's method in either of its two searches. CI holds MODE high's rows at tt (signoff/pending).
-In MODE high stage 2's Gm runs at half current, which leaves 0.65 of its gm, so MODE high's gain sits
-2.4 dB above MODE low's at tt while its image rejection rises by 6.0 dB. MODE high's trim code
+In MODE high stage 2's Gm runs at half current, which leaves 0.62 of its gm (0.61 to 0.63 over the
+corners, octal_trim's block runs), so MODE high's gain sits 1.9 dB above MODE low's at tt while its image
+rejection rises by 5.9 dB. MODE high's trim code
 differs from MODE low's where the 4/8 stage's centre sits apart from stage 1's at code 16, since both stages
 take the one trim bus.
 
@@ -233,8 +235,8 @@ phase and read with the offset and a linear drift fitted out:
 
 | Figure | Least | Greatest | Mean | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Image rejection (irr_db) | 17.04 dB | 17.95 dB | 17.49 dB | 12 dB min in every sample | extracted stage 1 | trim, ten samples |
-| Gain at +3 MHz (gain_db) | 15.93 dB | 17.93 dB | 16.80 dB (0.56 dB sigma) | | extracted stage 1 | trim, ten samples |
+| Image rejection (irr_db) | 17.15 dB | 17.70 dB | 17.39 dB | 12 dB min in every sample | extracted stage 1 | trim, ten samples |
+| Gain at +3 MHz (gain_db) | 16.11 dB | 18.37 dB | 16.82 dB (0.65 dB sigma) | | extracted stage 1 | trim, ten samples |
 
 The offset rows (output_offset, gm_headroom_offset and switch_overdrive_offset, ten samples at ss_cold) run
 by make records-offset. Their record on an earlier cut of the half-current Gm read 1.29 to 3.15 mV of
@@ -248,22 +250,22 @@ records-octal-mismatch: its record on the logic view, at the corner's MODE-high 
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at code 16, in-phase read, rotator transistors (gain_db) | 21.22 dB | 16.57 dB | 24.99 dB | | extracted stage 1 | tone |
-| Image rejection at code 16, in-phase read, rotator transistors (irr_db) | 17.43 dB | 17.48 dB | 17.33 dB | 14 dB min | extracted stage 1 | tone |
-| Logic view less transistors, gain at code 16 (view_gain_db) | +0.009 dB | +0.057 dB | -0.014 dB | within 0.1 dB (own row) | extracted stage 1 | tone |
-| Logic view less transistors, image rejection (view_irr_db) | +0.012 dB | +0.011 dB | +0.006 dB | within 0.1 dB (own row) | extracted stage 1 | tone |
-| Supply current (idd_ma) | 0.270 mA | 0.217 mA | 0.337 mA | 0.55 mA max at tt | extracted stage 1 | tone |
+| Gain at code 16, in-phase read, rotator transistors (gain_db) | 21.22 dB | 16.58 dB | 24.98 dB | | extracted stage 1 | tone |
+| Image rejection at code 16, in-phase read, rotator transistors (irr_db) | 17.43 dB | 17.47 dB | 17.33 dB | 14 dB min | extracted stage 1 | tone |
+| Logic view less transistors, gain at code 16 (view_gain_db) | +0.009 dB | +0.058 dB | -0.013 dB | within 0.1 dB (own row) | extracted stage 1 | tone |
+| Logic view less transistors, image rejection (view_irr_db) | +0.013 dB | +0.012 dB | +0.007 dB | within 0.1 dB (own row) | extracted stage 1 | tone |
+| Supply current (idd_ma) | 0.271 mA | 0.218 mA | 0.338 mA | 0.55 mA max at tt | extracted stage 1 | tone |
 | Gain with a resetting SAR, one conversion a clock (gain_db) | 19.79 dB | 15.14 dB | 23.58 dB | 14 dB min (own row) | extracted stage 1 | sar, record |
 | Image rejection with a resetting SAR (irr_db) | 16.24 dB | 16.27 dB | 16.16 dB | 14 dB min (own row) | extracted stage 1 | sar, record |
 | Input-referred noise, 2.5 to 3.5 MHz (vn_uvrms, estimate) | 22.8 uVrms | 21.6 uVrms | 24.0 uVrms | 60 uVrms max | schematic, extracted stage 1 | noise |
-| CMFB phase margin (pm_deg) | 77.7 deg | 75.5 deg | 78.8 deg | 60 deg min | schematic Gm, extracted stage 1 | cmfb |
+| CMFB phase margin, full current (HALF low) (pm_deg) | 74.8 deg | 72.2 deg | 76.1 deg | 60 deg min | schematic Gm, extracted stage 1 | cmfb |
 | Bias start-up (t_start_us) | 0.18 us | 0.11 us | 0.22 us | 2 us max | schematic | startup |
 | Phase gap, both stages and both modes (gap_min_ns) | 0.40 ns | 0.58 ns | 0.27 ns | 0.2 to 1.5 ns (own row) | schematic, extracted stage 1, schematic octal stage | gap |
 | Phase gap, longest (gap_max_ns) | 0.44 ns | 0.76 ns | 0.31 ns | 1.5 ns max (own row) | schematic, extracted stage 1, schematic octal stage | gap |
-| Gm output resistance per side (rout_kohm) | 647 kOhm | 631 kOhm | 642 kOhm | 200 kOhm min (own row) | schematic | gm |
+| Gm output resistance per side (rout_kohm) | 648 kOhm | 631 kOhm | 641 kOhm | 200 kOhm min (own row) | schematic | gm |
 | Coupling loss per clock (loss_pct) | 0.21% | 0.15% | 0.29% | 0.4% max (own row) | schematic | gm |
 | Switch overdrive with 50 mV swing, both stages (overdrive_v) | 0.37 V | 0.21 V | 0.55 V | 0.15 V min (own row) | schematic, extracted stage 1 | headroom |
-| Gm Vds - Vdsat with 50 mV swing, both stages (gm_margin_mv) | 127 mV | 135 mV | 109 mV | 50 mV min (own row) | schematic, extracted stage 1 | headroom |
+| Gm Vds - Vdsat with 50 mV swing, both stages (gm_margin_mv) | 128 mV | 136 mV | 110 mV | 50 mV min (own row) | schematic, extracted stage 1 | headroom |
 | Rotation switch on-resistance (ron_kohm) | 0.30 kOhm | 0.61 kOhm | 0.23 kOhm | 1 kOhm max (own row) | extracted stage 1 | share |
 | Octal bank against stage 1's, worst code (cr_spread_pct) | 0.95% | 0.78% | 1.42% | 2% max (own row) | schematic octal stage, extracted stage 1 | octal_blocks |
 | Octal merged node against stage 1's node (ch_match_pct) | -0.00% | -0.48% | +0.57% | within 1% (own row) | schematic octal stage, extracted stage 1 | octal_blocks |
@@ -273,11 +275,11 @@ The tone bench's read with the rotator's transistors at ss_cold stopped twice on
 the first clock edge (0.84 ns, named at iref), with the step cap and without it, and ran through at
 ngspice's default truncation tolerance; no run with the logic view stopped in the clean-clone run.
 
-After enable at ss_cold the common mode settles in 1.52 us at -40 C, in 0.88 us at 85 C (settle bench on
-the logic view, 5 us max; the same to 0.001 us as the transistor rotator's run in the clean clone of
-db083da). The enable and ramp rows hold at tt and ff_hot and at ss_cold up to the 50 us ramp, the worst
-being the gates after a 50 us ramp at ss_cold (3.53 us); the ramp bench at ss_cold stops on a time step
-too small at 1.11 ms, so the 200 us and 1 ms ramp rows have no figure there (signoff/pending). The supply current counts the 5 uA reference, which the bench draws from the IP's
+After enable at ss_cold the common mode settles in 1.55 us at -40 C, in 0.90 us at 85 C (settle bench on
+the logic view, 5 us max). The enable and ramp rows hold at tt and ff_hot and at ss_cold up to the 50 us
+ramp, the worst being the gates after a 50 us ramp at ss_cold (3.56 us); the ramp bench at ss_cold stops
+on a time step too small at 0.38 ms, so the 200 us and 1 ms ramp rows have no figure there
+(signoff/pending). The supply current counts the 5 uA reference, which the bench draws from the IP's
 supply. The noise figure is an estimate, because ngspice has no periodic noise analysis: .noise of the Gm
 cell with its stage as a static load, plus the kT/C charge that each sharing event leaves on a history
 node and the equal charge that the arriving bank carries in, referred to the input (measure/noise.py). The
@@ -336,17 +338,18 @@ first cut of the logic view, and a reltol 2e-4 run of the same replay read gain,
 replay in /tmp). The offset bench's ten samples, the resetting SAR bench, MODE high at ss_cold and ff_hot
 and its ten mismatch samples run as make targets (doc/records/README.md).
 
-The clean-clone `.ci/run` of 971a7b9 (`git clone`, an empty HOME, the 8-core machine otherwise idle),
-timed by /usr/bin/time, took 52.4 minutes of wall time and 285 CPU-minutes (16,983 s user, 130 s system,
-544% of a core on average). It ran the tests (290 passed, one listed miss), printed the pending list,
-signed off cs_stage (SIGNOFF PASS) and ended the whole filter SIGNOFF OPEN, every failing row being on the
-pending list (Sign-off); its figures are the same to the last digit as those of the first clean-clone run
-of the logic view, of 4297ac7 (55.5 minutes, 300 CPU-minutes, with a trim sample of a working-tree run
-beside its first minutes). Under the full load of eight cores a clock cost 2.95 to 3.41 CPU s with the
-logic view and 6.37 to 10.17 with the transistors, 1.0 to 1.6 times their cost alone at tt, and the rest of the
-285 CPU-minutes went to the operating points, the block decks, the block benches, the cs_stage configuration
-and the faults. A 2-core machine needs those 285
-CPU-minutes to fall by a sixth to finish within 120 minutes; this was not measured on one.
+The alone costs above were measured on the design before the half-current Gm's repair, which added six
+small devices to each of the four Gm cells, and were not measured again.
+
+The clean-clone `.ci/run` of e8f12f8 (`git clone`, an empty HOME, the 8-core machine otherwise idle),
+timed by /usr/bin/time, took 26.4 minutes of wall time and 140 CPU-minutes (8,292 s user, 88 s system).
+It ran the tests (290 passed, one listed miss), printed the pending list, signed off cs_stage (SIGNOFF
+PASS) and ended the whole filter SIGNOFF OPEN, every failing row being on the pending list (Sign-off).
+That machine was faster than the one of the clocks' alone costs: under the full load of eight cores a
+clock cost 1.41 to 1.71 CPU s with the logic view and 3.25 to 5.29 with the transistors, against 2.43 and
+6.52 alone on the earlier machine. The clean-clone run of 971a7b9 on that earlier machine took 52.4
+minutes and 285 CPU-minutes. At that machine's speed a 2-core machine would need the 285 CPU-minutes to
+fall by a sixth to finish within 120 minutes; this was not measured on one.
 
 ## Layout
 
@@ -435,13 +438,12 @@ SIGNOFF PASS cs_stage: 6 passed; not applicable: lef, rebuilt, goals
 SIGNOFF OPEN native_if_filter (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The whole filter is not signed off: what failed is the five rows on the pending list, the switch
-overdrive in MODE high at ss_cold (0.1485 V against 0.15 V) and the four ramp rows that the ramp bench at
-ss_cold gives no figure for. Every other row of the 52 was met, and the stretch row irr_margin_stretch is
-printed as missed (17.36 to 17.48 dB against 17.5 dB).
+The whole filter is not signed off: what failed is the four rows on the pending list, the ramp rows that
+the ramp bench at ss_cold gives no figure for. Every other row of the 53 was met, and the stretch row
+irr_margin_stretch is printed as missed (17.36 to 17.47 dB against 17.5 dB).
 
 Five planted faults are run by signoff on a copy of the project, each a patch in tests/faults/. All five
-were caught in the clean-clone run of 971a7b9, with these figures:
+were caught in the clean-clone run of e8f12f8, with these figures:
 
 | Fault | Slip | Caught by |
 |---|---|---|

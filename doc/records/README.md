@@ -38,20 +38,21 @@ A whole-filter run takes 5 to 7 minutes on one core, a settle point about 9 minu
 
 ## Rows run outside CI
 
-values_sar.csv and run_sar.log are the copy that `make records-sar` made of its run on the committed
-design: sar_gain 19.79, 15.14 and 23.58 dB and sar_irr 16.24, 16.27 and 16.16 dB at tt, ss_cold and
-ff_hot. values_octal.csv and run_octal.log are the copy that `make records-octal` made of its run on the
-rotator's logic view (the octal_trim bench at tt, ss_cold and ff_hot): every MODE-high row met, with 23.47,
-23.51 and 23.44 dB of image rejection, 23.62, 18.79 and 27.62 dB of gain and -0.50, +0.11 and -0.92% of
+values_sar.csv and run_sar.log are the copy that `make records-sar` made of its run on the
+design before the half-current Gm's repair, which moved MODE low's trimmed figures by 0.02 dB at most:
+sar_gain 19.79, 15.14 and 23.58 dB and sar_irr 16.24, 16.27 and 16.16 dB at tt, ss_cold and ff_hot.
+values_octal.csv and run_octal.log are the copy that `make records-octal` made of its run on the
+rotator's logic view (the octal_trim bench at tt, ss_cold and ff_hot): every MODE-high row met, with 23.32,
+23.38 and 23.26 dB of image rejection, 23.13, 18.28 and 27.14 dB of gain and -0.44, +0.10 and -0.75% of
 centre error at tt, ss_cold and ff_hot. The run before the logic view gave no figure at ss_cold, because
 the replay's operating point fell back to a transient search in both of its searches with the
 transistor rotator. No offset record of the committed design is here (signoff/pending).
 
 ## MODE high in mismatch
 
-octal_mismatch.csv and octal_mismatch_summary.csv come from `make records-octal-mismatch MISMATCH_CORES=6`
+octal_mismatch.csv and octal_mismatch_summary.csv come from `make records-octal-mismatch MISMATCH_CORES=5`
 on the rotator's logic view: the octal_trim bench at ss_cold and in ten samples at its code 18, read with
-the in-phase drive. Image rejection 23.12 to 23.98 dB and gain 18.08 to 20.25 dB (0.61 dB sigma); no
+the in-phase drive. Image rejection 23.08 to 23.64 dB and gain 17.79 to 20.01 dB (0.68 dB sigma); no
 sample fell under the row's 18 dB, and no run failed (failures_octal_mismatch.csv holds its header alone).
 
 ## Cost of a clock
