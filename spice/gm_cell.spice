@@ -108,8 +108,8 @@ cwcmc CMC VSS 10f
 * the gates stay on their bias, because a pass gate on VBN is in weak inversion at ss_cold and the
 * simulator's shunt then pulls the gate down. the sink's switch is wide, so that its drop moves the half's
 * current by under 1%; the replicas carry tens of nA, so theirs are small. the replicas' switches sit at
-* the drains, so that an open one leaves its node on a conducting device rather than floating, which had
-* cost the whole filter's operating point at ss_cold
+* the drains, so that an open one leaves its node on a conducting channel rather than floating, which the
+* whole filter's operating point at ss_cold needs
 xhinvp full HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhinvn full HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhcore halfsource full VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
