@@ -341,10 +341,12 @@ and its ten mismatch samples run as make targets (doc/records/README.md).
 The alone costs above were measured on the design before the half-current Gm's repair, which added six
 small devices to each of the four Gm cells, and were not measured again.
 
-The clean-clone `.ci/run` of e8f12f8 (`git clone`, an empty HOME, the 8-core machine otherwise idle),
-timed by /usr/bin/time, took 26.4 minutes of wall time and 140 CPU-minutes (8,292 s user, 88 s system).
+The clean-clone `.ci/run` of a8fc4b9 (`git clone`, an empty HOME, the 8-core machine otherwise idle),
+timed by /usr/bin/time, took 25.8 minutes of wall time and 141 CPU-minutes (8,364 s user, 86 s system).
 It ran the tests (290 passed, one listed miss), printed the pending list, signed off cs_stage (SIGNOFF
-PASS) and ended the whole filter SIGNOFF OPEN, every failing row being on the pending list (Sign-off).
+PASS) and ended the whole filter SIGNOFF OPEN, every failing row being on the pending list (Sign-off). Its
+figures are those of the clean-clone run of e8f12f8 (26.4 minutes, 140 CPU-minutes), whose design it
+holds with one comment changed. The priced sum of its whole-filter clocks stays 113 CPU-minutes.
 That machine was faster than the one of the clocks' alone costs: under the full load of eight cores a
 clock cost 1.41 to 1.71 CPU s with the logic view and 3.25 to 5.29 with the transistors, against 2.43 and
 6.52 alone on the earlier machine. The clean-clone run of 971a7b9 on that earlier machine took 52.4
